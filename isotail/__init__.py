@@ -1,0 +1,1 @@
+"""Synthesiser and library of STSCL cells for IHP SG13G2."""

@@ -1,0 +1,139 @@
+"""Loaders for the kit rule table and the cell template.
+
+Both files are TOML. The loaders refuse a missing file, a value that is not a plain number, a key that the
+drawing code does not know and a key that it needs but cannot find, so that a typing error never turns into a
+silently wrong layout.
+"""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RULE_TABLE = ROOT / "rules" / "sg13g2.toml"
+TEMPLATE = ROOT / "rules" / "template.toml"
+
+RULE_NAMES = (
+    "grid",
+    "NW.a", "NW.b1", "NW.c", "NW.d", "NW.e", "NW.f",
+    "Act.a", "Act.b", "Act.c", "Act.d",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d",
+    "pSD.a", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "M1.a", "M1.b", "M1.c1", "M1.d",
+    "V1.a", "V1.b", "V1.c", "V1.c1",
+    "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
+)
+
+# section -> key -> kind ("num", "nums", "str")
+TEMPLATE_SCHEMA = {
+    "cell": {"height": "num", "row_height": "num", "site": "str", "site_width": "num"},
+    "rails": {"height": "num", "vss_y": "nums", "vdd_y": "nums"},
+    "bars": {"width": "num", "vbn_y": "nums", "vbp_y": "nums"},
+    "wells": {"edge_keepout": "num", "kit_overhang": "num", "kit_row_pair_span": "nums"},
+    "grid_stack": {"metal2_half": "num"},
+}
+
+
+class RuleError(ValueError):
+    pass
+
+
+def _read_toml(path: Path, what: str) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{what} not found: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def _number(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuleError(f"{where}: {value!r} is not a number")
+    if value < 0:
+        raise RuleError(f"{where}: {value!r} is negative")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Rules:
+    values: dict
+    path: Path
+
+    def __getitem__(self, name: str) -> float:
+        return self.values[name]
+
+    def nm(self, name: str) -> int:
+        """The rule in database units of 1 nm."""
+        return round(self.values[name] * 1000)
+
+
+def load_rules(path: Path = RULE_TABLE) -> Rules:
+    data = _read_toml(path, "rule table")
+    unknown_sections = sorted(set(data) - {"rules"})
+    if unknown_sections:
+        raise RuleError(f"rule table {path}: unknown section {unknown_sections[0]!r}")
+    table = data.get("rules")
+    if not isinstance(table, dict):
+        raise RuleError(f"rule table {path}: no [rules] section")
+    values = {}
+    for name, value in table.items():
+        if name not in RULE_NAMES:
+            raise RuleError(f"rule table {path}: unknown rule {name!r}")
+        values[name] = _number(value, f"rule table {path}: {name}")
+    missing = [name for name in RULE_NAMES if name not in values]
+    if missing:
+        raise RuleError(f"rule table {path}: missing rule {missing[0]!r}")
+    return Rules(values, Path(path))
+
+
+@dataclass(frozen=True)
+class Template:
+    values: dict
+    path: Path
+
+    def __getitem__(self, key: str):
+        section, name = key.split(".", 1)
+        return self.values[section][name]
+
+    def nm(self, key: str):
+        value = self[key]
+        if isinstance(value, list):
+            return [round(v * 1000) for v in value]
+        return round(value * 1000)
+
+
+def load_template(path: Path = TEMPLATE) -> Template:
+    data = _read_toml(path, "template")
+    values = {}
+    for section, body in data.items():
+        if section not in TEMPLATE_SCHEMA:
+            raise RuleError(f"template {path}: unknown section {section!r}")
+        if not isinstance(body, dict):
+            raise RuleError(f"template {path}: {section} is not a table")
+        values[section] = {}
+        for key, value in body.items():
+            kind = TEMPLATE_SCHEMA[section].get(key)
+            where = f"template {path}: {section}.{key}"
+            if kind is None:
+                raise RuleError(f"template {path}: unknown key {section}.{key}")
+            if kind == "num":
+                values[section][key] = _number(value, where)
+            elif kind == "nums":
+                if not isinstance(value, list) or not value:
+                    raise RuleError(f"{where}: {value!r} is not a list of numbers")
+                values[section][key] = [_number(v, where) for v in value]
+            elif not isinstance(value, str) or not value:
+                raise RuleError(f"{where}: {value!r} is not a name")
+            else:
+                values[section][key] = value
+    for section, keys in TEMPLATE_SCHEMA.items():
+        for key in keys:
+            if key not in values.get(section, {}):
+                raise RuleError(f"template {path}: missing key {section}.{key}")
+    return Template(values, Path(path))

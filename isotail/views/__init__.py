@@ -1,0 +1,1 @@
+"""Views written from a drawn cell."""

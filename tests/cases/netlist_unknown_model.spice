@@ -1,0 +1,5 @@
+* a transistor of no model in the kit
+.subckt unknown_model A Y VSS
+XMA Y A VSS VSS sg13_lv_nmos w=1u l=130n ng=2 m=1
+XMB Y A VSS VSS nokit_nmos w=1u l=130n ng=2 m=1
+.ends

@@ -1,0 +1,3 @@
+[rules]
+"grid" = 0.005
+"NW.b1" = "1.80um"

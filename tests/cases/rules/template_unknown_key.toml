@@ -1,0 +1,3 @@
+[cell]
+height = 7.56
+colour = "blue"

@@ -1,0 +1,3 @@
+[rules]
+"grid" = 0.005
+"height" = 7.56

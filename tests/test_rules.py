@@ -1,0 +1,69 @@
+import shutil
+
+import pytest
+
+from isotail.rules import RULE_TABLE, TEMPLATE, RuleError, load_rules, load_template
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases" / "rules"
+
+
+def test_committed_tables_load():
+    rules = load_rules()
+    template = load_template()
+    assert rules["NW.b1"] == 1.80
+    assert rules.nm("Cnt.a") == 160
+    assert template["wells.edge_keepout"] == 2.04
+    assert template.nm("bars.vbp_y") == [3150, 4410]
+
+
+def test_keepout_is_nwell_spacing_plus_kit_overhang():
+    rules = load_rules()
+    template = load_template()
+    assert template.nm("wells.edge_keepout") == rules.nm("NW.b1") + template.nm("wells.kit_overhang")
+
+
+@pytest.mark.parametrize("loader", [load_rules, load_template])
+def test_missing_file_fails(tmp_path, loader):
+    with pytest.raises(RuleError, match="not found"):
+        loader(tmp_path / "absent.toml")
+
+
+def test_garbled_rule_value_fails():
+    with pytest.raises(RuleError, match=r"NW\.b1: '1\.80um' is not a number"):
+        load_rules(CASES / "garbled_value.toml")
+
+
+def test_unknown_rule_fails():
+    # template numbers do not belong in the kit table
+    with pytest.raises(RuleError, match="unknown rule 'height'"):
+        load_rules(CASES / "unknown_rule.toml")
+
+
+def test_missing_rule_fails(tmp_path):
+    text = RULE_TABLE.read_text().replace('"Cnt.e" = 0.14\n', "")
+    (tmp_path / "short.toml").write_text(text)
+    with pytest.raises(RuleError, match="missing rule 'Cnt.e'"):
+        load_rules(tmp_path / "short.toml")
+
+
+def test_bad_toml_fails(tmp_path):
+    (tmp_path / "broken.toml").write_text("[rules\n")
+    with pytest.raises(RuleError, match="not valid TOML"):
+        load_rules(tmp_path / "broken.toml")
+
+
+def test_garbled_template_value_fails():
+    with pytest.raises(RuleError, match="cell.height: 'tall' is not a number"):
+        load_template(CASES / "template_garbled.toml")
+
+
+def test_unknown_template_key_fails():
+    with pytest.raises(RuleError, match="unknown key cell.colour"):
+        load_template(CASES / "template_unknown_key.toml")
+
+
+def test_missing_template_key_fails(tmp_path):
+    text = TEMPLATE.read_text().replace("site_width = 0.48\n", "")
+    (tmp_path / "short.toml").write_text(text)
+    with pytest.raises(RuleError, match="missing key cell.site_width"):
+        load_template(tmp_path / "short.toml")
