@@ -135,24 +135,21 @@ class CellDrawing:
         else:
             self.add("Metal2", x - half - side, y - half - end, x + half + side, y + half + end, net)
 
-    def m1_wire(self, x0, y0, x1, y1, net):
-        """A Metal1 wire of minimum width between two points on one axis."""
-        half = self.r("M1.a") // 2
+    def wire(self, layer, width, x0, y0, x1, y1, net):
+        """A wire of the given width between two points on one axis, with square ends."""
+        half = width // 2
         if y0 == y1:
-            self.add("Metal1", min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
+            self.add(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
         elif x0 == x1:
-            self.add("Metal1", x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
+            self.add(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
         else:
-            raise DrawError("Metal1 wires run on one axis")
+            raise DrawError(f"{layer} wires run on one axis")
+
+    def m1_wire(self, x0, y0, x1, y1, net):
+        self.wire("Metal1", self.r("M1.a"), x0, y0, x1, y1, net)
 
     def m2_wire(self, x0, y0, x1, y1, net):
-        half = self.r("M2.a") // 2
-        if y0 == y1:
-            self.add("Metal2", min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
-        elif x0 == x1:
-            self.add("Metal2", x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
-        else:
-            raise DrawError("Metal2 wires run on one axis")
+        self.wire("Metal2", self.r("M2.a"), x0, y0, x1, y1, net)
 
     def label(self, layer, net, x, y):
         self.labels.append((layer, net, int(x), int(y)))
