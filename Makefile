@@ -7,7 +7,7 @@ STAGE := python3 .ci/stage.py
 CELLS := stscl_buf
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 
-.PHONY: all setup cells signoff unit test views clean
+.PHONY: all setup cells rules signoff unit test views clean
 
 all: cells signoff
 
@@ -25,14 +25,19 @@ signoff: cells
 	@echo "pending rows:"
 	@grep -v '^#' signoff/pending | grep . || true
 
+rules:
+	@mkdir -p build
+	$(STAGE) rules "$$(grep -c '^"' rules/sg13g2.toml) rules" $(ISOTAIL) rules --check
+
 unit:
 	@mkdir -p build
-	$(STAGE) unit "tests/" $(PYTHON) -m pytest -q tests
+	$(STAGE) unit "$$(ls tests/test_*.py | wc -l) test files" $(PYTHON) -m pytest -q tests
 
 test:
 	@mkdir -p build
 	rm -rf build/gds build/lef build/spice build/reports
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory signoff
 

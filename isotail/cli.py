@@ -8,8 +8,15 @@ from pathlib import Path
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["rules"]:
+        from .rules_check import main as rules_main
+
+        return rules_main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="isotail")
     commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("rules", help="check the rule table against the kit (isotail rules --check)")
     synth = commands.add_parser("synth", help="draw a cell from its source")
     synth.add_argument("cell", type=Path)
     synth.add_argument("--out", type=Path, default=Path("build"))

@@ -13,6 +13,10 @@ import io
 from pathlib import Path
 
 
+# exit status when hdl21 or ihp_hdl21 will not import, for isotail to take its fallback
+UNAVAILABLE = 3
+
+
 class ElaborationFailed(Exception):
     pass
 
@@ -48,6 +52,13 @@ def main(argv):
     if len(argv) != 1:
         print("usage: elaborate_hdl21.py CELLFILE", file=sys.stderr)
         return 2
+    try:
+        import hdl21
+        import ihp_hdl21.primitives
+    except Exception as error:
+        message = f"cannot import hdl21 and ihp_hdl21: {type(error).__name__}: {error}"
+        print(f"elaborate_hdl21: {message}", file=sys.stderr)
+        return UNAVAILABLE
     try:
         text = spice_of(load_cell(argv[0]))
     except ElaborationFailed as error:

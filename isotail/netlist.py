@@ -1,23 +1,32 @@
-"""Cell netlists: elaboration of a cell file, reading its SPICE, writing the schematic.
+"""Cell netlists: elaboration of a cell file, reading its SPICE, the schematic and its comparison.
 
-A cell file is elaborated into SPICE text by Hdl21, which runs in its own venv. The text is read
+A cell file is elaborated into SPICE text by Hdl21, which runs in its own venv, or by the fallback
+classes of isotail.fallback where that venv cannot run; both write the same form. The text is read
 into a KLayout netlist in which the kit's transistors are real MOS4 devices with W and L in
-micrometres, and is written back as a schematic in the form of the kit's standard cells.
+micrometres, and is written back, or compared device by device, as a schematic in the form of the
+kit's standard cells.
 """
 
 import os
 import re
 import subprocess
 import tempfile
+import traceback
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import klayout.db as kdb
 
+from isotail import fallback
+
 REPO_ROOT = Path(__file__).resolve().parent.parent
 HDL21_SCRIPT = Path(__file__).with_name("elaborate_hdl21.py")
 HDL21_TIMEOUT_S = 300
+
+# exit status and message of elaborate_hdl21.py when hdl21 or ihp_hdl21 will not import
+HDL21_UNAVAILABLE = 3
+HDL21_UNAVAILABLE_MESSAGE = "elaborate_hdl21: cannot import"
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("D", "G", "S", "B")
@@ -55,12 +64,17 @@ class ElaborationError(RuntimeError):
     pass
 
 
+class Hdl21Unavailable(ElaborationError):
+    pass
+
+
 @dataclass(frozen=True)
 class Elaborated:
     spice: str
     netlist: kdb.Netlist
     path_name: str
     top: str
+    reason: str
 
 
 @dataclass(frozen=True)
@@ -75,15 +89,23 @@ class MosDevice:
 
 
 def elaborate(cell_path, path="auto"):
+    """Netlist of a cell file; "auto" falls back only when Hdl21 itself cannot run."""
     cell_path = Path(cell_path)
     if path == "auto":
-        path = "hdl21"
+        try:
+            return elaborate_hdl21(cell_path, "auto: the Hdl21 venv runs")
+        except Hdl21Unavailable as unavailable:
+            reason = f"auto: {unavailable}"
+        try:
+            return elaborate_fallback(cell_path, reason)
+        except ElaborationError as error:
+            raise ElaborationError(f"{error} (the fallback ran as {reason})") from error
     try:
         run = ELABORATION_PATHS[path]
     except KeyError:
         names = ", ".join(["auto", *ELABORATION_PATHS])
         raise ValueError(f"unknown elaboration path {path!r}; choose one of {names}") from None
-    return run(cell_path)
+    return run(cell_path, f"the {path} path was asked for")
 
 
 def hdl21_python():
@@ -93,10 +115,10 @@ def hdl21_python():
     return REPO_ROOT / ".venv-hdl21" / "bin" / "python"
 
 
-def elaborate_hdl21(cell_path):
+def elaborate_hdl21(cell_path, reason):
     python = hdl21_python()
     if not python.exists():
-        raise ElaborationError(
+        raise Hdl21Unavailable(
             f"no Hdl21 interpreter at {python}; make one with "
             "'python3 -m venv .venv-hdl21 && "
             ".venv-hdl21/bin/pip install -r requirements-hdl21.txt' at the repository root, "
@@ -108,6 +130,14 @@ def elaborate_hdl21(cell_path):
     except subprocess.TimeoutExpired:
         message = f"Hdl21 elaboration of {cell_path} took over {HDL21_TIMEOUT_S} s"
         raise ElaborationError(message) from None
+    except OSError as error:
+        raise Hdl21Unavailable(f"the Hdl21 interpreter {python} does not start: {error}") from None
+    unavailable = result.returncode == HDL21_UNAVAILABLE and result.stderr.startswith(
+        HDL21_UNAVAILABLE_MESSAGE
+    )
+    if unavailable:
+        detail = result.stderr.strip().removeprefix("elaborate_hdl21: ")
+        raise Hdl21Unavailable(f"the Hdl21 interpreter {python} {detail}")
     if result.returncode != 0:
         detail = result.stderr.strip() or f"exit status {result.returncode}"
         raise ElaborationError(f"Hdl21 elaboration of {cell_path} failed: {detail}")
@@ -116,11 +146,38 @@ def elaborate_hdl21(cell_path):
     netlist = read_spice(result.stdout, plain_unit="um")
     if netlist.circuit_by_name(top) is None:
         raise ElaborationError(f"Hdl21 elaboration of {cell_path} wrote no subcircuit {top}")
-    return Elaborated(spice=result.stdout, netlist=netlist, path_name="hdl21", top=top)
+    return Elaborated(
+        spice=result.stdout, netlist=netlist, path_name="hdl21", top=top, reason=reason
+    )
 
 
-def elaborate_fallback(cell_path):
-    raise NotImplementedError("the fallback netlist classes come with issue 3")
+def elaborate_fallback(cell_path, reason):
+    try:
+        spice = fallback.spice(fallback.load_cell(cell_path))
+    except Exception as error:
+        line = cell_line(error, cell_path)
+        place = f" at line {line}" if line else ""
+        detail = str(error)
+        if not isinstance(error, fallback.FallbackError):
+            detail = f"{type(error).__name__}: {detail}"
+        message = f"fallback elaboration of {cell_path} failed{place}: {detail}"
+        raise ElaborationError(message) from error
+    top = cell_path.stem
+    netlist = read_spice(spice, plain_unit="um")
+    if netlist.circuit_by_name(top) is None:
+        raise ElaborationError(f"fallback elaboration of {cell_path} wrote no subcircuit {top}")
+    return Elaborated(spice=spice, netlist=netlist, path_name="fallback", top=top, reason=reason)
+
+
+def cell_line(error, cell_path):
+    """Line of the cell file at which an error was raised, None when it was raised elsewhere."""
+    source = str(Path(cell_path).resolve())
+    lines = [
+        frame.lineno
+        for frame in traceback.extract_tb(error.__traceback__)
+        if str(Path(frame.filename).resolve()) == source
+    ]
+    return lines[-1] if lines else None
 
 
 ELABORATION_PATHS = {"hdl21": elaborate_hdl21, "fallback": elaborate_fallback}
@@ -410,3 +467,70 @@ def write_schematic(netlist, top, source_name):
         )
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def nanometres(um, what):
+    """A size in micrometres as a whole number of nanometres; a finer size is refused.
+
+    It is first rounded to a thousandth of a nanometre, as spice_length writes it, so that a
+    float sum such as 0.1 + 0.2 um is 300 nm.
+    """
+    value = Decimal(repr(um)).scaleb(3).quantize(Decimal("0.001"))
+    if value != value.to_integral_value():
+        raise NetlistError(f"{what} is {value.normalize():f} nm, not a whole number of nanometres")
+    return int(value)
+
+
+def compared_fields(device, side):
+    fields = {
+        "model": device.model,
+        "W": f"{nanometres(device.w_um, f'W of {device.name} in the {side}')} nm",
+        "L": f"{nanometres(device.l_um, f'L of {device.name} in the {side}')} nm",
+        "ng": device.ng,
+        "m": device.m,
+    }
+    fields.update(device.nets)
+    return fields
+
+
+def device_table(netlist, top, side):
+    circuit = top_circuit(netlist, top)
+    if list(circuit.each_subcircuit()):
+        raise NetlistError(f"{top} in the {side} has subcircuits; cells are compared flat")
+    table = {}
+    for device in devices(netlist, top):
+        if device.name in table:
+            raise NetlistError(f"device {device.name} appears twice in the {side}")
+        table[device.name] = compared_fields(device, side)
+    return table
+
+
+def compare_with_schematic(netlist, top, schematic_text, schematic_top=None):
+    """Differences of a cell's netlist from its schematic in the kit's form; empty when equal.
+
+    Devices are matched by name; sizes are compared as whole nanometres.
+    """
+    schematic = read_spice(schematic_text)
+    schematic_top = schematic_top or top
+    differences = []
+    ports = [pin.name() for pin in top_circuit(netlist, top).each_pin()]
+    expected = [pin.name() for pin in top_circuit(schematic, schematic_top).each_pin()]
+    if ports != expected:
+        differences.append(
+            f"ports: {' '.join(ports)} in the netlist, {' '.join(expected)} in the schematic"
+        )
+    found = device_table(netlist, top, "netlist")
+    wanted = device_table(schematic, schematic_top, "schematic")
+    for name, fields in wanted.items():
+        if name not in found:
+            differences.append(f"{name}: missing from the netlist")
+            continue
+        for field, value in fields.items():
+            if found[name][field] != value:
+                differences.append(
+                    f"{name}: {field} {found[name][field]} in the netlist, {value} in the schematic"
+                )
+    for name in found:
+        if name not in wanted:
+            differences.append(f"{name}: extra in the netlist, not in the schematic")
+    return differences

@@ -92,11 +92,18 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
     source_name = cell_path.resolve().relative_to(ROOT) if cell_path.resolve().is_relative_to(ROOT) else cell_path
     schematic = netlists.write_schematic(elaborated.netlist, name, str(source_name))
     (out / "spice" / f"{name}.spice").write_text(schematic)
-    # the committed schematic comes from the Hdl21 path only
+    # the committed schematic comes from the Hdl21 path only; the fallback must agree with it
+    target = schematic_dir or ROOT / "spice"
     if elaborated.path_name == "hdl21":
-        target = schematic_dir or ROOT / "spice"
         target.mkdir(parents=True, exist_ok=True)
         (target / f"{name}.spice").write_text(schematic)
+    else:
+        committed = target / f"{name}.spice"
+        if not committed.is_file():
+            raise SynthError(f"{name}: no committed schematic {committed} to hold the fallback netlist to")
+        differences = netlists.compare_with_schematic(elaborated.netlist, name, committed.read_text())
+        if differences:
+            raise SynthError(f"{name}: the fallback netlist differs from {committed}: " + "; ".join(differences))
 
     circuit = netlists.top_circuit(elaborated.netlist, name)
     ports = [circuit.pin_by_id(i).name() for i in range(circuit.pin_count())]
@@ -108,6 +115,7 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
     report = {
         "cell": name,
         "netlist_path": elaborated.path_name,
+        "netlist_reason": elaborated.reason,
         "sites": drawing.sites,
         "width_um": drawing.width / 1000,
         "height_um": drawing.height / 1000,

@@ -146,11 +146,6 @@ def test_bad_line_fails(device, reason):
     assert (caught.value.line, caught.value.text) == (3, device)
 
 
-def test_fallback_path_not_there_yet():
-    with pytest.raises(NotImplementedError, match="issue 3"):
-        elaborate(REPO_ROOT / "cells" / "stscl_buf.py", path="fallback")
-
-
 def test_unknown_path():
     with pytest.raises(ValueError, match="unknown elaboration path"):
         elaborate(REPO_ROOT / "cells" / "stscl_buf.py", path="nokit")
@@ -159,7 +154,7 @@ def test_unknown_path():
 def test_missing_interpreter(monkeypatch, tmp_path):
     monkeypatch.setenv("ISOTAIL_HDL21_PYTHON", str(tmp_path / "python"))
     with pytest.raises(ElaborationError, match="no Hdl21 interpreter"):
-        elaborate(REPO_ROOT / "cells" / "stscl_buf.py")
+        elaborate(REPO_ROOT / "cells" / "stscl_buf.py", path="hdl21")
 
 
 def cell_sizes(path):
@@ -177,6 +172,7 @@ def test_stscl_buf_by_hdl21():
     cell = REPO_ROOT / "cells" / "stscl_buf.py"
     result = elaborate(cell)
     assert (result.path_name, result.top) == ("hdl21", "stscl_buf")
+    assert result.reason == "auto: the Hdl21 venv runs"
     assert ".SUBCKT stscl_buf" in result.spice
 
     circuit = result.netlist.circuit_by_name("stscl_buf")

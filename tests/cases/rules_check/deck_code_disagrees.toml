@@ -1,0 +1,2 @@
+[rules]
+"Cnt.f" = 0.11

@@ -1,0 +1,2 @@
+[rules]
+"pSD.i" = 0.30

@@ -1,0 +1,2 @@
+[rules]
+"M2.c1" = 0.055

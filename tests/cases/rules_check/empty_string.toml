@@ -1,0 +1,2 @@
+[rules]
+"Act.b" = ""

@@ -1,0 +1,2 @@
+[rules]
+"Gat.a" = 0.13

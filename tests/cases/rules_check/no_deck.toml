@@ -1,0 +1,2 @@
+[rules]
+"NW.e" = 0.24

@@ -1,0 +1,2 @@
+[cell]
+height = 1

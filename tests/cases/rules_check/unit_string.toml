@@ -1,0 +1,2 @@
+[rules]
+"Act.b" = "0.21um"

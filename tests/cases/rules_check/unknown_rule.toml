@@ -1,0 +1,2 @@
+[rules]
+"NW.zz" = 0.5

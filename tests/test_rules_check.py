@@ -1,0 +1,209 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from isotail.rules import RULE_TABLE
+from isotail.rules_check import RuleCheckError, check, main
+
+CASES = Path(__file__).parent / "cases" / "rules_check"
+KIT_ROOT = CASES / "kit"
+DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
+TECH_MOD = Path("ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    root = tmp_path / "pdk"
+    shutil.copytree(KIT_ROOT, root)
+    return root
+
+
+def only_row(table, pdk_root=KIT_ROOT):
+    report = check(CASES / table, pdk_root)
+    assert len(report.rows) == 1
+    return report.rows[0]
+
+
+def reasons(row):
+    return "; ".join(row.reasons)
+
+
+def test_fake_kit_table_passes():
+    report = check(CASES / "ok.toml", KIT_ROOT)
+    assert report.ok, "\n".join(report.lines())
+    assert report.lines()[-1] == "9 rules checked, 9 passed, 0 failed"
+    rows = {row.name: row for row in report.rows}
+    assert rows["Act.b"].ours == "0.21" and rows["Act.b"].kit == "0.21"
+    assert rows["NW.b1"].decks == ["rule_decks/feol/5_1_nwell.drc"]
+    assert rows["M2.a"].decks == ["rule_decks/beol/5_17_metaln.drc"]
+    assert rows["NW.c"].decks == ["rule_decks/sg13g2_maximal.drc"]
+    assert rows["grid"].decks == ["rule_decks/geometry/3_1_offgrid.drc"]
+
+
+def test_value_just_past_the_kit_fails():
+    row = only_row("past_kit.toml")
+    assert not row.ok
+    assert "ours 0.215 differs from the kit's 0.21" in reasons(row)
+
+
+@pytest.mark.parametrize("table, problem", [
+    ("unit_string.toml", "the string '0.21um', not a plain number"),
+    ("empty_string.toml", "an empty string, not a number"),
+])
+def test_garbled_value_fails(table, problem):
+    row = only_row(table)
+    assert not row.ok
+    assert problem in reasons(row)
+
+
+def test_bool_array_infinity_and_unquoted_key_fail():
+    report = check(CASES / "other_kinds.toml", KIT_ROOT)
+    assert report.failed == 4
+    text = "\n".join(report.lines())
+    assert "a bool, not a number" in text
+    assert "an array, not a number" in text
+    assert "infinity, not a finite number" in text
+    assert "a dotted key without quotes?" in text
+
+
+def test_unknown_rule_fails():
+    row = only_row("unknown_rule.toml")
+    assert "unknown rule: the kit's values file has no NW_zz" in reasons(row)
+
+
+def test_rule_stated_only_by_a_deck_takes_the_deck_value():
+    row = only_row("deck_only.toml")
+    assert row.ok
+    assert row.kit == "0.05"
+    assert row.decks == ["rule_decks/sg13g2_maximal.drc"]
+
+
+def test_rule_stated_only_by_a_deck_just_past_fails():
+    row = only_row("deck_only_past.toml")
+    assert "ours 0.055 differs from the kit's 0.05" in reasons(row)
+
+
+def test_rule_no_deck_uses_fails():
+    row = only_row("no_deck.toml")
+    assert row.kit == "0.24"
+    assert "no rule deck uses NW_e for NW.e" in reasons(row)
+
+
+def test_values_file_and_deck_disagree():
+    row = only_row("deck_disagrees.toml")
+    assert "values file has pSD_i = 0.3 but rule_decks/sg13g2_maximal.drc states 0.28" in reasons(row)
+
+
+def test_deck_statement_and_deck_code_disagree():
+    row = only_row("deck_code_disagrees.toml")
+    assert "states 0.11 but its code uses 0.12" in reasons(row)
+
+
+def test_garbled_kit_value_fails():
+    row = only_row("kit_garbled.toml")
+    assert "values file entry Gat_a is '0.13um', not a number" in reasons(row)
+
+
+def test_values_files_disagree(kit_copy):
+    tech_mod = kit_copy / TECH_MOD
+    tech_mod.write_text(tech_mod.read_text().replace('"Act_b": 0.21', '"Act_b": 0.22'))
+    report = check(CASES / "ok.toml", kit_copy)
+    failed = [row for row in report.rows if not row.ok]
+    assert [row.name for row in failed] == ["Act.b"]
+    assert "values files disagree on Act_b" in reasons(failed[0])
+    assert "has 0.22" in reasons(failed[0]) and "has 0.21" in reasons(failed[0])
+
+
+def test_default_values_file_is_used_without_tech_mod(kit_copy):
+    (kit_copy / TECH_MOD).unlink()
+    report = check(CASES / "ok.toml", kit_copy)
+    assert report.ok
+    assert report.values_file == "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+def test_no_values_file_fails(kit_copy):
+    (kit_copy / TECH_MOD).unlink()
+    (kit_copy / DRC / "rule_decks/sg13g2_tech_default.json").unlink()
+    with pytest.raises(RuleCheckError, match="no values file"):
+        check(CASES / "ok.toml", kit_copy)
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("rule_decks/sg13g2_maximal.drc", "extra deck .* is missing"),
+    ("rule_decks/feol/5_1_nwell.drc", "deck included by ihp-sg13g2.drc .* is missing"),
+    ("ihp-sg13g2.drc", "run deck .* is missing"),
+])
+def test_missing_deck_fails(kit_copy, deck, message):
+    (kit_copy / DRC / deck).unlink()
+    with pytest.raises(RuleCheckError, match=message):
+        check(CASES / "ok.toml", kit_copy)
+
+
+def test_missing_deck_directory_fails(kit_copy):
+    shutil.rmtree(kit_copy / DRC / "rule_decks/feol")
+    with pytest.raises(RuleCheckError, match="is missing"):
+        check(CASES / "ok.toml", kit_copy)
+
+
+def test_metal_deck_that_no_longer_maps_metal2_fails(kit_copy):
+    deck = kit_copy / DRC / "rule_decks/beol/5_17_metaln.drc"
+    deck.write_text(deck.read_text().replace("metal_start_index = 2", "metal_start_index = 3"))
+    report = check(CASES / "ok.toml", kit_copy)
+    failed = {row.name: reasons(row) for row in report.rows if not row.ok}
+    assert set(failed) == {"M2.a", "M2.b"}
+    assert "does not map metal2_drw to M2.a" in failed["M2.a"]
+
+
+def test_grid_constant_that_differs_fails(kit_copy):
+    deck = kit_copy / DRC / "rule_decks/geometry/3_1_offgrid.drc"
+    deck.write_text(deck.read_text().replace("GRID = 5.nm", "GRID = 10.nm"))
+    report = check(CASES / "ok.toml", kit_copy)
+    failed = {row.name: reasons(row) for row in report.rows if not row.ok}
+    assert set(failed) == {"grid"}
+    assert "grid = 0.005 but rule_decks/geometry/3_1_offgrid.drc sets GRID to 0.010" in failed["grid"]
+
+
+def test_kit_not_on_this_machine_fails(capsys):
+    assert main(["--check", "--table", str(CASES / "ok.toml"), "--pdk-root", str(KIT_ROOT), "--kit", "nokit"]) == 2
+    assert "kit nokit is not under PDK_ROOT" in capsys.readouterr().err
+
+
+def test_pdk_root_without_the_kit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert main(["--check", "--table", str(CASES / "ok.toml")]) == 2
+    assert f"PDK_ROOT {tmp_path} does not hold ihp-sg13g2" in capsys.readouterr().err
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    absent = tmp_path / "absent.toml"
+    assert main(["--check", "--table", str(absent), "--pdk-root", str(KIT_ROOT)]) == 2
+    assert f"rule table {absent} is missing" in capsys.readouterr().err
+
+
+def test_table_without_rules_fails(capsys):
+    assert main(["--check", "--table", str(CASES / "no_rules.toml"), "--pdk-root", str(KIT_ROOT)]) == 2
+    assert "has no [rules] section" in capsys.readouterr().err
+
+
+def test_exit_status_and_output(capsys):
+    assert main(["--check", "--table", str(CASES / "ok.toml"), "--pdk-root", str(KIT_ROOT)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "9 rules checked, 9 passed, 0 failed"
+    assert main(["--check", "--table", str(CASES / "past_kit.toml"), "--pdk-root", str(KIT_ROOT)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[1].split()[:5] == ["Act.b", "0.215", "0.21", "rule_decks/feol/5_5_activ.drc", "FAIL:"]
+    assert out[-1] == "1 rules checked, 0 passed, 1 failed"
+
+
+def test_bad_option_fails_without_traceback(capsys):
+    assert main(["--table", str(CASES / "ok.toml")]) == 2
+    assert "--check" in capsys.readouterr().err
+
+
+def test_real_kit_agrees_with_our_table():
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    report = check(RULE_TABLE, pdk_root)
+    assert report.ok, "\n".join(report.lines())

@@ -46,6 +46,35 @@ off. Until then the run ends in `SIGNOFF OPEN`, and every item that still fails 
 `signoff/pending`, which CI prints. The same file lists every cell, spec row, fault and block of the plan
 that is not built yet, under keys of the form `plan:...`.
 
+## Netlist paths
+
+A cell source is an Hdl21 module. `isotail synth` elaborates it in `.venv-hdl21` with the pinned `hdl21` and
+`ihp-hdl21` and reads the SPICE that Hdl21 writes into a `klayout.db.Netlist` through a reader delegate of
+our own, because KLayout's default reader turns the kit's `X... sg13_lv_nmos` instances into empty
+subcircuits. ihp-hdl21 writes sizes as plain numbers in micrometres (`w='0.8'`), which the kit's models would
+read as metres, so the reader takes plain numbers as micrometres on this path only and refuses any unit form
+it does not know. The schematic `spice/CELL.spice` is written in the kit's form (`w=800n l=130n`) from that
+netlist and committed.
+
+When Hdl21 cannot be run (no interpreter, or `hdl21` and `ihp_hdl21` do not import), the same cell file runs
+against Isotail's own netlist classes (`isotail/fallback.py`), which offer the small part of the Hdl21 and
+ihp-hdl21 interface that the cells use and refuse anything else by name. `--netlist fallback` forces that
+path. The synthesis report names the path that ran and why. A fallback netlist must equal the committed
+schematic device by device, and the fallback never writes `spice/`.
+
+## Rule table check
+
+`isotail rules --check` holds `rules/sg13g2.toml` to the kit's KLayout DRC run files under
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc`. For every entry it confirms that the kit has a rule of that
+name, that a rule deck run by `ihp-sg13g2.drc` (or the extra deck `sg13g2_maximal.drc`) uses the value, and
+that our value equals the kit's exactly. It prints one line per rule (name, our value, the kit's value, the
+deck) and a closing count, and exits non-zero on any failure. The rule values file is the one that
+`run_drc.py` reads (the PyCell library's `sg13g2_tech_mod.json`, else the decks' `sg13g2_tech_default.json`),
+and the two files must agree on every rule we use. A few rules have no entry in either values file and exist
+only as a literal of the extra deck (M2.c1 is one); for those the deck's literal is the kit's value, and the
+line says so. `--table PATH` checks another table, and `--pdk-root` and `--kit` point elsewhere; a kit that is
+not under `PDK_ROOT` fails. `make test` runs the check on the real kit.
+
 ## Template
 
 Every cell is drawn in one fixed template. Its numbers are in `rules/template.toml`, and every kit rule
@@ -103,7 +132,7 @@ finger) is given in the cell source for now.
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `netlist.py`, `draw.py`, `floorplan.py`, `synth.py`, `views/` |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `netlist.py`, `fallback.py`, `draw.py`, `floorplan.py`, `synth.py`, `views/` |
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/` | committed views; each names its generator in its header |

@@ -11,9 +11,9 @@ shows its fix holds, or with the pending row that waits for it. A run named here
 | DR-4 a pair could not be both same-oriented and source-shared | `tests/test_draw.py::test_stick_pair_is_abba_sharing_the_source` checks the buffer's ABBA order and shared source from the stick order in its source; the solver's own test waits for `plan:placer` | shown for the given order; solver pending (step 3) |
 | DR-5 the NWell keep-out was 0.48 um short | `tests/test_draw.py::test_island_at_keepout_is_drawn`, `::test_island_inside_keepout_is_refused`, `::test_island_at_right_keepout_is_drawn_and_one_step_nearer_is_refused`, `tests/test_rules.py::test_keepout_is_nwell_spacing_plus_kit_overhang`, and the `abutment` check of `signoff run` with `sg13g2_fill_1`, `sg13g2_fill_2` and `sg13g2_inv_1` in `library.abuts` | shown |
 | DR-6 no device class for a PMOS on VDD | `plan:cell:stscl_rbias`, `plan:cell:stscl_s2c` | pending (steps 4 and 13) |
-| DR-7 the fallback comparison could not run without Hdl21 | `plan:netlist_fallback` | pending (step 2) |
+| DR-7 the fallback comparison could not run without Hdl21 | `tests/test_fallback.py` elaborates every cell in `cells/` on the fallback path and compares it device by device with the committed schematic in `spice/` (written by the Hdl21 path), with no Hdl21 interpreter needed; planted width, swapped-terminal and missing-device variants must fail the comparison; `isotail synth --netlist fallback` refuses a netlist that differs from the committed schematic (`tests/test_synth.py`) | shown |
 | DR-8 the replica loop's stability was unchecked | `isotail:spec:rbias_step` | pending (step 4) |
-| DR-9 the rule check would have failed on template numbers | `tests/test_rules.py::test_unknown_rule_fails` refuses a template number (`height`) in the kit table, and `rules/template.toml` holds the template apart; the check against the kit waits for `plan:rules_check` | shown for the split; kit check pending (step 2) |
+| DR-9 the rule check would have failed on template numbers | `rules/template.toml` holds the template apart from the kit table; `tests/test_rules.py::test_unknown_rule_fails` refuses a template number (`height`) in the kit table; `isotail rules --check` passes all 42 rules of `rules/sg13g2.toml` against the kit in `make test`, and `tests/test_rules_check.py` shows that it fails an unknown rule | shown |
 | DR-10 characterisation had no count budget | `plan:characterisation` | pending (step 5) |
 | DR-11 the steps were not three-hour units | the order of work is followed step by step; this step is step 1 | followed |
 | DR-12 faults rebuilt the whole library | `plan:fault:load_wells_merged`, `plan:fault:mux2_inputs_swapped`, `plan:fault:dff1_tail_cut` | pending (steps 6, 7 and 9) |
