@@ -77,28 +77,34 @@ def test_cell_on_fallback_matches_committed_schematic(cell, monkeypatch, tmp_pat
     assert compare_with_schematic(result.netlist, result.top, schematic(cell.stem)) == []
 
 
-@pytest.mark.parametrize(
-    "variant, expected",
-    [
-        ("fallback_stscl_buf_width", ["MB: W 900 nm in the netlist, 800 nm in the schematic"]),
-        (
-            "fallback_stscl_buf_swapped",
-            [
-                "MT: D VSS in the netlist, T in the schematic",
-                "MT: S T in the netlist, VSS in the schematic",
-            ],
-        ),
-        ("fallback_stscl_buf_missing", ["MLP: missing from the netlist"]),
-    ],
-)
-def test_planted_difference_is_seen(variant, expected):
-    cell = CASES / f"{variant}.py"
-    assert cell.read_text().startswith('"""Deliberate test variant of cells/stscl_buf.py')
+PLANTED = {
+    "width": (
+        "MB = LV_NMOS(IhpMosParams(w=PAIR_W,",
+        "MB = LV_NMOS(IhpMosParams(w=0.9,",
+        ["MB: W 900 nm in the netlist, 800 nm in the schematic"],
+    ),
+    "swapped": (
+        "(d=T, g=VBN, s=VSS, b=VSS)",
+        "(d=VSS, g=VBN, s=T, b=VSS)",
+        ["MT: D VSS in the netlist, T in the schematic", "MT: S T in the netlist, VSS in the schematic"],
+    ),
+    "missing": (
+        "    MLP = LV_PMOS(",
+        "    # MLP = LV_PMOS(",
+        ["MLP: missing from the netlist"],
+    ),
+}
+
+
+@pytest.mark.parametrize("variant", PLANTED)
+def test_planted_difference_is_seen(variant, tmp_path):
+    old, new, expected = PLANTED[variant]
+    source = (REPO_ROOT / "cells" / "stscl_buf.py").read_text()
+    assert source.count(old) == 1, old
+    cell = tmp_path / "stscl_buf.py"
+    cell.write_text(source.replace(old, new))
     result = elaborate(cell, path="fallback")
-    differences = compare_with_schematic(
-        result.netlist, result.top, schematic(), schematic_top="stscl_buf"
-    )
-    assert differences == expected
+    assert compare_with_schematic(result.netlist, result.top, schematic()) == expected
 
 
 def edited(old, new):

@@ -120,7 +120,8 @@ jumpers, so no cell needs a tap cell.
 (6.72 um by 7.56 um). The lower row holds the tail and the input pair in one strip and the Y_N load above
 them. The upper row holds the Y load, one NWell spacing above the lower island. The pair is two fingers per
 device in ABBA order sharing the source. The stick order (strip, column and source/drain side of each
-finger) is given in the cell source for now.
+finger) is given in the cell source for now. Its A_N pin pad lies under the lower VBN bar, where no router
+can reach it; this is listed in `signoff/pending` and must be mended when the placer redraws the cell.
 
 | device | size | reason |
 |---|---|---|
