@@ -126,7 +126,7 @@ can reach it; this is listed in `signoff/pending` and must be mended when the pl
 | device | size | reason |
 |---|---|---|
 | MA, MB (pair) | w = 0.8 um as 2 fingers of 0.4 um, l = 0.13 um | minimum length keeps the input capacitance that sets the delay at 1 nA small, and 0.4 um is the finger height that the lower row leaves between the tail track and the load island |
-| MT (tail) | w = 0.4 um, l = 1 um | a long channel keeps ISS steady as the pair's source moves, and its width matches the pair fingers so both share one strip |
+| MT (tail) | w = 0.4 um, l = 1 um | a channel longer than minimum lessens the change of ISS with the pair's source voltage, and its width matches the pair fingers so both share one strip; how closely the tail copies the reference current is the replica bias's task (spec row rbias_tail) |
 | MLN, MLP (loads) | w = 0.4 um, l = 0.5 um | the replica bias sets VBP so that a load drops VSW = 0.3 V at ISS = 1 nA whatever its size, so a small device keeps the island and its well capacitance small; 0.5 um rather than minimum length helps the loads match the replica |
 
 ## Repository
