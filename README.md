@@ -117,7 +117,7 @@ jumpers, so no cell needs a tap cell.
 ## The buffer
 
 `stscl_buf` (Y = A, Y_N = !A; the inverter is the same cell with its outputs swapped) is 14 sites wide
-(6.72 um by 7.56 um). The lower row holds the tail and the input pair in one strip and the Y_N load above
+(6.72 um by 7.56 um, as `isotail synth` reports it in `build/reports/stscl_buf.synth.md`). The lower row holds the tail and the input pair in one strip and the Y_N load above
 them. The upper row holds the Y load, one NWell spacing above the lower island. The pair is two fingers per
 device in ABBA order sharing the source. The stick order (strip, column and source/drain side of each
 finger) is given in the cell source for now. Its A_N pin pad lies under the lower VBN bar, where no router
