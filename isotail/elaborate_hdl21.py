@@ -13,8 +13,9 @@ import io
 from pathlib import Path
 
 
-# exit status when hdl21 or ihp_hdl21 will not import, for isotail to take its fallback
+# exit status and message when hdl21 or ihp_hdl21 will not import, for isotail to take its fallback
 UNAVAILABLE = 3
+UNAVAILABLE_MESSAGE = "cannot import hdl21 and ihp_hdl21"
 
 
 class ElaborationFailed(Exception):
@@ -56,7 +57,7 @@ def main(argv):
         import hdl21
         import ihp_hdl21.primitives
     except Exception as error:
-        message = f"cannot import hdl21 and ihp_hdl21: {type(error).__name__}: {error}"
+        message = f"{UNAVAILABLE_MESSAGE}: {type(error).__name__}: {error}"
         print(f"elaborate_hdl21: {message}", file=sys.stderr)
         return UNAVAILABLE
     try:

@@ -19,14 +19,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from isotail import fallback
+from isotail.elaborate_hdl21 import UNAVAILABLE, UNAVAILABLE_MESSAGE
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 HDL21_SCRIPT = Path(__file__).with_name("elaborate_hdl21.py")
 HDL21_TIMEOUT_S = 300
 
-# exit status and message of elaborate_hdl21.py when hdl21 or ihp_hdl21 will not import
-HDL21_UNAVAILABLE = 3
-HDL21_UNAVAILABLE_MESSAGE = "elaborate_hdl21: cannot import"
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("D", "G", "S", "B")
@@ -132,8 +130,8 @@ def elaborate_hdl21(cell_path, reason):
         raise ElaborationError(message) from None
     except OSError as error:
         raise Hdl21Unavailable(f"the Hdl21 interpreter {python} does not start: {error}") from None
-    unavailable = result.returncode == HDL21_UNAVAILABLE and result.stderr.startswith(
-        HDL21_UNAVAILABLE_MESSAGE
+    unavailable = result.returncode == UNAVAILABLE and result.stderr.startswith(
+        f"elaborate_hdl21: {UNAVAILABLE_MESSAGE}"
     )
     if unavailable:
         detail = result.stderr.strip().removeprefix("elaborate_hdl21: ")
