@@ -6,6 +6,7 @@ ISOTAIL := $(VENV)/bin/isotail
 STAGE := python3 .ci/stage.py
 CELLS := stscl_buf
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
+BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
 .PHONY: all setup cells rules signoff unit test views clean
 
@@ -44,6 +45,7 @@ test:
 # copy freshly built views over the committed ones, after a deliberate change
 views: cells
 	cp build/lef/*.lef lef/
+	cp build/spice/*.spice spice/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-"""STSCL buffer: NMOS pair on a tail source, PMOS loads with bulk tied to drain."""
+"""STSCL buffer: NMOS pair on a thick-oxide tail, PMOS loads with bulk tied to drain."""
 
 import hdl21 as h
-from ihp_hdl21.primitives import LV_NMOS, LV_PMOS, IhpMosParams
+from ihp_hdl21.primitives import HV_NMOS, LV_NMOS, LV_PMOS, IhpMosHvParams, IhpMosParams
 
 # W and L are in micrometres, the unit ihp-hdl21 takes.
 
@@ -11,21 +11,12 @@ PAIR_L = 0.13
 PAIR_NG = 2
 
 # tail
-TAIL_W = 0.4
+TAIL_W = 0.3
 TAIL_L = 1.0
-TAIL_NG = 1
 
 # loads
-LOAD_W = 0.4
-LOAD_L = 0.5
-LOAD_NG = 1
-
-STICK = {
-    "lower_nmos": ["MT.0:SD", "|", "MA.0:DS", "MB.0:SD", "MB.1:DS", "MA.1:SD"],
-    "lower_load": ["MLN.0:SD"],
-    "upper_load": ["MLP.0:SD"],
-    "upper_nmos": [],
-}
+LOAD_W = 0.15
+LOAD_L = 1.0
 
 
 @h.module
@@ -38,6 +29,6 @@ class stscl_buf:
 
     MA = LV_NMOS(IhpMosParams(w=PAIR_W, l=PAIR_L, ng=PAIR_NG))(d=Y_N, g=A, s=T, b=VSS)
     MB = LV_NMOS(IhpMosParams(w=PAIR_W, l=PAIR_L, ng=PAIR_NG))(d=Y, g=A_N, s=T, b=VSS)
-    MT = LV_NMOS(IhpMosParams(w=TAIL_W, l=TAIL_L, ng=TAIL_NG))(d=T, g=VBN, s=VSS, b=VSS)
-    MLN = LV_PMOS(IhpMosParams(w=LOAD_W, l=LOAD_L, ng=LOAD_NG))(d=Y_N, g=VBP, s=VDD, b=Y_N)
-    MLP = LV_PMOS(IhpMosParams(w=LOAD_W, l=LOAD_L, ng=LOAD_NG))(d=Y, g=VBP, s=VDD, b=Y)
+    MT = HV_NMOS(IhpMosHvParams(w=TAIL_W, l=TAIL_L))(d=T, g=VBN, s=VSS, b=VSS)
+    MLN = LV_PMOS(IhpMosParams(w=LOAD_W, l=LOAD_L))(d=Y_N, g=VBP, s=VDD, b=Y_N)
+    MLP = LV_PMOS(IhpMosParams(w=LOAD_W, l=LOAD_L))(d=Y, g=VBP, s=VDD, b=Y)

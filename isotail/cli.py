@@ -21,10 +21,15 @@ def main(argv=None) -> int:
     synth.add_argument("cell", type=Path)
     synth.add_argument("--out", type=Path, default=Path("build"))
     synth.add_argument("--netlist", choices=["auto", "hdl21", "fallback"], default="auto")
+    place = commands.add_parser("place", help="place netlists and report width, bound and solve time")
+    place.add_argument("netlists", nargs="+", type=Path, help="cell sources (.py) or SPICE files in the kit's form")
+    place.add_argument("--max-sites", type=int, default=None)
+    place.add_argument("--report", type=Path, help="write a Markdown table here")
     args = parser.parse_args(argv)
 
     if args.command == "synth":
-        from .netlist import ElaborationError, NetlistError
+        from .elaborate import ElaborationError
+        from .spice import NetlistError
         from .synth import SynthError, synth as run_synth
 
         try:
@@ -33,6 +38,27 @@ def main(argv=None) -> int:
             print(f"isotail synth: {error}", file=sys.stderr)
             return 1
         print(" ".join(f"{key}={value}" for key, value in report.items()))
+        return 0
+
+    if args.command == "place":
+        from .elaborate import ElaborationError
+        from .place import MAX_SITES
+        from .spice import NetlistError
+        from .synth import SynthError, budget, budget_report
+
+        try:
+            rows = budget(args.netlists, args.max_sites or MAX_SITES)
+        except (SynthError, NetlistError, ElaborationError) as error:
+            print(f"isotail place: {error}", file=sys.stderr)
+            return 1
+        for row in rows:
+            print(" ".join(f"{key}={value}" for key, value in row.items()))
+        if args.report:
+            args.report.parent.mkdir(parents=True, exist_ok=True)
+            command = "isotail place " + " ".join(str(p) for p in args.netlists)
+            if args.max_sites:
+                command += f" --max-sites {args.max_sites}"
+            args.report.write_text(budget_report(rows, command + f" --report {args.report}"))
         return 0
     return 2
 

@@ -1,9 +1,10 @@
-"""Layout drawing for STSCL cells with klayout.db, from the rule table and the template.
+"""Layout of a placed stick diagram with klayout.db, from the rule table and the template.
 
-Every shape is our own rectangle on the kit's layers; no kit PCell or kit cell is used. A cell is built from
-the template (rails, substrate ties, bias bars, boundary), device strips whose gate columns come from the stick
-order in the cell source, PMOS load islands with their own ntap, poly jumpers under the VDD rail and Metal1 and
-Metal2 wires. Each metal shape carries its net, so the LEF writer can sort pins from obstructions.
+The template comes first: rails, substrate ties, bias bars, the poly line that joins the VBN bars at the left
+edge and the jumper that joins the VBP bars at the right. Units are drawn into the NMOS strips and islands into
+the load strips, each shape on the kit's layers and with its net. The router then joins every net on poly,
+Metal1 and Metal2, notches are filled, and the drawing checks itself: spacing between nets, minimum areas and a
+Via1 window for every signal pin. No kit PCell or kit cell is used.
 """
 
 from __future__ import annotations
@@ -12,7 +13,10 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import route as routing
+from .frame import Frame
 from .rules import Rules, Template
+from .stick import BIAS, SUPPLIES, Island, Pitch, Stick, Unit
 
 LAYERS = {
     "Activ": (1, 0),
@@ -20,6 +24,7 @@ LAYERS = {
     "Cont": (6, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -30,13 +35,17 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+ROUTED_LAYERS = ("GatPoly", "Metal1", "Metal2")
+ROUTE_STEP = 65  # nm between routing levels
+ROUTE_ATTEMPTS = 12
+
 
 class DrawError(ValueError):
     pass
 
 
 class WidthError(DrawError):
-    """The cell is too narrow for its floorplan; a wider one may fit."""
+    """The cell is too narrow for what must be drawn; a wider one may fit."""
 
 
 @dataclass
@@ -54,38 +63,12 @@ class Box:
 
 
 @dataclass
-class Column:
-    """One gate finger of a strip, with the diffusion nets on its two sides."""
-
-    device: str
-    finger: int
-    left: str
-    right: str
-    gate: str
-    length: int
-    x0: int = 0
-
-    @property
-    def x1(self) -> int:
-        return self.x0 + self.length
-
-    @property
-    def centre(self) -> int:
-        return (self.x0 + self.x1) // 2
-
-
-@dataclass
-class Strip:
-    """A row of Activ pieces; each piece is a run of gate columns that share their diffusions."""
-
-    y0: int
-    width: int
-    pieces: list = field(default_factory=list)
-    contacts: dict = field(default_factory=dict)  # (piece, index) -> (x centre, net)
-
-    @property
-    def y1(self) -> int:
-        return self.y0 + self.width
+class Terminal:
+    net: str
+    layer: str
+    rect: tuple
+    name: str
+    row: int
 
 
 class CellDrawing:
@@ -98,6 +81,9 @@ class CellDrawing:
         self.height = template.nm("cell.height")
         self.boxes: list[Box] = []
         self.labels: list[tuple[str, str, int, int]] = []
+        self.gate_zones: list[tuple] = []
+        self.terminals: list[Terminal] = []
+        self.report: dict = {}
 
     # basic shapes
 
@@ -113,113 +99,13 @@ class CellDrawing:
         self.boxes.append(box)
         return box
 
-    def contact(self, x, y, net=None, m1=True):
-        """A contact centred at (x, y), with a Metal1 cover that has endcaps above and below."""
-        half = self.r("Cnt.a") // 2
-        self.add("Cont", x - half, y - half, x + half, y + half)
-        if m1:
-            end = self.r("M1.c1")
-            self.add("Metal1", x - half, y - half - end, x + half, y + half + end, net)
-
-    def via1(self, x, y, net, horizontal_m2=True, m2=True):
-        """A Via1 with Metal1 endcaps above and below and Metal2 endcaps along the Metal2 wire."""
-        half = self.r("V1.a") // 2
-        self.add("Via1", x - half, y - half, x + half, y + half)
-        side, end = self.r("V1.c"), self.r("V1.c1")
-        self.add("Metal1", x - half - side, y - half - end, x + half + side, y + half + end, net)
-        side, end = self.r("M2.c"), self.r("M2.c1")
-        if not m2:
-            return
-        if horizontal_m2:
-            self.add("Metal2", x - half - end, y - half - side, x + half + end, y + half + side, net)
-        else:
-            self.add("Metal2", x - half - side, y - half - end, x + half + side, y + half + end, net)
-
-    def wire(self, layer, width, x0, y0, x1, y1, net):
-        """A wire of the given width between two points on one axis, with square ends."""
-        half = width // 2
-        if y0 == y1:
-            self.add(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
-        elif x0 == x1:
-            self.add(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
-        else:
-            raise DrawError(f"{layer} wires run on one axis")
-
-    def m1_wire(self, x0, y0, x1, y1, net):
-        self.wire("Metal1", self.r("M1.a"), x0, y0, x1, y1, net)
-
-    def m2_wire(self, x0, y0, x1, y1, net):
-        self.wire("Metal2", self.r("M2.a"), x0, y0, x1, y1, net)
+    def add_rows(self, frame: Frame, row: int, layer, x0, y0, x1, y1, net=None) -> Box:
+        """A box given in row coordinates."""
+        a, b = frame.row_y(row, y0), frame.row_y(row, y1)
+        return self.add(layer, x0, min(a, b), x1, max(a, b), net)
 
     def label(self, layer, net, x, y):
         self.labels.append((layer, net, int(x), int(y)))
-
-    # template
-
-    def draw_template(self):
-        t = self.template
-        rail_half = t.nm("rails.height") // 2
-        width = self.width
-        self.add("prBoundary", 0, 0, width, self.height)
-
-        # supply rails and substrate ties
-        for y in t.nm("rails.vss_y"):
-            self.add("Metal1", 0, y - rail_half, width, y + rail_half, "VSS")
-            self.substrate_tie(y)
-        for y in t.nm("rails.vdd_y"):
-            self.add("Metal1", 0, y - rail_half, width, y + rail_half, "VDD")
-
-        # bias bars
-        bar_half = t.nm("bars.width") // 2
-        stack = t.nm("grid_stack.metal2_half") + self.r("M2.b")
-        rails = t.nm("rails.vss_y") + t.nm("rails.vdd_y")
-        for net, key in (("VBN", "bars.vbn_y"), ("VBP", "bars.vbp_y")):
-            for y in t.nm(key):
-                if any(abs(y - rail) - bar_half < stack for rail in rails):
-                    raise DrawError(f"{net} bar at {y} nm enters the grid stack band of a rail")
-                self.add("Metal2", 0, y - bar_half, width, y + bar_half, net)
-
-    def substrate_tie(self, y):
-        """P+ Activ under a VSS rail across the full width, contacted once a site."""
-        height = self.r("Cnt.a") + 2 * self.r("Cnt.c")
-        psd = height // 2 + self.r("pSD.c1")
-        psd = max(psd, (self.r("pSD.a") + 1) // 2)
-        # pSD reaches past the side edges so that the tie keeps pSD.c1 there, as a kit cell's does
-        self.add("Activ", 0, y - height // 2, self.width, y + height // 2)
-        over = self.r("pSD.c1")
-        self.add("pSD", -over, y - psd, self.width + over, y + psd)
-        site = self.template.nm("cell.site_width")
-        for i in range(self.sites):
-            self.contact(site // 2 + i * site, y, "VSS", m1=False)
-
-    # devices
-
-    def draw_strip(self, strip: Strip, gate_extension=None):
-        """Draw Activ, gates and diffusion contacts of an NMOS strip; gate ends are left to the caller."""
-        end = self.r("Cnt.c") + self.r("Cnt.a") + self.r("Cnt.f")
-        middle = 2 * self.r("Cnt.f") + self.r("Cnt.a")
-        if end < self.r("Act.c"):
-            raise DrawError("end diffusion is shorter than Act.c")
-        for p, (x_start, columns) in enumerate(strip.pieces):
-            x = x_start + end
-            for i, column in enumerate(columns):
-                if i:
-                    if columns[i - 1].right != column.left:
-                        raise DrawError(f"{column.device}.{column.finger} shares a diffusion with another net")
-                    x += middle
-                column.x0 = x
-                x += column.length
-            x_end = x + end
-            self.add("Activ", x_start, strip.y0, x_end, strip.y1)
-            nets = [columns[0].left] + [c.right for c in columns]
-            xs = [columns[0].x0 - self.r("Cnt.f") - self.r("Cnt.a") // 2]
-            xs += [c.x1 + self.r("Cnt.f") + self.r("Cnt.a") // 2 for c in columns]
-            for k, (xc, net) in enumerate(zip(xs, nets)):
-                strip.contacts[(p, k)] = (xc, net)
-                self.diffusion_contacts(xc, strip.y0, strip.y1, net)
-            extension = self.r("Gat.c") if gate_extension is None else gate_extension
-            for column in columns:
-                self.add("GatPoly", column.x0, strip.y0 - extension, column.x1, strip.y1 + extension)
 
     def contact_column(self, height):
         """Offset from the diffusion's lower edge and span of the contacts that a diffusion holds."""
@@ -232,93 +118,33 @@ class CellDrawing:
         offset = (height - span) // 2
         return offset - offset % self.r("grid"), span
 
-    def diffusion_contacts(self, x, y0, y1, net):
-        """As many contacts as the diffusion height holds, under one Metal1 stub."""
+    def diffusion_contacts(self, frame, row, x, y0, y1, net, name):
+        """As many contacts as the diffusion height holds, under one Metal1 stub, which becomes a terminal."""
         size, space = self.r("Cnt.a"), self.r("Cnt.b")
         offset, span = self.contact_column(y1 - y0)
         y = y0 + offset
         for _ in range((span + space) // (size + space)):
-            self.add("Cont", x - size // 2, y, x + size // 2, y + size)
+            self.add_rows(frame, row, "Cont", x - size // 2, y, x + size // 2, y + size)
             y += size + space
         end = self.r("M1.c1")
-        self.add("Metal1", x - size // 2, y0 + offset - end, x + size // 2, y0 + offset + span + end, net)
+        stub = self.add_rows(frame, row, "Metal1", x - size // 2, y0 + offset - end, x + size // 2,
+                             y0 + offset + span + end, net)
+        self.terminals.append(Terminal(net, "Metal1", (stub.x0, stub.y0, stub.x1, stub.y1), name, row))
 
-    def check_island(self, x0, x1):
-        """Refuse an island that comes nearer a cell edge than the template's keep-out."""
-        keepout = self.template.nm("wells.edge_keepout")
-        if x0 < keepout or self.width - x1 < keepout:
-            raise WidthError(
-                f"NWell island {x0 / 1000:.3f}..{x1 / 1000:.3f} um is nearer than "
-                f"{keepout / 1000:.2f} um to an edge of the {self.width / 1000:.2f} um cell"
-            )
+    def contact_centres(self, height) -> list:
+        offset, span = self.contact_column(height)
+        size, space = self.r("Cnt.a"), self.r("Cnt.b")
+        count = (span + space) // (size + space)
+        return [offset + size // 2 + i * (size + space) for i in range(count)]
 
-    def draw_island(self, x0, y_activ, width, length, source, drain, gate_y, net):
-        """A PMOS load with bulk and drain on net, in an NWell of its own with an ntap beside the drain.
+    # checks and output
 
-        gate_y is the centre of the gate contact, above or below the Activ. Returns the x centres of
-        source contact, gate and drain contact and ntap contact.
-        """
-        end = self.r("Cnt.c") + self.r("Cnt.a") + self.r("Cnt.f")
-        well_x0 = x0 - self.r("NW.c")
-        activ_x1 = x0 + 2 * end + length
-        tap_x0 = activ_x1 + max(self.r("Act.b"), self.r("pSD.c") + self.r("pSD.d1"))
-        tap_width = self.r("Cnt.a") + 2 * self.r("Cnt.c")
-        tap_length = max(tap_width, -(-round(self.rules["Act.d"] * 1e6) // width))
-        tap_length += (-tap_length) % (2 * self.r("grid"))
-        tap_x1 = tap_x0 + tap_length
-        well_x1 = tap_x1 + self.r("NW.e")
-        y0, y1 = y_activ, y_activ + width
-        well_y0, well_y1 = y0 - self.r("NW.c"), y1 + self.r("NW.c")
-        self.check_island(well_x0, well_x1)
-        if min(well_x1 - well_x0, well_y1 - well_y0) < self.r("NW.a"):
-            raise DrawError("NWell island narrower than NW.a")
-
-        self.add("NWell", well_x0, well_y0, well_x1, well_y1)
-        self.add("Activ", x0, y0, activ_x1, y1)
-        self.add("Activ", tap_x0, y0, tap_x1, y1)
-        self.add("pSD", x0 - self.r("pSD.c"), y0 - self.r("pSD.i"), activ_x1 + self.r("pSD.c"), y1 + self.r("pSD.i"))
-
-        # gate and its contact
-        gate_x0 = x0 + end
-        gate_x1 = gate_x0 + length
-        gate_x = (gate_x0 + gate_x1) // 2
-        half = self.r("Cnt.a") // 2
-        poly_half = half + self.r("Cnt.d")
-        if gate_y > y1:
-            if gate_y - half - y1 < self.r("Cnt.e"):
-                raise DrawError("gate contact too near the load's Activ")
-            poly = (y0 - self.r("Gat.c"), gate_y + poly_half)
-        else:
-            if y0 - (gate_y + half) < self.r("Cnt.e"):
-                raise DrawError("gate contact too near the load's Activ")
-            poly = (gate_y - poly_half, y1 + self.r("Gat.c"))
-        self.add("GatPoly", gate_x0, poly[0], gate_x1, poly[1])
-        if length < 2 * poly_half:
-            self.add("GatPoly", gate_x - poly_half, gate_y - poly_half, gate_x + poly_half, gate_y + poly_half)
-        self.contact(gate_x, gate_y, None, m1=False)
-
-        source_x = x0 + self.r("Cnt.c") + half
-        drain_x = gate_x1 + self.r("Cnt.f") + half
-        tap_x = (tap_x0 + tap_x1) // 2
-        tap_x -= tap_x % self.r("grid")
-        self.diffusion_contacts(source_x, y0, y1, source)
-        self.diffusion_contacts(drain_x, y0, y1, drain)
-        self.diffusion_contacts(tap_x, y0, y1, net)
-        return source_x, gate_x, drain_x, tap_x, (well_x0, well_y0, well_x1, well_y1)
-
-    def jumper(self, x, y_low, y_high, net):
-        """A poly strip under the VDD rail with a contact and a Metal1 pad at each end."""
-        half = self.r("Cnt.a") // 2 + self.r("Cnt.d")
-        self.add("GatPoly", x - half, y_low - half, x + half, y_high + half)
-        for y in (y_low, y_high):
-            self.contact(x, y, net)
-
-    def check_edges(self):
-        """Every shape but the rails, ties and bars keeps half its layer's spacing from both side edges."""
+    def check_edges(self, frame: Frame):
+        """Every shape but the rails, ties and boundary keeps half its layer's spacing from both side edges."""
         margins = {
-            "Metal1": self.r("M1.b") // 2, "Metal2": self.r("M2.b") // 2, "GatPoly": self.r("Gat.b") // 2,
+            "Metal1": self.r("M1.b") // 2, "Metal2": frame.bar_end, "GatPoly": self.r("Gat.b") // 2,
             "Activ": self.r("Act.b") // 2, "pSD": self.r("pSD.a") // 2, "Cont": 0, "Via1": 0,
-            "NWell": self.template.nm("wells.edge_keepout"), "prBoundary": 0,
+            "NWell": frame.island_keepout, "ThickGateOx": self.r("TGO.e") // 2, "prBoundary": 0,
         }
         for box in self.boxes:
             if box.x0 <= 0 and box.x1 >= self.width:
@@ -326,8 +152,6 @@ class CellDrawing:
             margin = margins[box.layer]
             if box.x0 < margin or box.x1 > self.width - margin:
                 raise WidthError(f"{box.layer} at {box.x0}..{box.x1} nm leaves the {self.width} nm cell")
-
-    # output
 
     def to_layout(self) -> db.Layout:
         layout = db.Layout()
@@ -337,8 +161,9 @@ class CellDrawing:
         regions: dict[str, db.Region] = {}
         for box in self.boxes:
             regions.setdefault(box.layer, db.Region()).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-        for name, region in regions.items():
-            cell.shapes(index[name]).insert(region.merged())
+        for name in LAYERS:
+            if name in regions:
+                cell.shapes(index[name]).insert(regions[name].merged())
         for layer, net, x, y in self.labels:
             cell.shapes(index[layer + ".text"]).insert(db.Text(net, db.Trans(x, y)))
         return layout
@@ -350,3 +175,512 @@ class CellDrawing:
                 key = box.net or ""
                 regions.setdefault(key, db.Region()).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
         return {net: region.merged() for net, region in regions.items()}
+
+
+@dataclass
+class Context:
+    drawing: CellDrawing
+    frame: Frame
+    pitch: Pitch
+    stick: Stick
+    placement: object
+    activ: dict = field(default_factory=dict)  # (row, unit) -> Activ box in row coordinates
+
+    def x(self, column: int) -> int:
+        return column * self.pitch.pitch
+
+
+# template
+
+def draw_template(ctx: Context):
+    d, frame = ctx.drawing, ctx.frame
+    t = d.template
+    width = d.width
+    d.add("prBoundary", 0, 0, width, d.height)
+
+    # supply rails and substrate ties
+    for y in t.nm("rails.vss_y"):
+        d.add("Metal1", 0, y - frame.rail_half, width, y + frame.rail_half, "VSS")
+        substrate_tie(d, frame, y)
+    for y in t.nm("rails.vdd_y"):
+        d.add("Metal1", 0, y - frame.rail_half, width, y + frame.rail_half, "VDD")
+    for y in t.nm("rails.vss_y") + t.nm("rails.vdd_y"):
+        net = "VDD" if y in t.nm("rails.vdd_y") else "VSS"
+        row = 0 if y < frame.row_height or net == "VDD" else 1
+        d.terminals.append(Terminal(net, "Metal1", (0, y - frame.rail_half, width, y + frame.rail_half),
+                                    f"{net} rail at {y / 1000:g}", row if net == "VSS" else -1))
+
+    # bias bars, short of both side edges
+    rails = t.nm("rails.vss_y") + t.nm("rails.vdd_y")
+    if 2 * frame.bar_end < d.r("M2.b"):
+        raise DrawError("bias bars of abutted cells would be nearer than M2.b")
+    for net, key in (("VBN", "bars.vbn_y"), ("VBP", "bars.vbp_y")):
+        for row, y in enumerate(t.nm(key)):
+            if any(abs(y - rail) - frame.bar_half < frame.stack_keepout for rail in rails):
+                raise DrawError(f"{net} bar at {y} nm enters the grid stack band of a rail")
+            box = d.add("Metal2", frame.bar_end, y - frame.bar_half, width - frame.bar_end, y + frame.bar_half, net)
+            d.terminals.append(Terminal(net, "Metal2", (box.x0, box.y0, box.x1, box.y1), f"{net} bar {row}", row))
+
+    # poly joins of the bias bars
+    bias_join(d, frame, frame.vbn_line, t.nm("bars.vbn_y"), "VBN")
+    bias_join(d, frame, width - frame.vbn_line, t.nm("bars.vbp_y"), "VBP")
+
+
+def bias_join(d: CellDrawing, frame: Frame, x: int, ys, net: str):
+    """A poly line between the two bars of a bias net, with a contact and a Via1 onto each bar."""
+    low, high = min(ys), max(ys)
+    half = d.r("Gat.a") // 2
+    pad = frame.line_pad
+    d.add("GatPoly", x - half, low, x + half, high, net)
+    contact = d.r("Cnt.a") // 2
+    via = d.r("V1.a") // 2
+    for y in (low, high):
+        d.add("GatPoly", x - pad, y - pad, x + pad, y + pad, net)
+        d.add("Cont", x - contact, y - contact, x + contact, y + contact)
+        cover = contact + d.r("M1.c1")
+        landing = via + d.r("V1.c1")
+        area = round(d.rules["M1.d"] * 1e6)
+        m1 = max(cover, landing, -(-int(area ** 0.5 + 0.999) // 2))
+        m1 += (-m1) % d.r("grid")
+        d.add("Metal1", x - m1, y - m1, x + m1, y + m1, net)
+        d.add("Via1", x - via, y - via, x + via, y + via)
+
+
+def substrate_tie(d: CellDrawing, frame: Frame, y):
+    """P+ Activ under a VSS rail across the full width, contacted once a site."""
+    over = d.r("pSD.c1")
+    d.add("Activ", 0, y - frame.tie_half, d.width, y + frame.tie_half)
+    d.add("pSD", -over, y - frame.tie_psd, d.width + over, y + frame.tie_psd)
+    site = frame.site
+    half = d.r("Cnt.a") // 2
+    for i in range(d.sites):
+        x = site // 2 + i * site
+        d.add("Cont", x - half, y - half, x + half, y + half)
+
+
+# units
+
+def draw_units(ctx: Context):
+    d, frame, pitch = ctx.drawing, ctx.frame, ctx.pitch
+    drawn_contacts = set()
+    tgo = {0: [], 1: []}
+    for unit in ctx.stick.units:
+        spot = ctx.placement.units[unit.name]
+        row = spot.row
+        variant = unit.variants[spot.variant]
+        left = ctx.x(spot.column)
+        right = ctx.x(spot.column + unit.span)
+        y0, y1 = frame.strip_bottom, frame.strip_bottom + unit.height
+        limit = frame.thick_top_limit if unit.oxide == "thick" else frame.thin_top_limit
+        if y1 > limit:
+            raise DrawError(f"{unit.name}: a finger of {unit.height} nm reaches above the NMOS strip")
+        activ = d.add_rows(frame, row, "Activ", left - pitch.end, y0, right + pitch.end, y1)
+        ctx.activ[(row, unit.name)] = (left - pitch.end, y0, right + pitch.end, y1)
+        for terminal in variant.terminals:
+            x = ctx.x(spot.column + terminal.offset)
+            if terminal.kind == "gate":
+                half = unit.length // 2
+                cap = d.r("Gat.c")
+                gate = d.add_rows(frame, row, "GatPoly", x - half, y0 - cap, x + half, y1 + cap, terminal.net)
+                d.gate_zones.append((terminal.net, (gate.x0, gate.y0, gate.x1, gate.y1)))
+                d.terminals.append(Terminal(terminal.net, "GatPoly", (gate.x0, gate.y0, gate.x1, gate.y1),
+                                            f"gate of {terminal.device} at {x / 1000:g}", row))
+            elif (row, x) not in drawn_contacts:
+                drawn_contacts.add((row, x))
+                d.diffusion_contacts(frame, row, x, y0, y1, terminal.net, f"{terminal.net} contact at {x / 1000:g}")
+        if unit.oxide == "thick":
+            tgo[row].append((activ.x0 - d.r("TGO.a"), y0 - d.r("TGO.c"), activ.x1 + d.r("TGO.a"), y1 + d.r("TGO.c")))
+
+    # one ThickGateOx over tails that lie nearer than TGO.e
+    for row, boxes in tgo.items():
+        boxes.sort()
+        merged = []
+        for box in boxes:
+            if merged and box[0] - merged[-1][2] < d.r("TGO.e"):
+                last = merged[-1]
+                merged[-1] = (last[0], min(last[1], box[1]), max(last[2], box[2]), max(last[3], box[3]))
+            else:
+                merged.append(box)
+        for x0, y0, x1, y1 in merged:
+            if x1 - x0 < d.r("TGO.f") or y1 - y0 < d.r("TGO.f"):
+                raise DrawError("ThickGateOx narrower than TGO.f")
+            d.add_rows(frame, row, "ThickGateOx", x0, y0, x1, y1)
+
+
+# islands
+
+def draw_islands(ctx: Context):
+    d, frame, pitch = ctx.drawing, ctx.frame, ctx.pitch
+    r = d.r
+    for isl in ctx.stick.islands:
+        spot = ctx.placement.islands[isl.name]
+        row = spot.row
+        terminals = isl.variants[spot.variant]
+        xs = {t.kind if t.kind != "diffusion" else t.net: ctx.x(spot.column + t.offset) for t in terminals}
+        diffusions = [t for t in terminals if t.kind == "diffusion"]
+        tap = next(t for t in terminals if t.kind == "tap")
+        gate = next(t for t in terminals if t.kind == "gate")
+        gate_x = ctx.x(spot.column + gate.offset)
+        tap_x = ctx.x(spot.column + tap.offset)
+        left_x = min(ctx.x(spot.column + t.offset) for t in diffusions)
+        right_x = max(ctx.x(spot.column + t.offset) for t in diffusions)
+        pad_top, pad_bottom = frame.pad_top, frame.pad_bottom
+        end = pitch.end
+        half_length = isl.length // 2
+
+        # P+ Activ, narrowed to the device width between the contact pads
+        if isl.width < pitch.contact_pad:
+            neck = (frame.neck_centre - isl.width // 2, frame.neck_centre - isl.width // 2 + isl.width)
+            d.add_rows(frame, row, "Activ", left_x - end, pad_bottom, left_x + end, pad_top)
+            d.add_rows(frame, row, "Activ", right_x - end, pad_bottom, right_x + end, pad_top)
+            d.add_rows(frame, row, "Activ", left_x + end, neck[0], right_x - end, neck[1])
+            channel = neck
+            if gate_x - half_length - (left_x + end) < r("Gat.d"):
+                raise DrawError(f"{isl.name}: the gate comes nearer than Gat.d to a contact pad")
+        else:
+            channel = (pad_top - isl.width, pad_top)
+            d.add_rows(frame, row, "Activ", left_x - end, channel[0], right_x + end, channel[1])
+        p_low = min(channel[0], pad_bottom)
+
+        # ntap on the bulk net
+        tap_length = pitch.tap_length()
+        if tap_x > right_x:
+            tap_box = (tap_x - end, tap_x - end + tap_length)
+        else:
+            tap_box = (tap_x + end - tap_length, tap_x + end)
+        d.add_rows(frame, row, "Activ", tap_box[0], pad_bottom, tap_box[1], pad_top)
+
+        # gate
+        cap = r("Gat.c")
+        poly = d.add_rows(frame, row, "GatPoly", gate_x - half_length, channel[0] - cap, gate_x + half_length,
+                          channel[1] + cap, isl.gate)
+        d.gate_zones.append((isl.gate, (poly.x0, poly.y0, poly.x1, poly.y1)))
+        d.terminals.append(Terminal(isl.gate, "GatPoly", (poly.x0, poly.y0, poly.x1, poly.y1),
+                                    f"gate of {isl.name}", row))
+
+        # implant and well
+        psd_x0 = min(left_x - end - r("pSD.c"), gate_x - half_length - r("pSD.i"))
+        psd_x1 = max(right_x + end + r("pSD.c"), gate_x + half_length + r("pSD.i"))
+        psd_y0 = min(p_low - r("pSD.c"), channel[0] - r("pSD.i"))
+        psd_y1 = max(pad_top + r("pSD.c"), channel[1] + r("pSD.i"))
+        if tap_box[0] - psd_x1 < r("pSD.d1") and psd_x0 - tap_box[1] < r("pSD.d1"):
+            raise DrawError(f"{isl.name}: pSD comes nearer than pSD.d1 to the ntap")
+        d.add_rows(frame, row, "pSD", psd_x0, psd_y0, psd_x1, psd_y1)
+        well_x0 = min(left_x - end - r("NW.c"), tap_box[0] - r("NW.e"))
+        well_x1 = max(right_x + end + r("NW.c"), tap_box[1] + r("NW.e"))
+        well_y0 = min(p_low - r("NW.c"), pad_bottom - r("NW.e"))
+        well_y1 = pad_top + r("NW.c")
+        if well_x0 < frame.island_keepout or d.width - well_x1 < frame.island_keepout:
+            raise WidthError(f"NWell island of {isl.name} is nearer than the keep-out to an edge")
+        d.add_rows(frame, row, "NWell", well_x0, well_y0, well_x1, well_y1)
+
+        # contacts
+        for terminal in diffusions:
+            x = ctx.x(spot.column + terminal.offset)
+            d.diffusion_contacts(frame, row, x, pad_bottom, pad_top, terminal.net, f"{terminal.net} of {isl.name}")
+        d.diffusion_contacts(frame, row, tap_x, pad_bottom, pad_top, tap.net, f"ntap of {isl.name}")
+        del xs
+
+
+def check_wells(ctx: Context):
+    """NMOS Activ keeps NW.d (NW.d1 under ThickGateOx) from every island."""
+    d, frame = ctx.drawing, ctx.frame
+    wells = [b for b in d.boxes if b.layer == "NWell"]
+    for unit in ctx.stick.units:
+        spot = ctx.placement.units[unit.name]
+        x0, y0, x1, y1 = ctx.activ[(spot.row, unit.name)]
+        a, b = frame.row_y(spot.row, y0), frame.row_y(spot.row, y1)
+        activ = routing.Rect("Activ", x0, min(a, b), x1, max(a, b))
+        space = d.r("NW.d1") if unit.oxide == "thick" else d.r("NW.d")
+        for well in wells:
+            if routing.distance_squared(activ, well) < space * space:
+                raise DrawError(f"{unit.name} comes nearer than {space} nm to an NWell island")
+
+
+# routing
+
+def route_levels(ctx: Context) -> list:
+    frame, d = ctx.frame, ctx.drawing
+    r = d.r
+    tallest = max((u.height for u in ctx.stick.units), default=0)
+    anchor = frame.strip_bottom + tallest + r("Cnt.e") + r("Cnt.a") // 2
+    lower = {0, frame.row_height, frame.tail_contact, frame.vbn_bar, frame.vbp_bar, frame.load_contact,
+             (frame.pad_top + frame.pad_bottom) // 2, frame.tie_half + r("Gat.d") + r("Gat.a") // 2}
+    for unit in ctx.stick.units:
+        for centre in d.contact_centres(unit.height):
+            lower.add(frame.strip_bottom + centre)
+    y = anchor
+    while y > frame.rail_half:
+        lower.add(y)
+        y -= ROUTE_STEP
+    y = anchor
+    while y <= frame.row_height:
+        lower.add(y)
+        y += ROUTE_STEP
+    return sorted(lower | {frame.height - y for y in lower})
+
+
+def metal2_zones(ctx: Context):
+    frame, width = ctx.frame, ctx.drawing.width
+    low, high = frame.band
+    bands = [(0, low, width, high), (0, frame.height - high, width, frame.height - low)]
+    reach = ctx.drawing.r("M2.c1")
+    bars = {}
+    for net, ys in (("VBN", (frame.vbn_bar, frame.height - frame.vbn_bar)),
+                    ("VBP", (frame.vbp_bar, frame.height - frame.vbp_bar))):
+        bars[net] = [(frame.bar_end, y - frame.bar_half - reach, width - frame.bar_end, y + frame.bar_half + reach)
+                     for y in ys]
+
+    def zones(net):
+        return bands + bars.get(net, [])
+
+    return zones
+
+
+def connections(ctx: Context) -> list:
+    """Groups of terminals to join, supplies and bias first, as (net, [terminals])."""
+    terminals = ctx.drawing.terminals
+    by_net = {}
+    for terminal in terminals:
+        by_net.setdefault(terminal.net, []).append(terminal)
+    jobs = []
+    for net in SUPPLIES + BIAS:
+        items = by_net.pop(net, [])
+        anchors = [t for t in items if t.layer != "Metal1" or "rail" in t.name] if net in SUPPLIES else \
+            [t for t in items if "bar" in t.name]
+        others = [t for t in items if t not in anchors]
+        for terminal in others:
+            near = [a for a in anchors if a.row in (terminal.row, -1)]
+            if not near:
+                raise DrawError(f"{terminal.name} on {net} has nothing of its net in its row to join")
+            jobs.append((net, [terminal, near[0]]))
+    signals = []
+    for net, items in by_net.items():
+        if len(items) < 2:
+            if net in ctx.stick.ports:
+                continue
+            raise DrawError(f"net {net} has only {items[0].name}")
+        xs = [t.rect[0] for t in items] + [t.rect[2] for t in items]
+        ys = [t.rect[1] for t in items] + [t.rect[3] for t in items]
+        signals.append((max(xs) - min(xs) + max(ys) - min(ys), net, items))
+    signals.sort(key=lambda item: (item[0], item[1]))
+    return jobs, [(net, items) for _, net, items in signals]
+
+
+def route_cell(ctx: Context):
+    d = ctx.drawing
+    columns = [c * ctx.pitch.pitch for c in range(d.width // ctx.pitch.pitch + 1)]
+    levels = route_levels(ctx)
+    fixed, signals = connections(ctx)
+    order = [net for net, _ in signals]
+    items = dict(signals)
+    last = None
+    for attempt in range(ROUTE_ATTEMPTS):
+        router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx))
+        try:
+            for net, terminals in fixed:
+                router.route(net, [as_route_terminal(t) for t in terminals])
+            for net in order:
+                router.route(net, [as_route_terminal(t) for t in items[net]])
+        except routing.RouteError as error:
+            last = error
+            failed = str(error).split(":")[0]
+            if failed in order and order.index(failed) > 0:
+                order.remove(failed)
+                order.insert(0, failed)
+                continue
+            break
+        for rect in router.added:
+            d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
+        d.report["route_attempts"] = attempt + 1
+        return router
+    raise DrawError(f"routing failed: {last}")
+
+
+def as_route_terminal(t: Terminal) -> routing.Terminal:
+    return routing.Terminal(t.net, t.layer, routing.Rect(t.layer, *t.rect, t.net), t.name)
+
+
+# notches, checks and pin windows
+
+SPACE_RULES = {"GatPoly": "Gat.b", "Metal1": "M1.b", "Metal2": "M2.b"}
+WIDTH_RULES = {"GatPoly": "Gat.a", "Metal1": "M1.a", "Metal2": "M2.a"}
+AREA_RULES = {"GatPoly": "Gat.e", "Metal1": "M1.d", "Metal2": "M2.d"}
+
+
+def boxes_of(region: db.Region) -> list:
+    boxes = []
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids():
+            box = piece.bbox()
+            if piece.area() != box.area():
+                raise DrawError(f"a non-rectangular piece {piece} was drawn")
+            boxes.append(box)
+    return boxes
+
+
+def fill_notches(d: CellDrawing):
+    """Close every gap narrower than the spacing rule between shapes of one net on a routed layer."""
+    kept = [b for b in d.boxes if b.layer not in ROUTED_LAYERS]
+    for layer in ROUTED_LAYERS:
+        half = -(-d.r(SPACE_RULES[layer]) // 2)
+        for net, region in sorted(d.net_regions(layer).items()):
+            closed = region.sized(half, 2).sized(-half, 2).merged() if net else region
+            for box in boxes_of(closed):
+                kept.append(Box(layer, box.left, box.bottom, box.right, box.top, net or None))
+    d.boxes = kept
+
+
+def self_check(d: CellDrawing) -> list:
+    """Spacing, width and area faults of the routed layers and the cut layers, as text."""
+    faults = []
+    for layer in ROUTED_LAYERS:
+        space, width = d.r(SPACE_RULES[layer]), d.r(WIDTH_RULES[layer])
+        area = round(d.rules[AREA_RULES[layer]] * 1e6)
+        regions = d.net_regions(layer)
+        nets = sorted(regions)
+        for net in nets:
+            region = regions[net]
+            for pair in region.width_check(width).each():
+                faults.append(f"{layer} of {net or 'no net'} narrower than {width} nm at {pair.first.p1}")
+            for pair in region.space_check(space).each():
+                faults.append(f"{layer} of {net or 'no net'} has a gap under {space} nm at {pair.first.p1}")
+            for polygon in region.each():
+                if polygon.area() < area:
+                    faults.append(f"{layer} of {net or 'no net'} smaller than {area} nm2 at {polygon.bbox()}")
+        for i, a in enumerate(nets):
+            for b in nets[i + 1:]:
+                for pair in regions[a].separation_check(regions[b], space).each():
+                    faults.append(f"{layer} of {a} and {b} nearer than {space} nm at {pair.first.p1}")
+    for layer, rule in (("Cont", "Cnt.b"), ("Via1", "V1.b")):
+        region = db.Region()
+        for box in d.boxes:
+            if box.layer == layer:
+                region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        for pair in region.merged().space_check(d.r(rule)).each():
+            faults.append(f"{layer} cuts nearer than {d.r(rule)} nm at {pair.first.p1}")
+    return faults
+
+
+def via_landings(d: CellDrawing, metal1: db.Region) -> db.Region:
+    """Via1 centres whose Metal1 landing, in either orientation, lies inside metal1."""
+    end = d.r("V1.a") // 2 + d.r("V1.c1") - 1
+    side = d.r("V1.a") // 2 + d.r("V1.c") - 1
+    return metal1.sized(-end, -side, 2) | metal1.sized(-side, -end, 2)
+
+
+def metal2_windows(d: CellDrawing, net: str) -> db.Region:
+    """Via1 centres at which a Metal2 piece of the least area, in either orientation, keeps M2.b from every
+    Metal2 of another net."""
+    foreign = db.Region()
+    for other, region in d.net_regions("Metal2").items():
+        if other != net:
+            foreign += region
+    free = db.Region(db.Box(0, 0, d.width, d.height)) - foreign.sized(d.r("M2.b"), 2)
+    side = d.r("V1.a") // 2 + d.r("M2.c")
+    end = d.r("V1.a") // 2 + d.r("M2.c1")
+    area = round(d.rules["M2.d"] * 1e6)
+    length = -(-area // (2 * side))
+    length += length % 2
+    half = length // 2
+    upright = free.sized(-(side - 1), -(half - 1), 2).sized(0, half - end, 2)
+    lying = free.sized(-(half - 1), -(side - 1), 2).sized(half - end, 0, 2)
+    return upright | lying
+
+
+def pin_window(d: CellDrawing, net: str) -> db.Region:
+    metal1 = d.net_regions("Metal1").get(net, db.Region())
+    return via_landings(d, metal1) & metal2_windows(d, net)
+
+
+def require_window(d: CellDrawing, net: str) -> db.Region:
+    window = pin_window(d, net)
+    if window.is_empty():
+        raise DrawError(f"pin {net} has no Via1 window: no Via1 landing on its Metal1 leaves room for a "
+                        "Metal2 piece of the least area clear of other nets' Metal2")
+    return window
+
+
+def add_pin_spur(d: CellDrawing, router: routing.Router, net: str) -> bool:
+    """Extend a pin's net on poly and Metal1 to a point with a Via1 window; False where none is reachable."""
+    windows = metal2_windows(d, net)
+    landing = d.r("V1.a") // 2 + d.r("V1.c1")
+    targets = set()
+    for c, x in enumerate(router.columns):
+        for l, y in enumerate(router.levels):
+            if not windows.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty():
+                pad = routing.Rect("Metal1", x - landing, y - landing, x + landing, y + landing, net)
+                if router.legal(pad):
+                    targets.add(("Metal1", c, l))
+    if not targets:
+        return False
+    sources = set()
+    for rect in list(router.index["Metal1"].near(0, 0, d.width, d.height)) + \
+            list(router.index["GatPoly"].near(0, 0, d.width, d.height)):
+        if rect.net != net:
+            continue
+        for c, x in enumerate(router.columns):
+            if rect.x0 <= x <= rect.x1:
+                for l, y in enumerate(router.levels):
+                    if rect.y0 <= y <= rect.y1:
+                        sources.add((rect.layer, c, l))
+    found = router.search(net, sources, targets, layers=(routing.POLY, routing.M1))
+    if found is None:
+        return False
+    _, path = found
+    end = path[-1][0] if path else next(iter(sources & targets))
+    x, y = router.point(end)
+    shapes = [rect for _, step in path for rect in step]
+    shapes.append(routing.Rect("Metal1", x - landing, y - landing, x + landing, y + landing, net))
+    router.commit(shapes)
+    for rect in shapes:
+        d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
+    return True
+
+
+def label_point(region: db.Region):
+    for polygon in region.each():
+        box = polygon.bbox()
+        centre = box.center()
+        if polygon.inside(centre):
+            return centre.x, centre.y
+        return polygon.bbox().left + 1, polygon.bbox().bottom + 1
+    return None
+
+
+def place_labels(d: CellDrawing, stick: Stick, frame: Frame, windows: dict):
+    for net, region in windows.items():
+        point = label_point(region)
+        d.label("Metal1", net, *point)
+    t = d.template
+    d.label("Metal1", "VDD", d.width // 2, t.nm("rails.vdd_y")[0])
+    for y in t.nm("rails.vss_y"):
+        d.label("Metal1", "VSS", d.width // 2, y)
+    d.label("Metal2", "VBN", d.width // 2, t.nm("bars.vbn_y")[0])
+    d.label("Metal2", "VBP", d.width // 2, t.nm("bars.vbp_y")[0])
+
+
+def draw(stick: Stick, placement, rules: Rules, template: Template, frame: Frame, pitch: Pitch) -> CellDrawing:
+    d = CellDrawing(stick.cell, placement.sites, rules, template)
+    ctx = Context(d, frame, pitch, stick, placement)
+    draw_template(ctx)
+    draw_units(ctx)
+    draw_islands(ctx)
+    check_wells(ctx)
+    router = route_cell(ctx)
+
+    for net in stick.pins:
+        if pin_window(d, net).is_empty() and not add_pin_spur(d, router, net):
+            raise DrawError(f"pin {net} has no Via1 window and none can be reached on poly and Metal1")
+    fill_notches(d)
+    faults = self_check(d)
+    if faults:
+        shown = "; ".join(faults[:6])
+        more = f" and {len(faults) - 6} more" if len(faults) > 6 else ""
+        raise DrawError(f"the drawing breaks its own checks: {shown}{more}")
+    windows = {net: require_window(d, net) for net in stick.pins}
+    place_labels(d, stick, frame, windows)
+    d.check_edges(frame)
+    d.report["metal1_levels"] = len({(b.y0 + b.y1) // 2 for b in router.added
+                                     if b.layer == "Metal1" and b.x1 - b.x0 > b.y1 - b.y0})
+    return d

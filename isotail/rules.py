@@ -18,10 +18,11 @@ TEMPLATE = ROOT / "rules" / "template.toml"
 
 RULE_NAMES = (
     "grid",
-    "NW.a", "NW.b1", "NW.c", "NW.d", "NW.e", "NW.f",
+    "NW.a", "NW.b1", "NW.c", "NW.d", "NW.d1", "NW.e", "NW.f",
     "Act.a", "Act.b", "Act.c", "Act.d",
-    "Gat.a", "Gat.b", "Gat.c", "Gat.d",
-    "pSD.a", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",
+    "TGO.a", "TGO.b", "TGO.c", "TGO.d", "TGO.e", "TGO.f",
+    "Gat.a", "Gat.a3", "Gat.b", "Gat.b1", "Gat.c", "Gat.d", "Gat.e",
+    "pSD.a", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.j1", "pSD.k",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
@@ -42,14 +43,32 @@ class RuleError(ValueError):
     pass
 
 
-def _read_toml(path: Path, what: str) -> dict:
+def _read_toml(path: Path, what: str, parse_float=float) -> dict:
     path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{what} not found: {path}")
+    if not path.exists():
+        raise RuleError(f"{what} {path} is missing")
     try:
-        return tomllib.loads(path.read_text())
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"{what} {path} is unreadable: {error}") from None
+    try:
+        return tomllib.loads(text, parse_float=parse_float)
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def read_rule_table(path: Path = RULE_TABLE, parse_float=float) -> dict:
+    """The [rules] table after the checks that every reader of the table needs; its values are not checked."""
+    data = _read_toml(path, "rule table", parse_float)
+    table = data.get("rules")
+    if not isinstance(table, dict):
+        raise RuleError(f"rule table {path} has no [rules] section")
+    others = sorted(set(data) - {"rules"})
+    if others:
+        raise RuleError(f"rule table {path} has an unknown section {others[0]!r}")
+    if not table:
+        raise RuleError(f"rule table {path} has an empty [rules] section")
+    return table
 
 
 def _number(value, where: str) -> float:
@@ -74,13 +93,7 @@ class Rules:
 
 
 def load_rules(path: Path = RULE_TABLE) -> Rules:
-    data = _read_toml(path, "rule table")
-    unknown_sections = sorted(set(data) - {"rules"})
-    if unknown_sections:
-        raise RuleError(f"rule table {path}: unknown section {unknown_sections[0]!r}")
-    table = data.get("rules")
-    if not isinstance(table, dict):
-        raise RuleError(f"rule table {path}: no [rules] section")
+    table = read_rule_table(path)
     values = {}
     for name, value in table.items():
         if name not in RULE_NAMES:

@@ -8,16 +8,16 @@ number are read too, and a literal that differs from the values file fails the r
 from __future__ import annotations
 
 import argparse
+import bisect
 import json
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from .rules import RULE_TABLE
+from .rules import RULE_TABLE, RuleError, read_rule_table
 
 KIT = "ihp-sg13g2"
 DRC_DIR = Path("libs.tech/klayout/tech/drc")
@@ -58,6 +58,10 @@ INCLUDE = re.compile(r"^#\s*%include\s+(\S+)\s*$", re.M)
 STATED = re.compile(r"=\s*(\d+(?:\.\d+)?)\s*$")
 CODE_NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)\.(um2|um|nm)\b")
 NAME = re.compile(r"\b([A-Za-z_]\w*)\b")
+DEFINITION = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(?![=>~])(.*)$")
+
+# steps of derivation followed back from an output block; the extra deck's longest chain has six
+CHAIN_DEPTH = 16
 
 
 class RuleCheckError(Exception):
@@ -179,21 +183,10 @@ def _table_problem(value) -> str:
 
 
 def read_table(path: Path) -> dict:
-    path = Path(path)
-    text = _read_text(path, "rule table")
     try:
-        data = tomllib.loads(text, parse_float=Decimal)
-    except tomllib.TOMLDecodeError as error:
-        raise RuleCheckError(f"rule table {path} is not valid TOML: {error}") from None
-    rules = data.get("rules")
-    if not isinstance(rules, dict):
-        raise RuleCheckError(f"rule table {path} has no [rules] section")
-    others = sorted(set(data) - {"rules"})
-    if others:
-        raise RuleCheckError(f"rule table {path} has an unknown section {others[0]!r}")
-    if not rules:
-        raise RuleCheckError(f"rule table {path} has an empty [rules] section")
-    return rules
+        return read_rule_table(path, parse_float=Decimal)
+    except RuleError as error:
+        raise RuleCheckError(str(error)) from None
 
 
 def _read_values(path: Path, shown: str) -> dict:
@@ -216,24 +209,52 @@ def _code_numbers(text: str) -> list:
     return numbers
 
 
-def _literal_numbers(lines: list, index: int) -> list:
-    """Numbers of the code block that ends at an output line; a block without any is followed one step into the
-    layers it names, since the extra deck derives many layers once and only copies them in the block."""
+def _definitions(lines: list) -> dict:
+    """For each assigned name, the indices of the lines that assign it, in order."""
+    found = {}
+    for index, line in enumerate(lines):
+        match = DEFINITION.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(index)
+    return found
+
+
+def _definition_above(definitions: dict, name: str, end: int):
+    """The index of the last line above line end that assigns the name, or None."""
+    indices = definitions.get(name, [])
+    position = bisect.bisect_left(indices, end)
+    return indices[position - 1] if position else None
+
+
+def _literal_numbers(lines: list, definitions: dict, index: int) -> list:
+    """Numbers of the code block that ends at an output line.
+
+    The extra deck derives many layers ahead of their blocks, often in chains of steps, and the block only copies
+    the result. A block without a number is therefore followed back through the definitions of the names it uses,
+    one step at a time, and the numbers of the first step that holds any are taken. Each name resolves to its last
+    assignment above the line that uses it, so a chain only runs upwards and cannot loop.
+    """
     start = index
     while start > 0 and not lines[start].lstrip().startswith("->") and lines[start - 1].strip():
         start -= 1
     block = "\n".join(lines[start:index + 1])
     block = block[:block.rfind(".output(")]
     numbers = _code_numbers(block)
-    if numbers:
-        return numbers
-    for name in dict.fromkeys(NAME.findall(block)):
-        definition = re.compile(rf"^\s*{re.escape(name)}\s*=(?!=)(.*)$")
-        for line in reversed(lines[:start]):
-            match = definition.match(line)
-            if match:
-                numbers += _code_numbers(match.group(1))
-                break
+    uses = [(name, start) for name in dict.fromkeys(NAME.findall(block))]
+    followed = set()
+    for _ in range(CHAIN_DEPTH):
+        if numbers or not uses:
+            break
+        next_uses = []
+        for name, end in uses:
+            line = _definition_above(definitions, name, end)
+            if line is None or line in followed:
+                continue
+            followed.add(line)
+            code = DEFINITION.match(lines[line]).group(2)
+            numbers += _code_numbers(code)
+            next_uses += [(used, line) for used in dict.fromkeys(NAME.findall(code))]
+        uses = next_uses
     return numbers
 
 
@@ -242,6 +263,7 @@ def _read_deck(drc_dir: Path, relative: str, what: str) -> Deck:
     lines = ["#" if line.lstrip().startswith("#") else line
              for line in _read_text(drc_dir / relative, what).splitlines()]
     text = "\n".join(lines)
+    definitions = _definitions(lines)
     outputs, literals = set(), {}
     for match in OUTPUT.finditer(text):
         name = match.group(1) if match.group(1) is not None else match.group(2)
@@ -252,7 +274,8 @@ def _read_deck(drc_dir: Path, relative: str, what: str) -> Deck:
         stated = STATED.search(message)
         if stated:
             index = text.count("\n", 0, match.start())
-            literals.setdefault(name, []).append(Literal(Decimal(stated.group(1)), _literal_numbers(lines, index)))
+            numbers = _literal_numbers(lines, definitions, index)
+            literals.setdefault(name, []).append(Literal(Decimal(stated.group(1)), numbers))
     return Deck(relative, text, set(READ.findall(text)), outputs, literals)
 
 

@@ -1,41 +1,28 @@
-"""isotail synth: from a cell source to GDS, schematic and LEF."""
+"""isotail synth: from a cell source to GDS, schematic, LEF and a synthesis report."""
 
 from __future__ import annotations
 
-import ast
 import time
 from pathlib import Path
 
-from . import netlist as netlists
-from .draw import CellDrawing, DrawError, WidthError
-from .floorplan import FLOORPLANS
+import klayout.db as db
+
+from . import frame as frames
+from . import place as placer
+from . import spice
+from . import stick as sticks
+from .draw import DrawError, draw
+from .elaborate import elaborate
+from .place import PlaceError
 from .rules import ROOT, load_rules, load_template
+from .stick import StickError
 from .views.lef import cell_lef, site_lef
 
 GENERATOR = "isotail synth"
-MAX_SITES = 64
 
 
 class SynthError(RuntimeError):
     pass
-
-
-def read_stick(cell_path: Path) -> dict:
-    """The STICK table of a cell source, read as a literal so that no netlist library is needed."""
-    tree = ast.parse(Path(cell_path).read_text(), str(cell_path))
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and any(getattr(t, "id", None) == "STICK" for t in node.targets):
-            try:
-                stick = ast.literal_eval(node.value)
-            except ValueError:
-                raise SynthError(f"{cell_path}: STICK is not a literal table") from None
-            if not isinstance(stick, dict) or not all(
-                isinstance(k, str) and isinstance(v, list) and all(isinstance(e, str) for e in v)
-                for k, v in stick.items()
-            ):
-                raise SynthError(f"{cell_path}: STICK must map strip names to lists of entries")
-            return stick
-    raise SynthError(f"{cell_path}: no STICK table")
 
 
 def port_directions(ports: list[str], outputs: set[str]) -> dict:
@@ -52,23 +39,78 @@ def port_directions(ports: list[str], outputs: set[str]) -> dict:
     return result
 
 
-def draw_cell(name: str, devices: dict, stick: dict, rules=None, template=None) -> CellDrawing:
-    """Draw the cell in the narrowest whole number of sites that its floorplan fits."""
+def outputs_of(ports) -> set:
+    return {p for p in ports if p.startswith("Y") or p.startswith("Q")}
+
+
+def write_gds(layout: db.Layout, path: Path):
+    # no timestamps, so that one source always gives the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+def build_stick(name: str, netlist, rules=None, template=None) -> sticks.Stick:
     rules = rules or load_rules()
     template = template or load_template()
-    if name not in FLOORPLANS:
-        raise SynthError(f"no floorplan for {name}")
-    last = None
-    for sites in range(1, MAX_SITES + 1):
-        drawing = CellDrawing(name, sites, rules, template)
-        try:
-            FLOORPLANS[name](drawing, devices, stick)
-            drawing.check_edges()
-        except WidthError as error:
-            last = error
-            continue
-        return drawing
-    raise SynthError(f"{name} does not fit in {MAX_SITES} sites: {last}")
+    circuit = spice.top_circuit(netlist, name)
+    ports = [circuit.pin_by_id(i).name() for i in range(circuit.pin_count())]
+    try:
+        return sticks.build(name, ports, spice.devices(netlist, name), rules, template)
+    except StickError as error:
+        raise SynthError(f"{name}: {error}") from None
+
+
+def plan(name: str, netlist, max_sites: int = placer.MAX_SITES, rules=None, template=None, **limits):
+    """Stick diagram and placement of a netlist."""
+    rules = rules or load_rules()
+    template = template or load_template()
+    stick = build_stick(name, netlist, rules, template)
+    pitch = sticks.Pitch(rules, template)
+    frame = frames.build(rules, template)
+    try:
+        placement = placer.place(stick, pitch, frame, max_sites=max_sites, **limits)
+    except PlaceError as error:
+        raise SynthError(str(error)) from None
+    return stick, pitch, frame, placement
+
+
+def netlist_of(path: Path):
+    """The netlist of a cell source (elaborated) or of a SPICE file in the kit's form."""
+    path = Path(path)
+    if not path.is_file():
+        raise SynthError(f"no netlist file {path}")
+    if path.suffix == ".py":
+        return elaborate(path).netlist
+    if path.suffix in (".spice", ".sp", ".cir"):
+        return spice.read_spice(path.read_text())
+    raise SynthError(f"{path}: a netlist is a cell source (.py) or a SPICE file (.spice)")
+
+
+def budget(paths, max_sites: int, **limits) -> list:
+    """Placement reports of netlists that need not be cells yet."""
+    rows = []
+    for path in paths:
+        name = Path(path).stem
+        _, _, _, placement = plan(name, netlist_of(path), max_sites=max_sites, **limits)
+        rows.append({"cell": name, "source": str(path), **placement.report})
+    return rows
+
+
+def budget_report(rows: list, command: str) -> str:
+    lines = [f"<!-- written by {command}; edits are overwritten -->", "", "# Placement budget", "",
+             "| cell | devices | width (sites) | width (um) | bound (sites) | width | Metal1 tracks | tracks "
+             "| solve time (s) |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['devices']} | {row['width_sites']} | {row['width_um']:.2f} | "
+                     f"{row['width_bound_sites']} | {row['width_status']} | {row['tracks']} | "
+                     f"{row['tracks_status']} | {row['solve_seconds']} |")
+    widths = {row["cell"]: row["width_um"] for row in rows}
+    if "stscl_dff1" in widths and "stscl_dff4" in widths:
+        ratio = widths["stscl_dff4"] / (4 * widths["stscl_dff1"])
+        lines += ["", f"Both flip-flops are one template high, so stscl_dff4 over four stscl_dff1 is the ratio of "
+                      f"their widths, {ratio:.3f}."]
+    return "\n".join(lines) + "\n"
 
 
 def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | None = None) -> dict:
@@ -76,53 +118,50 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
     cell_path = Path(cell_path)
     name = cell_path.stem
     out = Path(out)
-    elaborated = netlists.elaborate(cell_path, path=path)
-    records = {d.name: d for d in netlists.devices(elaborated.netlist, name)}
-    stick = read_stick(cell_path)
+    rules, template = load_rules(), load_template()
+    elaborated = elaborate(cell_path, path=path)
+
+    source_name = cell_path.resolve().relative_to(ROOT) if cell_path.resolve().is_relative_to(ROOT) else cell_path
+    schematic = spice.write_schematic(elaborated.netlist, name, str(source_name))
+    if elaborated.path_name != "hdl21":
+        # the committed schematic was written on the Hdl21 path; the fallback must agree with it
+        committed = (schematic_dir or ROOT / "spice") / f"{name}.spice"
+        if not committed.is_file():
+            raise SynthError(f"{name}: no committed schematic {committed} to hold the fallback netlist to")
+        differences = spice.compare_with_schematic(elaborated.netlist, name, committed.read_text())
+        if differences:
+            raise SynthError(f"{name}: the fallback netlist differs from {committed}: " + "; ".join(differences))
+
+    stick, pitch, frame, placement = plan(name, elaborated.netlist, rules=rules, template=template)
     try:
-        drawing = draw_cell(name, records, stick)
+        drawing = draw(stick, placement, rules, template, frame, pitch)
     except DrawError as error:
         raise SynthError(f"{name}: {error}") from None
 
     for folder in ("gds", "lef", "spice", "reports"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    layout = drawing.to_layout()
-    layout.write(str(out / "gds" / f"{name}.gds"))
-
-    source_name = cell_path.resolve().relative_to(ROOT) if cell_path.resolve().is_relative_to(ROOT) else cell_path
-    schematic = netlists.write_schematic(elaborated.netlist, name, str(source_name))
+    write_gds(drawing.to_layout(), out / "gds" / f"{name}.gds")
     (out / "spice" / f"{name}.spice").write_text(schematic)
-    # the committed schematic comes from the Hdl21 path only; the fallback must agree with it
-    target = schematic_dir or ROOT / "spice"
-    if elaborated.path_name == "hdl21":
-        target.mkdir(parents=True, exist_ok=True)
-        (target / f"{name}.spice").write_text(schematic)
-    else:
-        committed = target / f"{name}.spice"
-        if not committed.is_file():
-            raise SynthError(f"{name}: no committed schematic {committed} to hold the fallback netlist to")
-        differences = netlists.compare_with_schematic(elaborated.netlist, name, committed.read_text())
-        if differences:
-            raise SynthError(f"{name}: the fallback netlist differs from {committed}: " + "; ".join(differences))
+    ports = list(stick.ports)
+    (out / "lef" / f"{name}.lef").write_text(cell_lef(drawing, port_directions(ports, outputs_of(ports)), GENERATOR))
+    (out / "lef" / "isotail_sites.lef").write_text(site_lef(template, GENERATOR))
 
-    circuit = netlists.top_circuit(elaborated.netlist, name)
-    ports = [circuit.pin_by_id(i).name() for i in range(circuit.pin_count())]
-    outputs = {p for p in ports if p.startswith("Y") or p.startswith("Q")}
-    (out / "lef" / f"{name}.lef").write_text(cell_lef(drawing, port_directions(ports, outputs), GENERATOR))
-    (out / "lef" / "isotail_sites.lef").write_text(site_lef(drawing.template, GENERATOR))
-
-    seconds = time.monotonic() - start
     report = {
         "cell": name,
         "netlist_path": elaborated.path_name,
         "netlist_reason": elaborated.reason,
-        "sites": drawing.sites,
-        "width_um": drawing.width / 1000,
+        "devices": stick.devices,
+        **placement.report,
+        **drawing.report,
         "height_um": drawing.height / 1000,
-        "devices": len(records),
-        "seconds": round(seconds, 2),
+        "synth_seconds": round(time.monotonic() - start, 2),
     }
-    lines = [f"# {name} synthesis", "", "| item | value |", "|---|---|"]
-    lines += [f"| {key} | {value} |" for key, value in report.items()]
-    (out / "reports" / f"{name}.synth.md").write_text("\n".join(lines) + "\n")
+    (out / "reports" / f"{name}.synth.md").write_text(synth_report(name, report))
     return report
+
+
+def synth_report(name: str, report: dict) -> str:
+    lines = [f"# {name} synthesis", "", f"Written by {GENERATOR}.", "", "| item | value |", "|---|---|"]
+    lines += [f"| {key} | {value} |" for key, value in report.items() if key != "synth_seconds"]
+    lines.append("")
+    return "\n".join(lines)

@@ -1,89 +1,177 @@
-from types import SimpleNamespace
+from pathlib import Path
 
 import pytest
 
+from isotail import draw as drawing
+from isotail import route as routing
 from isotail.draw import CellDrawing, DrawError, WidthError
-from isotail.floorplan import parse_stick
+from isotail.place import Spot
 from isotail.rules import load_rules, load_template
-from isotail.synth import draw_cell, read_stick
+from isotail.synth import netlist_of, plan, synth
 
 RULES = load_rules()
 TEMPLATE = load_template()
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def island_at(x0_um, sites=14):
-    """Draw a minimum load island whose NWell starts x0_um from the left edge."""
-    d = CellDrawing("probe", sites, RULES, TEMPLATE)
-    activ_x = round(x0_um * 1000) + RULES.nm("NW.c")
-    return d.draw_island(activ_x, 2000, 400, 500, "VDD", "Y", 2000 + 400 + 220, "Y")
+def buffer():
+    stick, pitch, frame, placement = plan("stscl_buf", netlist_of(ROOT / "spice" / "stscl_buf.spice"))
+    return stick, pitch, frame, placement, drawing.draw(stick, placement, RULES, TEMPLATE, frame, pitch)
 
 
-def test_island_at_keepout_is_drawn():
-    well = island_at(2.04)[4]
-    assert well[0] == 2040
-
-
-def test_island_inside_keepout_is_refused():
-    with pytest.raises(WidthError, match="nearer than 2.04 um"):
-        island_at(2.03)
-
-
-def test_island_at_right_keepout_is_drawn_and_one_step_nearer_is_refused():
-    well = island_at(2.04)[4]
-    span = well[2] - well[0]
-    width = 14 * 480
-    assert island_at((width - 2040 - span) / 1000)[4][2] == width - 2040
-    with pytest.raises(WidthError, match="nearer than 2.04 um"):
-        island_at((width - 2030 - span) / 1000)
-
-
-def buffer_devices():
-    def mos(name, d, g, s, b, w, l, ng):
-        return SimpleNamespace(name=name, nets={"D": d, "G": g, "S": s, "B": b}, w_um=w, l_um=l, ng=ng, m=1)
-
-    devices = [
-        mos("MA", "Y_N", "A", "T", "VSS", 0.8, 0.13, 2),
-        mos("MB", "Y", "A_N", "T", "VSS", 0.8, 0.13, 2),
-        mos("MT", "T", "VBN", "VSS", "VSS", 0.4, 1.0, 1),
-        mos("MLN", "Y_N", "VBP", "VDD", "Y_N", 0.4, 0.5, 1),
-        mos("MLP", "Y", "VBP", "VDD", "Y", 0.4, 0.5, 1),
-    ]
-    return {d.name: d for d in devices}
-
-
-def test_buffer_draws_on_whole_sites_with_islands_clear_of_edges():
-    stick = read_stick("cells/stscl_buf.py")
-    drawing = draw_cell("stscl_buf", buffer_devices(), stick)
-    assert drawing.width == drawing.sites * 480
-    wells = [b for b in drawing.boxes if b.layer == "NWell"]
+def test_buffer_draws_on_whole_sites_with_islands_clear_of_edges_and_mirrored():
+    _, _, frame, placement, d = buffer()
+    assert d.width == placement.sites * 480
+    wells = sorted((b for b in d.boxes if b.layer == "NWell"), key=lambda b: b.y0)
     assert len(wells) == 2
     for well in wells:
-        assert well.x0 >= 2040 and drawing.width - well.x1 >= 2040
-    upper, lower = sorted(wells, key=lambda b: -b.y0)
+        assert well.x0 >= 2040 and d.width - well.x1 >= 2040
+    lower, upper = wells
+    assert (lower.x0, lower.x1) == (upper.x0, upper.x1)
+    assert lower.y1 + upper.y0 == 2 * frame.row_height
     assert upper.y0 - lower.y1 >= RULES.nm("NW.b1")
 
 
-def test_stick_pair_is_abba_sharing_the_source():
-    strips = parse_stick(read_stick("cells/stscl_buf.py"), buffer_devices())
-    pair = strips["lower_nmos"][1]
-    assert [c.gate for c in pair] == ["A", "A_N", "A_N", "A"]
-    assert [c.left for c in pair] + [pair[-1].right] == ["Y_N", "T", "Y", "T", "Y_N"]
+def test_buffer_bars_stop_short_of_both_edges():
+    _, _, frame, _, d = buffer()
+    bars = [b for b in d.boxes if b.layer == "Metal2" and b.net in ("VBN", "VBP") and b.x1 - b.x0 > d.width // 2]
+    assert len(bars) == 4
+    for bar in bars:
+        assert bar.x0 == 105 and d.width - bar.x1 == 105
+    assert frame.bar_end == 105
 
 
-def test_stick_with_missing_finger_fails():
-    stick = {"lower_nmos": ["MT.0:SD", "|", "MA.0:DS", "MB.0:SD", "MB.1:DS"], "lower_load": ["MLN.0:SD"],
-             "upper_load": ["MLP.0:SD"]}
-    with pytest.raises(DrawError, match="MA finger 1 is missing"):
-        parse_stick(stick, buffer_devices())
+def test_buffer_tail_is_thick_oxide_and_every_pin_has_a_window():
+    stick, _, _, _, d = buffer()
+    assert any(b.layer == "ThickGateOx" for b in d.boxes)
+    for net in stick.pins:
+        assert not drawing.pin_window(d, net).is_empty(), net
+    labels = {net for _, net, _, _ in d.labels}
+    assert set(stick.ports) <= labels
 
 
-def test_stick_with_garbled_entry_fails():
-    stick = {"lower_nmos": ["MT0SD"]}
-    with pytest.raises(DrawError, match="not DEVICE.FINGER:LR"):
-        parse_stick(stick, buffer_devices())
+def test_island_inside_keepout_is_refused():
+    stick, pitch, frame, placement, _ = buffer()
+    spot = placement.islands["MLN"]
+    # the placer put the islands at the least legal column for this width or further in; push one column past
+    nearest = min(c for c in range(40) if c * pitch.pitch - max(stick.island("MLN").left_extent) >= 2040)
+    placement.islands = {name: Spot(s.row, nearest - 1, s.variant) for name, s in placement.islands.items()}
+    d = CellDrawing("probe", placement.sites, RULES, TEMPLATE)
+    ctx = drawing.Context(d, frame, pitch, stick, placement)
+    with pytest.raises(WidthError, match="nearer than the keep-out"):
+        drawing.draw_islands(ctx)
+    placement.islands = {name: Spot(s.row, nearest, s.variant) for name, s in placement.islands.items()}
+    d = CellDrawing("probe", placement.sites, RULES, TEMPLATE)
+    drawing.draw_islands(drawing.Context(d, frame, pitch, stick, placement))
+    assert spot.column >= nearest
+
+
+def window_probe(corridor, landing=(290, 210)):
+    """A pin pad in a Metal2 corridor between two foreign Metal2 walls."""
+    d = CellDrawing("probe", 20, RULES, TEMPLATE)
+    x, y = 4000, 1800
+    w, h = landing
+    d.add("Metal1", x - 5 * (w // 10), y - h // 2, x - 5 * (w // 10) + w, y + h // 2, "A")
+    left = x - 5 * (corridor // 10)
+    right = left + corridor
+    d.add("Metal2", left - 300, 900, left, 2800, "B")
+    d.add("Metal2", right, 900, right + 300, 2800, "C")
+    return d
+
+
+def test_pad_just_inside_the_window_is_drawn():
+    # 200 nm of Metal2 piece and M2.b on either side: a corridor of exactly 620 nm
+    assert not drawing.require_window(window_probe(620), "A").is_empty()
+
+
+def test_pad_5nm_past_the_window_is_refused():
+    with pytest.raises(DrawError, match="pin A has no Via1 window"):
+        drawing.require_window(window_probe(615), "A")
+
+
+def test_metal1_landing_5nm_short_is_refused():
+    assert not drawing.require_window(window_probe(2000, (290, 210)), "A").is_empty()
+    with pytest.raises(DrawError, match="no Via1 window"):
+        drawing.require_window(window_probe(2000, (285, 210)), "A")
+
+
+def test_pin_without_metal1_is_refused():
+    d = window_probe(2000)
+    with pytest.raises(DrawError, match="pin Z has no Via1 window"):
+        drawing.require_window(d, "Z")
+
+
+def router(boxes, gate_zones=()):
+    band = [(0, 970, 9600, 2810)]
+    return routing.Router(RULES, 9600, [0], [0], boxes, list(gate_zones), lambda net: band)
+
+
+@pytest.mark.parametrize("gap, legal", [(180, True), (175, False)])
+def test_metal1_spacing_just_met_and_just_missed(gap, legal):
+    r = router([drawing.Box("Metal1", 1000, 1000, 1160, 2000, "B")])
+    assert r.legal(routing.Rect("Metal1", 1160 + gap, 1000, 1320 + gap, 2000, "A")) is legal
+    # the same shape on the net's own side is never a fault
+    assert r.legal(routing.Rect("Metal1", 1160 + gap, 1000, 1320 + gap, 2000, "B"))
+
+
+@pytest.mark.parametrize("gap, legal", [(70, True), (65, False)])
+def test_poly_to_activ_just_met_and_just_missed(gap, legal):
+    r = router([drawing.Box("Activ", 1000, 1000, 2000, 1400)])
+    assert r.legal(routing.Rect("GatPoly", 2000 + gap, 1000, 2130 + gap, 1400, "A")) is legal
+
+
+def test_poly_continuing_its_own_gate_is_legal():
+    zone = ("A", (1435, 820, 1565, 1340))
+    r = router([drawing.Box("Activ", 1000, 1000, 2000, 1160), drawing.Box("GatPoly", *zone[1], "A")], [zone])
+    assert r.legal(routing.Rect("GatPoly", 1435, 1275, 1565, 1600, "A"))
+    assert not r.legal(routing.Rect("GatPoly", 1435, 1275, 1565, 1600, "B"))
+
+
+@pytest.mark.parametrize("y0, legal", [(970, True), (965, False)])
+def test_metal2_must_stay_in_the_band(y0, legal):
+    r = router([])
+    assert r.legal(routing.Rect("Metal2", 1000, y0, 1200, y0 + 720, "A")) is legal
+
+
+def test_fill_notches_closes_a_gap_of_one_net():
+    d = CellDrawing("probe", 20, RULES, TEMPLATE)
+    d.add("Metal1", 1000, 1000, 1160, 2000, "A")
+    d.add("Metal1", 1260, 1000, 1420, 2000, "A")
+    d.add("Metal1", 1000, 1900, 1420, 2000, "A")
+    assert any("gap under 180" in fault for fault in drawing.self_check(d))
+    drawing.fill_notches(d)
+    assert drawing.self_check(d) == []
+
+
+def test_self_check_reports_two_nets_too_near():
+    d = CellDrawing("probe", 20, RULES, TEMPLATE)
+    d.add("Metal1", 1000, 1000, 1160, 2000, "A")
+    d.add("Metal1", 1335, 1000, 1495, 2000, "B")
+    faults = drawing.self_check(d)
+    assert any("A and B nearer than 180" in fault for fault in faults)
+
+
+def test_self_check_reports_a_small_metal2_piece():
+    d = CellDrawing("probe", 20, RULES, TEMPLATE)
+    d.add("Metal2", 1000, 1000, 1200, 1715, "A")
+    assert any("Metal2 of A smaller" in fault for fault in drawing.self_check(d))
+    d = CellDrawing("probe", 20, RULES, TEMPLATE)
+    d.add("Metal2", 1000, 1000, 1200, 1720, "A")
+    assert drawing.self_check(d) == []
 
 
 def test_off_grid_shape_is_refused():
     d = CellDrawing("probe", 4, RULES, TEMPLATE)
     with pytest.raises(DrawError, match="off the 5 nm grid"):
         d.add("Metal1", 0, 0, 1003, 160)
+
+
+def test_same_source_gives_the_same_gds_twice(tmp_path):
+    cell = ROOT / "cells" / "stscl_buf.py"
+    synth(cell, tmp_path / "one", path="fallback")
+    synth(cell, tmp_path / "two", path="fallback")
+    one = (tmp_path / "one" / "gds" / "stscl_buf.gds").read_bytes()
+    two = (tmp_path / "two" / "gds" / "stscl_buf.gds").read_bytes()
+    assert one == two
+    assert (tmp_path / "one" / "lef" / "stscl_buf.lef").read_text() == (tmp_path / "two" / "lef" /
+                                                                         "stscl_buf.lef").read_text()

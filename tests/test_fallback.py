@@ -7,22 +7,14 @@ from pathlib import Path
 import pytest
 
 from isotail import fallback
-from isotail.netlist import (
-    REPO_ROOT,
-    ElaborationError,
-    Hdl21Unavailable,
-    NetlistError,
-    compare_with_schematic,
-    devices,
-    elaborate,
-    read_spice,
-    write_schematic,
-)
-from test_netlist import needs_hdl21
+from isotail.elaborate import REPO_ROOT, ElaborationError, Hdl21Unavailable, elaborate
+from isotail.spice import NetlistError, compare_with_schematic, devices, read_spice, write_schematic
+from test_elaborate import needs_hdl21
 
 CASES = Path(__file__).parent / "cases"
 CELLS = sorted((REPO_ROOT / "cells").glob("*.py"))
 BUFFER = REPO_ROOT / "cells" / "stscl_buf.py"
+HV_CELL = CASES / "netlist_hv_cell.py"
 
 PROBE_HEADER = """\
 import hdl21 as h
@@ -132,8 +124,8 @@ EXTRA = "XMX T VBN VSS VSS sg13_lv_nmos w=400n l=1u ng=1 m=1\n.ends"
             "MB: W 800 nm in the netlist, 795 nm in the schematic",
         ),
         (
-            "w=400n l=1u ng=1",
-            "w=400n l=1.005u ng=1",
+            "w=300n l=1u ng=1",
+            "w=300n l=1.005u ng=1",
             "MT: L 1005 nm in the netlist, 1000 nm in the schematic",
             "MT: L 1000 nm in the netlist, 1005 nm in the schematic",
         ),
@@ -144,8 +136,8 @@ EXTRA = "XMX T VBN VSS VSS sg13_lv_nmos w=400n l=1u ng=1 m=1\n.ends"
             "MA: ng 2 in the netlist, 3 in the schematic",
         ),
         (
-            "XMLN Y_N VBP VDD Y_N sg13_lv_pmos w=400n l=500n ng=1 m=1",
-            "XMLN Y_N VBP VDD Y_N sg13_lv_pmos w=400n l=500n ng=1 m=2",
+            "XMLN Y_N VBP VDD Y_N sg13_lv_pmos w=150n l=1u ng=1 m=1",
+            "XMLN Y_N VBP VDD Y_N sg13_lv_pmos w=150n l=1u ng=1 m=2",
             "MLN: m 2 in the netlist, 1 in the schematic",
             "MLN: m 1 in the netlist, 2 in the schematic",
         ),
@@ -156,10 +148,10 @@ EXTRA = "XMX T VBN VSS VSS sg13_lv_nmos w=400n l=1u ng=1 m=1\n.ends"
             "MLP: B Y in the netlist, VDD in the schematic",
         ),
         (
+            "XMT T VBN VSS VSS sg13_hv_nmos",
             "XMT T VBN VSS VSS sg13_lv_nmos",
-            "XMT T VBN VSS VSS sg13_lv_pmos",
-            "MT: model sg13_lv_pmos in the netlist, sg13_lv_nmos in the schematic",
-            "MT: model sg13_lv_nmos in the netlist, sg13_lv_pmos in the schematic",
+            "MT: model sg13_lv_nmos in the netlist, sg13_hv_nmos in the schematic",
+            "MT: model sg13_hv_nmos in the netlist, sg13_lv_nmos in the schematic",
         ),
         (
             ".ends",
@@ -523,4 +515,19 @@ def test_hdl21_and_fallback_write_numbers_alike(tmp_path):
     )
     by_hdl21 = elaborate(cell, path="hdl21")
     by_fallback = elaborate(cell, path="fallback")
+    assert body(by_fallback.spice) == body(by_hdl21.spice)
+
+
+def test_fallback_writes_hv_as_hdl21():
+    result = elaborate(HV_CELL, path="fallback")
+    assert body(result.spice) == body((CASES / "netlist_hv_hdl21.spice").read_text())
+    kit_form = (CASES / "netlist_hv_kit.spice").read_text()
+    assert compare_with_schematic(result.netlist, result.top, kit_form) == []
+
+
+def test_hdl21_and_fallback_agree_on_hv():
+    needs_hdl21()
+    by_hdl21 = elaborate(HV_CELL, path="hdl21")
+    by_fallback = elaborate(HV_CELL, path="fallback")
+    assert body(by_hdl21.spice) == body((CASES / "netlist_hv_hdl21.spice").read_text())
     assert body(by_fallback.spice) == body(by_hdl21.spice)

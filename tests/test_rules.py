@@ -1,8 +1,8 @@
-import shutil
+from decimal import Decimal
 
 import pytest
 
-from isotail.rules import RULE_TABLE, TEMPLATE, RuleError, load_rules, load_template
+from isotail.rules import RULE_TABLE, TEMPLATE, RuleError, load_rules, load_template, read_rule_table
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases" / "rules"
 
@@ -24,7 +24,7 @@ def test_keepout_is_nwell_spacing_plus_kit_overhang():
 
 @pytest.mark.parametrize("loader", [load_rules, load_template])
 def test_missing_file_fails(tmp_path, loader):
-    with pytest.raises(RuleError, match="not found"):
+    with pytest.raises(RuleError, match="absent.toml is missing"):
         loader(tmp_path / "absent.toml")
 
 
@@ -46,10 +46,32 @@ def test_missing_rule_fails(tmp_path):
         load_rules(tmp_path / "short.toml")
 
 
-def test_bad_toml_fails(tmp_path):
-    (tmp_path / "broken.toml").write_text("[rules\n")
-    with pytest.raises(RuleError, match="not valid TOML"):
-        load_rules(tmp_path / "broken.toml")
+def test_bad_toml_fails():
+    with pytest.raises(RuleError, match="garbled_toml.toml is not valid TOML"):
+        load_rules(CASES / "garbled_toml.toml")
+
+
+def test_unknown_section_fails():
+    with pytest.raises(RuleError, match="has an unknown section 'cell'"):
+        load_rules(CASES / "unknown_section.toml")
+
+
+def test_empty_rules_section_fails():
+    with pytest.raises(RuleError, match=r"has an empty \[rules\] section"):
+        load_rules(CASES / "empty_rules.toml")
+
+
+def test_template_is_no_rule_table():
+    with pytest.raises(RuleError, match=r"has no \[rules\] section"):
+        read_rule_table(TEMPLATE)
+
+
+def test_shared_loader_keeps_the_number_parser():
+    floats = read_rule_table(RULE_TABLE)
+    decimals = read_rule_table(RULE_TABLE, parse_float=Decimal)
+    assert list(floats) == list(decimals)
+    assert floats["pSD.j1"] == 0.4 and decimals["pSD.j1"] == Decimal("0.40")
+    assert load_rules().values == {name: float(value) for name, value in decimals.items()}
 
 
 def test_garbled_template_value_fails():

@@ -4,13 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from isotail.rules import RULE_TABLE
-from isotail.rules_check import RuleCheckError, check, main
+from isotail.rules import RULE_TABLE, RuleError, load_rules
+from isotail.rules_check import CHAIN_DEPTH, RuleCheckError, check, main, read_table
 
 CASES = Path(__file__).parent / "cases" / "rules_check"
+RULE_CASES = Path(__file__).parent / "cases" / "rules"
 KIT_ROOT = CASES / "kit"
 DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
 TECH_MOD = Path("ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+MAXIMAL = DRC / "rule_decks/sg13g2_maximal.drc"
+TGO_B_LAST = ("ThickGateOx_Act_out_ThickGateOx_TGO_b_sep = "
+              "ThickGateOx_Act_out_ThickGateOx_TGO_b_sep_tmp11.dup\n")
 
 
 @pytest.fixture
@@ -101,6 +105,56 @@ def test_deck_statement_and_deck_code_disagree():
     assert "states 0.11 but its code uses 0.12" in reasons(row)
 
 
+def test_chained_layer_takes_the_number_at_the_head_of_the_chain():
+    row = only_row("chain_ok.toml")
+    assert row.ok, reasons(row)
+    assert row.decks == ["rule_decks/sg13g2_maximal.drc"]
+
+
+def test_chained_layer_with_another_number_fails():
+    row = only_row("chain_other_number.toml")
+    assert reasons(row) == "rule_decks/sg13g2_maximal.drc states 0.34 but its code uses 0.32"
+
+
+def test_chained_layer_without_a_number_fails():
+    row = only_row("chain_no_number.toml")
+    assert reasons(row) == "rule_decks/sg13g2_maximal.drc states 0.86 but its code holds no number for TGO.e"
+
+
+@pytest.mark.parametrize("extra_steps, ok", [(CHAIN_DEPTH - 6, True), (CHAIN_DEPTH - 5, False)])
+def test_chain_is_followed_to_a_bounded_depth(kit_copy, extra_steps, ok):
+    # the committed TGO.b chain is six steps deep; copies lengthen it to the bound and one past it
+    deck = kit_copy / MAXIMAL
+    prefix = "ThickGateOx_Act_out_ThickGateOx_TGO_b_sep"
+    steps = [f"{prefix}_copy0 = {prefix}_tmp11.dup\n"]
+    steps += [f"{prefix}_copy{i} = {prefix}_copy{i - 1}.dup\n" for i in range(1, extra_steps)]
+    steps.append(f"{prefix} = {prefix}_copy{extra_steps - 1}.dup\n")
+    text = deck.read_text()
+    assert TGO_B_LAST in text
+    deck.write_text(text.replace(TGO_B_LAST, "".join(steps)))
+    row = only_row("chain_ok.toml", kit_copy)
+    if ok:
+        assert row.ok, reasons(row)
+    else:
+        assert "states 0.27 but its code holds no number for TGO.b" in reasons(row)
+
+
+@pytest.mark.parametrize("definitions, ok", [
+    ("ThickGateOx_TGO_e = ThickGateOx.ext_space(0.86.um)\nThickGateOx_TGO_e = ThickGateOx_TGO_e.dup\n", True),
+    ("ThickGateOx_TGO_e = ThickGateOx_TGO_e.dup\n", False),
+])
+def test_layer_assigned_from_itself_resolves_upwards(kit_copy, definitions, ok):
+    deck = kit_copy / MAXIMAL
+    text = deck.read_text()
+    last = "ThickGateOx_TGO_e = ThickGateOx_TGO_e_tmp1.dup\n"
+    assert last in text
+    deck.write_text(text.replace(last, definitions))
+    row = only_row("chain_no_number.toml", kit_copy)
+    assert row.ok == ok, reasons(row)
+    if not ok:
+        assert "holds no number for TGO.e" in reasons(row)
+
+
 def test_garbled_kit_value_fails():
     row = only_row("kit_garbled.toml")
     assert "values file entry Gat_a is '0.13um', not a number" in reasons(row)
@@ -185,6 +239,22 @@ def test_missing_table_fails(tmp_path, capsys):
 def test_table_without_rules_fails(capsys):
     assert main(["--check", "--table", str(CASES / "no_rules.toml"), "--pdk-root", str(KIT_ROOT)]) == 2
     assert "has no [rules] section" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("table, message", [
+    ("absent.toml", "is missing"),
+    ("garbled_toml.toml", "is not valid TOML"),
+    ("unknown_section.toml", "has an unknown section 'cell'"),
+    ("empty_rules.toml", r"has an empty \[rules\] section"),
+])
+def test_both_readers_share_the_table_loader(table, message):
+    path = RULE_CASES / table
+    with pytest.raises(RuleError, match=message) as by_loader:
+        load_rules(path)
+    with pytest.raises(RuleCheckError, match=message) as by_check:
+        read_table(path)
+    assert str(by_check.value) == str(by_loader.value)
+    assert str(by_check.value).startswith(f"rule table {path} ")
 
 
 def test_exit_status_and_output(capsys):

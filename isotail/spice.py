@@ -1,32 +1,19 @@
-"""Cell netlists: elaboration of a cell file, reading its SPICE, the schematic and its comparison.
+"""Reads and writes the SPICE of a cell.
 
-A cell file is elaborated into SPICE text by Hdl21, which runs in its own venv, or by the fallback
-classes of isotail.fallback where that venv cannot run; both write the same form. The text is read
-into a KLayout netlist in which the kit's transistors are real MOS4 devices with W and L in
-micrometres, and is written back, or compared device by device, as a schematic in the form of the
-kit's standard cells.
+The text is read into a KLayout netlist in which the kit's transistors are MOS4 devices with W and
+L in micrometres, and it is written back, or compared device by device, as a schematic in the form
+of the kit's standard cells.
 """
 
-import os
 import re
-import subprocess
 import tempfile
-import traceback
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import klayout.db as kdb
 
-from isotail import fallback
-from isotail.elaborate_hdl21 import UNAVAILABLE, UNAVAILABLE_MESSAGE
-
-REPO_ROOT = Path(__file__).resolve().parent.parent
-HDL21_SCRIPT = Path(__file__).with_name("elaborate_hdl21.py")
-HDL21_TIMEOUT_S = 300
-
-
-KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TERMINALS = ("D", "G", "S", "B")
 
 # SPICE scale suffixes accepted on sizes
@@ -58,23 +45,6 @@ class NetlistError(ValueError):
         self.text = text
 
 
-class ElaborationError(RuntimeError):
-    pass
-
-
-class Hdl21Unavailable(ElaborationError):
-    pass
-
-
-@dataclass(frozen=True)
-class Elaborated:
-    spice: str
-    netlist: kdb.Netlist
-    path_name: str
-    top: str
-    reason: str
-
-
 @dataclass(frozen=True)
 class MosDevice:
     name: str
@@ -84,101 +54,6 @@ class MosDevice:
     l_um: float
     ng: int
     m: int
-
-
-def elaborate(cell_path, path="auto"):
-    """Netlist of a cell file; "auto" falls back only when Hdl21 itself cannot run."""
-    cell_path = Path(cell_path)
-    if path == "auto":
-        try:
-            return elaborate_hdl21(cell_path, "auto: the Hdl21 venv runs")
-        except Hdl21Unavailable as unavailable:
-            reason = f"auto: {unavailable}"
-        try:
-            return elaborate_fallback(cell_path, reason)
-        except ElaborationError as error:
-            raise ElaborationError(f"{error} (the fallback ran as {reason})") from error
-    try:
-        run = ELABORATION_PATHS[path]
-    except KeyError:
-        names = ", ".join(["auto", *ELABORATION_PATHS])
-        raise ValueError(f"unknown elaboration path {path!r}; choose one of {names}") from None
-    return run(cell_path, f"the {path} path was asked for")
-
-
-def hdl21_python():
-    override = os.environ.get("ISOTAIL_HDL21_PYTHON")
-    if override:
-        return Path(override)
-    return REPO_ROOT / ".venv-hdl21" / "bin" / "python"
-
-
-def elaborate_hdl21(cell_path, reason):
-    python = hdl21_python()
-    if not python.exists():
-        raise Hdl21Unavailable(
-            f"no Hdl21 interpreter at {python}; make one with "
-            "'python3 -m venv .venv-hdl21 && "
-            ".venv-hdl21/bin/pip install -r requirements-hdl21.txt' at the repository root, "
-            "or point ISOTAIL_HDL21_PYTHON at one"
-        )
-    command = [str(python), str(HDL21_SCRIPT), str(cell_path)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=HDL21_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        message = f"Hdl21 elaboration of {cell_path} took over {HDL21_TIMEOUT_S} s"
-        raise ElaborationError(message) from None
-    except OSError as error:
-        raise Hdl21Unavailable(f"the Hdl21 interpreter {python} does not start: {error}") from None
-    unavailable = result.returncode == UNAVAILABLE and result.stderr.startswith(
-        f"elaborate_hdl21: {UNAVAILABLE_MESSAGE}"
-    )
-    if unavailable:
-        detail = result.stderr.strip().removeprefix("elaborate_hdl21: ")
-        raise Hdl21Unavailable(f"the Hdl21 interpreter {python} {detail}")
-    if result.returncode != 0:
-        detail = result.stderr.strip() or f"exit status {result.returncode}"
-        raise ElaborationError(f"Hdl21 elaboration of {cell_path} failed: {detail}")
-    top = cell_path.stem
-    # ihp-hdl21 writes W and L as plain micrometres, w='1' for 1 um
-    netlist = read_spice(result.stdout, plain_unit="um")
-    if netlist.circuit_by_name(top) is None:
-        raise ElaborationError(f"Hdl21 elaboration of {cell_path} wrote no subcircuit {top}")
-    return Elaborated(
-        spice=result.stdout, netlist=netlist, path_name="hdl21", top=top, reason=reason
-    )
-
-
-def elaborate_fallback(cell_path, reason):
-    try:
-        spice = fallback.spice(fallback.load_cell(cell_path))
-    except Exception as error:
-        line = cell_line(error, cell_path)
-        place = f" at line {line}" if line else ""
-        detail = str(error)
-        if not isinstance(error, fallback.FallbackError):
-            detail = f"{type(error).__name__}: {detail}"
-        message = f"fallback elaboration of {cell_path} failed{place}: {detail}"
-        raise ElaborationError(message) from error
-    top = cell_path.stem
-    netlist = read_spice(spice, plain_unit="um")
-    if netlist.circuit_by_name(top) is None:
-        raise ElaborationError(f"fallback elaboration of {cell_path} wrote no subcircuit {top}")
-    return Elaborated(spice=spice, netlist=netlist, path_name="fallback", top=top, reason=reason)
-
-
-def cell_line(error, cell_path):
-    """Line of the cell file at which an error was raised, None when it was raised elsewhere."""
-    source = str(Path(cell_path).resolve())
-    lines = [
-        frame.lineno
-        for frame in traceback.extract_tb(error.__traceback__)
-        if str(Path(frame.filename).resolve()) == source
-    ]
-    return lines[-1] if lines else None
-
-
-ELABORATION_PATHS = {"hdl21": elaborate_hdl21, "fallback": elaborate_fallback}
 
 
 @dataclass(frozen=True)

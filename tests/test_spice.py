@@ -1,17 +1,12 @@
-import ast
-import os
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from isotail.netlist import (
-    REPO_ROOT,
-    ElaborationError,
+from isotail.spice import (
     NetlistError,
+    compare_with_schematic,
     devices,
-    elaborate,
-    hdl21_python,
     read_spice,
     spice_length,
     write_schematic,
@@ -22,17 +17,6 @@ CASES = Path(__file__).parent / "cases"
 
 def case(name):
     return (CASES / name).read_text()
-
-
-def needs_hdl21():
-    # CI installs .venv-hdl21, so a missing interpreter there is a failure, not a skip
-    if not hdl21_python().exists():
-        if os.environ.get("CI"):
-            pytest.fail(f"no Hdl21 interpreter at {hdl21_python()}")
-        pytest.skip(
-            f"no Hdl21 interpreter at {hdl21_python()}: .venv-hdl21 is absent "
-            "(python3 -m venv .venv-hdl21 && .venv-hdl21/bin/pip install -r requirements-hdl21.txt)"
-        )
 
 
 def test_kit_device_line_reads_as_mos():
@@ -105,11 +89,57 @@ def test_hdl21_plain_sizes_read_as_metres_fail():
         read_spice(case("netlist_hdl21_form.spice"))
 
 
+# thick-oxide transistors
+HV_TOP = "netlist_hv_cell"
+
+
+def test_hv_kit_line_reads_and_writes_back():
+    text = case("netlist_hv_kit.spice")
+    netlist = read_spice(text)
+    device = netlist.circuit_by_name(HV_TOP).device_by_name("MA")
+    device_class = device.device_class()
+    assert isinstance(device_class, kdb.DeviceClassMOS4Transistor)
+    assert device_class.name == "sg13_hv_nmos"
+    assert (device.parameter("W"), device.parameter("L")) == (0.3, 1.0)
+
+    written = write_schematic(netlist, HV_TOP, "tests/cases/netlist_hv_kit.spice")
+    assert written.splitlines()[1:] == text.splitlines()[1:]
+    assert devices(read_spice(written), HV_TOP) == devices(netlist, HV_TOP)
+
+
+def test_hv_hdl21_form_reads_as_micrometres():
+    netlist = read_spice(case("netlist_hv_hdl21.spice"), plain_unit="um")
+    table = [
+        (d.name, d.model, *(d.nets[t] for t in "DGSB"), d.w_um, d.l_um, d.ng, d.m)
+        for d in devices(netlist, HV_TOP)
+    ]
+    assert table == [
+        ("MA", "sg13_hv_nmos", "Y", "A", "VSS", "VSS", 0.3, 1.0, 1, 1),
+        ("MB", "sg13_hv_pmos", "Y", "A", "VDD", "VDD", 0.35, 0.45, 1, 1),
+    ]
+    assert compare_with_schematic(netlist, HV_TOP, case("netlist_hv_kit.spice")) == []
+
+
+def test_hv_hdl21_form_read_as_metres_fails():
+    with pytest.raises(NetlistError, match="w='0.3' reads as 300000 um"):
+        read_spice(case("netlist_hv_hdl21.spice"))
+
+
+def test_hv_model_is_compared():
+    kit_form = case("netlist_hv_kit.spice")
+    thin_oxide = kit_form.replace("VSS VSS sg13_hv_nmos", "VSS VSS sg13_lv_nmos")
+    assert thin_oxide != kit_form
+    assert compare_with_schematic(read_spice(thin_oxide), HV_TOP, kit_form) == [
+        "MA: model sg13_lv_nmos in the netlist, sg13_hv_nmos in the schematic"
+    ]
+
+
 @pytest.mark.parametrize(
     "name, line, reason",
     [
         ("netlist_garbled.spice", 4, "garbled parameter"),
         ("netlist_unknown_model.spice", 4, "unknown model nokit_nmos"),
+        ("netlist_unknown_kit_model.spice", 4, "unknown model sg13_xx_nmos"),
         ("netlist_terminal_count.spice", 3, "takes 4 terminals"),
         ("netlist_unit_form.spice", 3, "unit suffix um of 1um not understood"),
     ],
@@ -144,76 +174,3 @@ def test_bad_line_fails(device, reason):
     with pytest.raises(NetlistError, match=reason) as caught:
         read_spice(text)
     assert (caught.value.line, caught.value.text) == (3, device)
-
-
-def test_unknown_path():
-    with pytest.raises(ValueError, match="unknown elaboration path"):
-        elaborate(REPO_ROOT / "cells" / "stscl_buf.py", path="nokit")
-
-
-def test_missing_interpreter(monkeypatch, tmp_path):
-    monkeypatch.setenv("ISOTAIL_HDL21_PYTHON", str(tmp_path / "python"))
-    with pytest.raises(ElaborationError, match="no Hdl21 interpreter"):
-        elaborate(REPO_ROOT / "cells" / "stscl_buf.py", path="hdl21")
-
-
-def cell_sizes(path):
-    tree = ast.parse(path.read_text())
-    sizes = {}
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and isinstance(node.value, ast.Constant):
-            for target in node.targets:
-                sizes[target.id] = node.value.value
-    return sizes
-
-
-def test_stscl_buf_by_hdl21():
-    needs_hdl21()
-    cell = REPO_ROOT / "cells" / "stscl_buf.py"
-    result = elaborate(cell)
-    assert (result.path_name, result.top) == ("hdl21", "stscl_buf")
-    assert result.reason == "auto: the Hdl21 venv runs"
-    assert ".SUBCKT stscl_buf" in result.spice
-
-    circuit = result.netlist.circuit_by_name("stscl_buf")
-    pins = [pin.name() for pin in circuit.each_pin()]
-    assert pins == ["A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
-
-    size = cell_sizes(cell)
-    pair = (size["PAIR_W"], size["PAIR_L"], size["PAIR_NG"], 1)
-    tail = (size["TAIL_W"], size["TAIL_L"], size["TAIL_NG"], 1)
-    load = (size["LOAD_W"], size["LOAD_L"], size["LOAD_NG"], 1)
-    records = devices(result.netlist, result.top)
-    table = [
-        (d.name, d.model, *(d.nets[t] for t in "DGSB"), (d.w_um, d.l_um, d.ng, d.m))
-        for d in records
-    ]
-    assert table == [
-        ("MA", "sg13_lv_nmos", "Y_N", "A", "T", "VSS", pair),
-        ("MB", "sg13_lv_nmos", "Y", "A_N", "T", "VSS", pair),
-        ("MT", "sg13_lv_nmos", "T", "VBN", "VSS", "VSS", tail),
-        ("MLN", "sg13_lv_pmos", "Y_N", "VBP", "VDD", "Y_N", load),
-        ("MLP", "sg13_lv_pmos", "Y", "VBP", "VDD", "Y", load),
-    ]
-
-    schematic = write_schematic(result.netlist, result.top, "cells/stscl_buf.py")
-    lines = schematic.splitlines()
-    assert lines[:2] == [
-        "* generated by isotail synth from cells/stscl_buf.py; edits are overwritten",
-        ".subckt stscl_buf A A_N Y Y_N VBN VBP VDD VSS",
-    ]
-    assert [line.split(" w=")[0] for line in lines[2:]] == [
-        "XMA Y_N A T VSS sg13_lv_nmos",
-        "XMB Y A_N T VSS sg13_lv_nmos",
-        "XMT T VBN VSS VSS sg13_lv_nmos",
-        "XMLN Y_N VBP VDD Y_N sg13_lv_pmos",
-        "XMLP Y VBP VDD Y sg13_lv_pmos",
-        ".ends",
-    ]
-    assert devices(read_spice(schematic), "stscl_buf") == records
-
-
-def test_hdl21_failure_is_reported():
-    needs_hdl21()
-    with pytest.raises(ElaborationError, match="no Hdl21 module named netlist_misnamed_cell"):
-        elaborate(CASES / "netlist_misnamed_cell.py")

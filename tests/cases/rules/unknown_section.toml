@@ -1,0 +1,5 @@
+[rules]
+"NW.a" = 0.62
+
+[cell]
+height = 5.04

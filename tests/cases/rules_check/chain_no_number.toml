@@ -1,0 +1,2 @@
+[rules]
+"TGO.e" = 0.86

@@ -1,0 +1,2 @@
+[rules]
+"TGO.b" = 0.27

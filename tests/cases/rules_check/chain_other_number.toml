@@ -1,0 +1,2 @@
+[rules]
+"TGO.d" = 0.34

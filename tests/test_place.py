@@ -1,0 +1,136 @@
+from pathlib import Path
+
+import pytest
+
+from isotail import frame as frames
+from isotail import place as placer
+from isotail import spice
+from isotail import stick as sticks
+from isotail.rules import load_rules, load_template
+from isotail.spice import NetlistError
+from isotail.synth import SynthError, budget, netlist_of, plan
+
+CASES = Path(__file__).parent / "cases"
+RULES = load_rules()
+TEMPLATE = load_template()
+PITCH = sticks.Pitch(RULES, TEMPLATE)
+FRAME = frames.build(RULES, TEMPLATE)
+
+
+def spice_text(name):
+    return (CASES / name).read_text()
+
+
+def chain(order=None, apart=False):
+    """The ten-device chain with its lines in the given order; apart gives every device nets of its own."""
+    lines = spice_text("place_chain.spice").splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    if order is not None:
+        devices = sorted(devices, key=lambda line: order.index(line.split()[0]))
+    if apart:
+        devices = [line.replace(" N", f" {line.split()[0]}N") for line in devices]
+        ports = " ".join(line.split()[1] for line in devices) + " " + " ".join(line.split()[3] for line in devices)
+        head = [line for line in lines if not line.startswith(("X", ".ends", ".subckt"))]
+        head.append(".subckt place_chain " + " ".join(f"G{i}" for i in range(10)) + f" {ports} VDD VSS")
+    else:
+        head = [line for line in lines if not line.startswith(("X", ".ends"))]
+    return "\n".join(head + devices + [".ends"]) + "\n"
+
+
+def placed(text, name, **limits):
+    return plan(name, spice.read_spice(text), **limits)
+
+
+def test_chain_is_placed_at_its_narrowest_whichever_order_is_offered():
+    offered = chain()
+    in_order = chain([f"XM{i}" for i in range(10)])
+    reversed_order = chain([f"XM{i}" for i in reversed(range(10))])
+    widths = {placed(text, "place_chain")[3].sites for text in (offered, in_order, reversed_order)}
+    assert len(widths) == 1
+    apart = placed(chain(apart=True), "place_chain")[3]
+    assert apart.sites > widths.pop()
+
+
+def test_chain_neighbours_share_their_diffusion():
+    stick, _, _, placement = placed(chain(), "place_chain")
+    rows = {}
+    for unit in stick.units:
+        spot = placement.units[unit.name]
+        rows.setdefault(spot.row, []).append((spot.column, unit.name))
+    for spots in rows.values():
+        spots.sort()
+        names = [int(name[1:]) for _, name in spots]
+        # each row holds a run of the chain in order, every unit abutting the next
+        assert names in (sorted(names), sorted(names, reverse=True))
+        assert all(b[0] - a[0] == 2 for a, b in zip(spots, spots[1:]))
+
+
+def buffer_plan():
+    return plan("stscl_buf", netlist_of(Path("spice/stscl_buf.spice")))
+
+
+def test_buffer_pair_is_abba_with_a_shared_source():
+    stick, _, _, placement = buffer_plan()
+    pair = next(u for u in stick.units if u.pair)
+    variant = pair.variants[placement.units[pair.name].variant]
+    gates = [t.net for t in variant.terminals if t.kind == "gate"]
+    diffusions = [t.net for t in variant.terminals if t.kind == "diffusion"]
+    assert gates in (["A", "A_N", "A_N", "A"], ["A_N", "A", "A", "A_N"])
+    assert diffusions[1] == diffusions[3] == "T"
+    assert diffusions[0] == diffusions[4] != diffusions[2]
+
+
+def test_buffer_loads_are_mirrored_about_the_vdd_rail():
+    stick, _, _, placement = buffer_plan()
+    assert stick.partners == (("MLP", "MLN"),)
+    low, high = placement.islands["MLN"], placement.islands["MLP"]
+    assert {low.row, high.row} == {0, 1}
+    assert (low.column, low.variant) == (high.column, high.variant)
+
+
+def test_buffer_width_is_proven():
+    _, _, _, placement = buffer_plan()
+    report = placement.report
+    assert report["width_status"] == "proven"
+    assert report["width_bound_sites"] == report["width_sites"] == placement.sites
+
+
+def test_site_limit_is_named():
+    with pytest.raises(SynthError, match=r"site limit \(at most 10 sites\)"):
+        plan("stscl_buf", netlist_of(Path("spice/stscl_buf.spice")), max_sites=10)
+
+
+def test_site_limit_just_met_places():
+    _, _, _, placement = buffer_plan()
+    _, _, _, tight = plan("stscl_buf", netlist_of(Path("spice/stscl_buf.spice")), max_sites=placement.sites)
+    assert tight.sites == placement.sites
+    with pytest.raises(SynthError, match="site limit"):
+        plan("stscl_buf", netlist_of(Path("spice/stscl_buf.spice")), max_sites=placement.sites - 1)
+
+
+def test_pair_that_cannot_be_abba_is_named():
+    with pytest.raises(SynthError, match="pair MA/MB cannot be drawn in ABBA order: MA has ng=1"):
+        placed(spice_text("place_pair_one_finger.spice"), "place_pair_one_finger")
+
+
+def test_stop_without_proof_is_reported_as_not_proven():
+    stick, _, _, placement = plan("stscl_dff1", netlist_of(CASES / "stscl_dff1.spice"), width_limit=0.5,
+                                  track_limit=0.01)
+    assert placement.report["width_status"] == "not proven"
+    assert placement.report["width_bound_sites"] < placement.report["width_sites"]
+    assert placement.report["tracks_status"].startswith("not proven")
+
+
+def test_missing_netlist_fails():
+    with pytest.raises(SynthError, match="no netlist file"):
+        budget([CASES / "absent.spice"], 64)
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(NetlistError, match="line 3"):
+        budget([CASES / "place_garbled.spice"], 64)
+
+
+def test_density_counts_overlapping_spans():
+    stick, _, _, placement = placed(chain(), "place_chain")
+    assert placer.density_of(stick, placement) == placement.report["tracks"]
