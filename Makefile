@@ -8,7 +8,7 @@ CELLS := stscl_buf
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
-.PHONY: all setup cells rules signoff unit test views clean
+.PHONY: all setup cells rules signoff unit test views budget clean
 
 all: cells signoff
 
@@ -34,10 +34,19 @@ unit:
 	@mkdir -p build
 	$(STAGE) unit "$$(ls tests/test_*.py | wc -l) test files" $(PYTHON) -m pytest -q tests
 
+# placement of the flip-flop netlists, which are not cells yet, against the area goal
+build/reports/placement.md: $(BUDGET) $(SOURCES)
+	@mkdir -p build/reports
+	$(ISOTAIL) place spice/stscl_buf.spice $(BUDGET) --max-sites 400 --report $@
+
+budget: build/reports/placement.md
+	cp build/reports/placement.md reports/placement.md
+
 test:
 	@mkdir -p build
 	rm -rf build/gds build/lef build/spice build/reports
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
+	$(STAGE) place "$$(( $(words $(BUDGET)) + 1 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory signoff
@@ -49,3 +58,7 @@ views: cells
 
 clean:
 	rm -rf build
+
+# remake one cell in a copy of the project where a fault is planted; the module path keeps the copy's own code
+fault-%:
+	$(PYTHON) -m isotail.cli synth cells/$*.py --out build/

@@ -1,22 +1,199 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases from a second reading of the plan and the specification, with what was done about each.
+This is the one table of review findings. It holds the findings DR-1 to DR-21 of the design review of the
+architecture, the case of the second reading of the plan, and the cases found by probes while the cells were
+drawn. For each it gives the failing case, its severity, the fix or the reason for none, and the test or run
+that shows the fix holds, or the row of ``signoff/pending`` that waits for it. A run named here is ``make
+test`` as CI runs it, unless another command is named. Severity is high where a signed-off view would be
+wrong or a cell would not work, medium where a check or a budget would be missed, and low for the rest.
 
-Case 1: the stscl_dff4 area goal and one well per load
-------------------------------------------------------
+Findings of the design review
+-----------------------------
 
-The case holds for the template as it stands. The goal bounds the area of ``stscl_dff4`` by half of four
-``stscl_dff1`` cells. Both cells have the same height, so the widths decide. Every load sits in an NWell
-island of its own, each island keeps 2.04 um from the side edges, and islands of different nets keep
-1.80 um apart. A flip-flop bit has two latches with two loads each, and the loads are spread over the two load
-strips, so ``stscl_dff1`` is at least ``2w + 1.80 + 4.08`` wide and ``stscl_dff4``, with eight islands per
-strip, at least ``8w + 7 * 1.80 + 4.08``. For the island that our drawing code makes for the buffer's load
-(``w`` = 2.25 um) the ratio is at least 34.68 / 41.52 = 0.84, and even with ``w`` = 0 it is 0.71, against a
-bound of 0.5.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
 
-The numbers were worked out from the template and from the island width that ``isotail synth`` drew for
-``stscl_buf``; no flip-flop has been drawn. Neither cell is built yet, so the goal stays on the pending list
-(``isotail:goals:dff4_area_per_bit_ratio`` and ``plan:cell:stscl_dff4``). Before ``stscl_dff4`` is drawn its
-load structure must need fewer separate wells than one per load, for instance loads of the internal nodes
-sharing one VDD well, and its swing and area must be shown with that structure.
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - DR-1
+     - Magic's extraction gives a well no capacitance, so every load island's 1.5 to 2 fF is missing and
+       delays read up to two times too fast.
+     - high
+     - One capacitor per island is added to the extracted netlist, which is then named as ``extracted``.
+     - pending, ``plan:well_capacitance``
+   * - DR-2
+     - The bias fixture on the cell's own VDD made a 1.2 nW buffer read about 4.8 nW.
+     - high
+     - The fixture puts ``stscl_rbias`` on a bias supply of its own, and internal energy follows sign-off's
+       definition.
+     - pending, ``plan:characterisation`` and ``plan:cell:stscl_rbias``
+   * - DR-3
+     - Liberty written into the committed folder, and Verilog before Liberty.
+     - medium
+     - Characterisation writes ``build/lib/``, Verilog follows it, and ``[[rebuilt]]`` holds ``lib/``,
+       ``verilog/`` and ``lef/`` to ``build/``.
+     - pending, ``isotail:liberty`` and ``plan:characterisation``; the ``[[rebuilt]]`` entries for ``lef/``
+       and ``spice/`` pass in ``make test``
+   * - DR-4
+     - With one column per device a pair could not be both same-oriented and source-shared.
+     - high
+     - Each pair device is two fingers in ABBA order around the shared source, one unit of the stick diagram.
+     - ``tests/test_place.py::test_buffer_pair_is_abba_with_a_shared_source`` on the placer's result, and
+       ``::test_pair_that_cannot_be_abba_is_named`` for a pair of one finger per device
+   * - DR-5
+     - A keep-out of 1.56 um left 1.32 um to a kit cell's NWell, under NW.b1.
+     - high
+     - Islands keep 2.04 um from both side edges, in the placer and in the drawing code, and
+       ``library.abuts`` names ``sg13g2_fill_1``, ``sg13g2_fill_2`` and ``sg13g2_inv_1``.
+     - ``tests/test_draw.py::test_island_inside_keepout_is_refused``,
+       ``::test_buffer_draws_on_whole_sites_with_islands_clear_of_edges_and_mirrored``,
+       ``tests/test_rules.py::test_keepout_is_nwell_spacing_plus_kit_overhang`` and the ``abutment`` check
+   * - DR-6
+     - No device class for a PMOS whose source and bulk are on VDD.
+     - medium
+     - The stick diagram classes such a PMOS as a VDD island with its ntap beside the source.
+     - ``tests/test_stick.py::test_pmos_on_vdd_gets_its_ntap_beside_the_source``; no drawn cell has one
+       yet, pending ``plan:cell:stscl_rbias``
+   * - DR-7
+     - A test that elaborates each cell both ways cannot run where Hdl21 is missing.
+     - medium
+     - The fallback netlist of every cell is compared device by device with the committed schematic.
+     - ``tests/test_fallback.py`` and ``tests/test_synth.py::test_fallback_synth_refuses_a_netlist_unlike_the_schematic``
+   * - DR-8
+     - A DC bench passes an unstable replica loop.
+     - high
+     - The locked row ``rbias_step`` bounds the overshoot with 10 fF and 1 pF on VBP at both corners.
+     - pending, ``isotail:spec:rbias_step``
+   * - DR-9
+     - The rule check would fail on template numbers kept in the kit table.
+     - medium
+     - Template numbers live in ``rules/template.toml``.
+     - ``tests/test_rules.py::test_unknown_rule_fails`` and ``isotail rules --check`` on all 53 rules
+   * - DR-10
+     - Characterisation had no count budget and would take about 100 CPU minutes.
+     - medium
+     - Fixed counts, windows scaled to the measured delay, runs reported per cell.
+     - pending, ``plan:characterisation``
+   * - DR-11
+     - The first step held about ten three-hour units.
+     - low
+     - The order of work is cut into fourteen steps.
+     - followed step by step; no test
+   * - DR-12
+     - A fault that patches shared drawing code would rebuild the whole library.
+     - medium
+     - Each ``[[fault]]`` has a build that remakes only its cell (``make fault-CELL``).
+     - the ``faults`` check of ``make test``: ``load_wells_merged`` is caught by ``lvs:stscl_buf`` (Y and
+       Y_N shorted); the other two faults are pending
+   * - DR-13
+     - Eight cores hid the two-core budget.
+     - medium
+     - The closing run is made under ``taskset -c 0,1`` and ``.ci/run`` prints CPU minutes per stage beside
+       its count.
+     - ``build/ci-stages.txt`` of each CI run
+   * - DR-14
+     - The buffer's ``A_N`` pad lay under the VBN bar, boxed in on Metal1, and OpenROAD stopped with
+       DRT-0073.
+     - high
+     - Every signal pin has a Via1 window with a Metal2 piece of M2.d clear of other nets' Metal2; the drawing
+       code extends a pin to a window or refuses the cell, and signal Metal1 stays between the strips.
+     - ``tests/test_draw.py::test_pad_just_inside_the_window_is_drawn``, ``::test_pad_5nm_past_the_window_is_refused``,
+       ``::test_metal1_landing_5nm_short_is_refused`` and
+       ``::test_buffer_tail_is_thick_oxide_and_every_pin_has_a_window``; routing in a block is pending,
+       ``plan:block:routed``
+   * - DR-15
+     - Bars joined by abutment made the detailed router stop with DRT-0206.
+     - high
+     - Bars stop 0.105 um short of each side edge; the router or the tiler makes every join.
+     - ``tests/test_draw.py::test_buffer_bars_stop_short_of_both_edges`` and
+       ``::test_bars_must_leave_m2b_between_abutted_cells``; the routed joins are pending,
+       ``plan:block:routed``
+   * - DR-16
+     - A select or clock pair stacked under a data pair has 10 to 15 mV of VDS.
+     - medium
+     - Each cell with a stacked pair is measured with and without a 0.22 V follower shift when first drawn.
+     - pending, ``plan:cell:stscl_mux2`` and ``plan:cell:stscl_dlat``
+   * - DR-17
+     - At slow the thin-oxide tail carries 1 nA with VBN at 0.26 mV, leaving no bias range.
+     - high
+     - Tails and loads are sized for 0.1 V of margin at both corners, reported by the replica bench.
+     - pending, ``plan:cell:stscl_rbias``; the buffer carries the sizes of DR-20
+   * - DR-18
+     - A diode mirror copied IREF into the buffer's tail as 1.77 nA at tt and 2.48 nA at ss.
+     - high
+     - The replica bias has two loops, one for VBP and one for VBN, both at VREF.
+     - pending, ``isotail:spec:rbias_tail`` and ``plan:cell:stscl_rbias``
+   * - DR-19
+     - One island per load puts ``stscl_dff4`` over four ``stscl_dff1`` at 0.71 or more, against 0.5.
+     - medium
+     - The placer budgets both flip-flops from their netlists before either is drawn, and the miss stays
+       listed with its measured ratio.
+     - ``make budget`` (``reports/placement.md``): both widths proven, 28 and 239 sites, ratio 2.13;
+       listed as ``isotail:goals:dff4_area_per_bit_ratio``
+   * - DR-20
+     - Narrow, long or stacked thin-oxide tails reach only 41 to 83 mV of VBN at slow.
+     - high
+     - Tails are thick-oxide ``sg13_hv_nmos`` of 0.3 um by 1 um in a ThickGateOx strip, loads are 0.15 um
+       by 1 um, and both margins are a spec row of our own.
+     - ``stscl_buf`` is drawn so and passes ``drc`` (both kit decks) and ``lvs``; the ThickGateOx rules pass
+       ``isotail rules --check``; the margin row is pending with ``plan:cell:stscl_rbias``
+   * - DR-21
+     - A pulsed-latch ``stscl_dff4`` misses 0.5 and lets Q0 race into the next bit.
+     - medium
+     - The pulsed form is dropped and the master-slave form is budgeted.
+     - ``reports/placement.md`` places the master-slave form
+
+Case of the second reading
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - second review, case 1
+     - Every load sits in an island of its own, islands keep 1.80 um apart and 2.04 um from the edges, so
+       four-bit cells cannot fall below 0.71 of four single ones, against 0.5.
+     - medium
+     - None in this template: ``stscl_dff4`` needs fewer wells than one per load, for instance loads of
+       internal nodes sharing one VDD well, with its swing shown for that structure.
+     - the placement budget measures 2.13 (``reports/placement.md``), larger than the bound because each
+       latch of the shared tail needs 10 um loads; pending, ``isotail:goals:dff4_area_per_bit_ratio`` and
+       ``plan:cell:stscl_dff4``
+
+Cases found by probes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - shared clock pair
+     - An ngspice probe at tt of ``stscl_dff4`` with one clock pair shared by all eight latches (ideal bias,
+       not committed) showed latches following D in both clock phases: the branch of the clock pair that
+       carries no current floats near the low output level and links each latch's high output to the low
+       outputs of the others.
+     - high
+     - The placed ``stscl_dff4`` netlist keeps one tail and one clock shifter but gives each latch its own
+       clock pair, which the same probe showed taking D at each rising edge.
+     - ``tests/cases/stscl_dff4.spice`` (69 devices); the cell itself is pending, ``plan:cell:stscl_dff4``
+   * - clock shift
+     - In the same probe the followers of 0.8 um by 0.13 um shifted the clock down by 0.30 V rather than
+       0.22 V, leaving 0.257 V of clock swing at the clock pair; ``stscl_dff1`` still took D at each edge.
+     - low
+     - None yet; the shift is measured again when ``stscl_dff1`` is drawn, as DR-16 asks.
+     - pending, ``plan:cell:stscl_dff1``

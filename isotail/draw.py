@@ -437,6 +437,16 @@ def metal2_zones(ctx: Context):
     return zones
 
 
+def keepouts(ctx: Context) -> list:
+    """Signal Metal1 stays between the strips: the band under each NMOS strip is left to supplies and bias."""
+    frame, width = ctx.frame, ctx.drawing.width
+    zones = []
+    for row in (0, 1):
+        a, b = frame.row_y(row, 0), frame.row_y(row, frame.strip_bottom)
+        zones.append(("Metal1", routing.Rect("Metal1", 0, min(a, b), width, max(a, b)), SUPPLIES + BIAS))
+    return zones
+
+
 def connections(ctx: Context) -> list:
     """Groups of terminals to join, supplies and bias first, as (net, [terminals])."""
     terminals = ctx.drawing.terminals
@@ -476,7 +486,8 @@ def route_cell(ctx: Context):
     items = dict(signals)
     last = None
     for attempt in range(ROUTE_ATTEMPTS):
-        router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx))
+        router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx),
+                                keepouts(ctx))
         try:
             for net, terminals in fixed:
                 router.route(net, [as_route_terminal(t) for t in terminals])

@@ -75,8 +75,7 @@ def build(rules: Rules, template: Template) -> Frame:
     band = (vbn_bar + bar_half + r("M2.b"), vbp_bar - bar_half - r("M2.b"))
     line_pad = contact_half + r("Cnt.d")
     pitch = contact_half + r("Cnt.f") + r("Gat.a") // 2
-    bar_end = -(-r("M2.b") // 2)
-    bar_end += (-bar_end) % r("grid")
+    bar_end = t("bars.end_gap")
     # the join's Via1 needs M2.c1 from the end of the bar, which stops bar_end short of the edge
     vbn_line = max(r("Gat.b") // 2 + line_pad, bar_end + r("M2.c1") + r("V1.a") // 2)
     vbn_line = -(-vbn_line // pitch) * pitch

@@ -94,7 +94,7 @@ class Terminal:
 
 
 class Router:
-    def __init__(self, rules, width: int, columns, levels, boxes, gate_zones, metal2_zones):
+    def __init__(self, rules, width: int, columns, levels, boxes, gate_zones, metal2_zones, keepouts=()):
         r = rules.nm
         self.width = width
         self.columns = sorted(set(columns))
@@ -118,6 +118,7 @@ class Router:
         for net, zone in gate_zones:
             self.gate_zones[net].append(Rect(POLY, *zone, net))
         self.metal2_zones = metal2_zones
+        self.keepouts = list(keepouts)  # (layer, rect, nets that may enter)
         self.added = []
         self._cache = {}
 
@@ -132,6 +133,10 @@ class Router:
         if layer == M2 and not any(z[0] <= rect.x0 and z[1] <= rect.y0 and rect.x1 <= z[2] and rect.y1 <= z[3]
                                    for z in self.metal2_zones(net)):
             return False
+        for kept_layer, zone, allowed in self.keepouts:
+            if kept_layer == layer and net not in allowed and distance_squared(rect, zone) == 0 and \
+                    rect.x1 > zone.x0 and rect.x0 < zone.x1 and rect.y1 > zone.y0 and rect.y0 < zone.y1:
+                return False
         if layer in self.spacing:
             space = self.spacing[layer]
             if not self._clear(rect, layer, space, lambda other: other.net != net):

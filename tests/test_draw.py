@@ -175,3 +175,23 @@ def test_same_source_gives_the_same_gds_twice(tmp_path):
     assert one == two
     assert (tmp_path / "one" / "lef" / "stscl_buf.lef").read_text() == (tmp_path / "two" / "lef" /
                                                                          "stscl_buf.lef").read_text()
+
+
+@pytest.mark.parametrize("gap, refused", [("0.105", False), ("0.1", True)])
+def test_bars_must_leave_m2b_between_abutted_cells(tmp_path, gap, refused):
+    from isotail import frame as frames
+    from isotail.rules import TEMPLATE as TEMPLATE_PATH
+
+    text = TEMPLATE_PATH.read_text().replace("end_gap = 0.105", f"end_gap = {gap}")
+    assert f"end_gap = {gap}" in text
+    (tmp_path / "template.toml").write_text(text)
+    template = load_template(tmp_path / "template.toml")
+    stick, pitch, _, placement, _ = buffer()
+    frame = frames.build(RULES, template)
+    d = CellDrawing("probe", placement.sites, RULES, template)
+    ctx = drawing.Context(d, frame, pitch, stick, placement)
+    if refused:
+        with pytest.raises(DrawError, match="nearer than M2.b"):
+            drawing.draw_template(ctx)
+    else:
+        drawing.draw_template(ctx)

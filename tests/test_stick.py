@@ -1,0 +1,88 @@
+from types import SimpleNamespace
+
+import pytest
+
+from isotail import stick as sticks
+from isotail.rules import load_rules, load_template
+from isotail.stick import StickError
+
+RULES = load_rules()
+TEMPLATE = load_template()
+PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS")
+
+
+def mos(name, model, d, g, s, b, w=0.8, l=0.13, ng=2, m=1):
+    return SimpleNamespace(name=name, model=model, nets={"D": d, "G": g, "S": s, "B": b}, w_um=w, l_um=l, ng=ng, m=m)
+
+
+def buffer_devices():
+    return [
+        mos("MA", "sg13_lv_nmos", "Y_N", "A", "T", "VSS"),
+        mos("MB", "sg13_lv_nmos", "Y", "A_N", "T", "VSS"),
+        mos("MT", "sg13_hv_nmos", "T", "VBN", "VSS", "VSS", 0.3, 1.0, 1),
+        mos("MLN", "sg13_lv_pmos", "Y_N", "VBP", "VDD", "Y_N", 0.15, 1.0, 1),
+        mos("MLP", "sg13_lv_pmos", "Y", "VBP", "VDD", "Y", 0.15, 1.0, 1),
+    ]
+
+
+def test_buffer_units_islands_and_stage():
+    stick = sticks.build("stscl_buf", PORTS, buffer_devices(), RULES, TEMPLATE)
+    assert [(u.name, u.oxide, u.span, u.pair) for u in stick.units] == [("MA/MB", "thin", 8, True),
+                                                                        ("MT", "thick", 6, False)]
+    assert [i.kind for i in stick.islands] == ["load", "load"]
+    assert stick.partners == (("MLP", "MLN"),)
+    assert stick.pins == ("A", "A_N", "Y", "Y_N")
+    # the load's ntap sits beside its drain, which is its bulk
+    terminals = stick.island("MLN").variants[0]
+    assert [(t.kind, t.net) for t in terminals] == [("diffusion", "VDD"), ("gate", "VBP"), ("diffusion", "Y_N"),
+                                                     ("tap", "Y_N")]
+
+
+def test_pmos_on_vdd_gets_its_ntap_beside_the_source():
+    devices = buffer_devices() + [mos("MP", "sg13_lv_pmos", "OUT", "IN", "VDD", "VDD", 0.4, 1.0, 1)]
+    stick = sticks.build("probe", PORTS + ("IN", "OUT"), devices, RULES, TEMPLATE)
+    island = stick.island("MP")
+    assert island.kind == "vdd"
+    assert [(t.kind, t.net) for t in island.variants[0]][:2] == [("tap", "VDD"), ("diffusion", "VDD")]
+
+
+def test_pmos_with_a_stray_bulk_is_refused():
+    devices = buffer_devices() + [mos("MP", "sg13_lv_pmos", "OUT", "IN", "VDD", "X", 0.4, 1.0, 1)]
+    with pytest.raises(StickError, match="MP: a PMOS needs its bulk on its drain"):
+        sticks.build("probe", PORTS + ("IN", "OUT"), devices, RULES, TEMPLATE)
+
+
+def test_thick_pmos_is_refused():
+    devices = buffer_devices() + [mos("MP", "sg13_hv_pmos", "OUT", "IN", "VDD", "VDD", 0.4, 1.0, 1)]
+    with pytest.raises(StickError, match="model sg13_hv_pmos has no place in the template"):
+        sticks.build("probe", PORTS + ("IN", "OUT"), devices, RULES, TEMPLATE)
+
+
+def test_pair_of_unequal_devices_is_refused():
+    devices = buffer_devices()
+    devices[1] = mos("MB", "sg13_lv_nmos", "Y", "A_N", "T", "VSS", 0.6)
+    with pytest.raises(StickError, match="pair MA/MB cannot be drawn in ABBA order: its devices differ"):
+        sticks.build("stscl_buf", PORTS, devices, RULES, TEMPLATE)
+
+
+def test_unequal_loads_of_one_stage_are_refused():
+    devices = buffer_devices()
+    devices[4] = mos("MLP", "sg13_lv_pmos", "Y", "VBP", "VDD", "Y", 0.15, 1.5, 1)
+    with pytest.raises(StickError, match="loads MLP and MLN of one stage differ in size"):
+        sticks.build("stscl_buf", PORTS, devices, RULES, TEMPLATE)
+
+
+def test_reach_of_a_minimum_and_a_long_gate():
+    pitch = sticks.Pitch(RULES, TEMPLATE)
+    assert pitch.pitch == 255
+    assert pitch.reach(130) == 1
+    # 500 + 110 + 80 = 690 nm needs three columns, 255 + 190 = 445 nm two
+    assert pitch.reach(1000) == 3
+    assert pitch.reach(510) == 2
+    # 320 + 190 = 510 nm is exactly two columns, 325 + 190 = 515 nm is just past them
+    assert pitch.reach(640) == 2
+    assert pitch.reach(650) == 3
+    # the narrow load keeps Gat.d and Cnt.c to its contact pad: 500 + 70 + 70 + 80 = 720 nm, three columns
+    assert pitch.reach(1000, neck=True) == 3
+    assert pitch.break_gap("thin", "thin") == 2
+    assert pitch.break_gap("thin", "thick") == 4

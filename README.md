@@ -26,13 +26,14 @@ then runs sign-off:
 
     make
 
-The tests rebuild every cell from source, run the unit tests and run `signoff run` whole, failing when it
-fails. CI (`.ci/run`) runs exactly this after the setup:
+The tests rebuild every cell from source, place the flip-flop netlists for the area budget, run the unit
+tests and run `signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly this after the setup:
 
     make test
 
-`make views` copies freshly built LEF over the committed `lef/` after a deliberate change. CI never does,
-so the `rebuilt` check catches a committed view that no longer matches its source.
+`make views` copies freshly built LEF and schematics over the committed `lef/` and `spice/` after a deliberate
+change, and `make budget` renews `reports/placement.md`. CI does neither, so the `rebuilt` check catches a
+committed view that no longer matches its source.
 
 All packages that the plan names are served by PyPI (`hdl21` 7.0.0, `ihp-hdl21` 7.0.0, `klayout`,
 `ortools`), so no substitute is used.
@@ -46,21 +47,28 @@ off. Until then the run ends in `SIGNOFF OPEN`, and every item that still fails 
 `signoff/pending`, which CI prints. The same file lists every cell, spec row, fault and block of the plan
 that is not built yet, under keys of the form `plan:...`.
 
+Faults are planted by the `faults` check in a copy of the project, each from a patch under `tests/faults/`
+whose first lines say that it is a deliberate test bug, and each with a build of its own that remakes only
+the touched cell (`make fault-CELL`). `load_wells_merged` draws the two load wells of `stscl_buf` as one well,
+and `lvs` must catch the short of Y to Y_N that this makes.
+
 ## Netlist paths
 
 A cell source is an Hdl21 module. `isotail synth` elaborates it in `.venv-hdl21` with the pinned `hdl21` and
-`ihp-hdl21` and reads the SPICE that Hdl21 writes into a `klayout.db.Netlist` through a reader delegate of
-our own, because KLayout's default reader turns the kit's `X... sg13_lv_nmos` instances into empty
-subcircuits. ihp-hdl21 writes sizes as plain numbers in micrometres (`w='0.8'`), which the kit's models would
-read as metres, so the reader takes plain numbers as micrometres on this path only and refuses any unit form
-it does not know. The schematic `spice/CELL.spice` is written in the kit's form (`w=800n l=130n`) from that
-netlist and committed.
+`ihp-hdl21` (`isotail/elaborate.py`) and reads the SPICE that Hdl21 writes into a `klayout.db.Netlist` through
+a reader delegate of our own (`isotail/spice.py`), because KLayout's default reader turns the kit's
+`X... sg13_lv_nmos` instances into empty subcircuits. The kit's thin-oxide (`sg13_lv_nmos`, `sg13_lv_pmos`)
+and thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`) transistors are read. ihp-hdl21 writes sizes as plain
+numbers in micrometres (`w='0.8'`), which the kit's models would read as metres, so the reader takes plain
+numbers as micrometres on this path only and refuses any unit form it does not know. The schematic is
+written in the kit's form (`w=800n l=130n`) to `build/spice/CELL.spice`, and the committed `spice/CELL.spice`
+is held to it by the `rebuilt` check.
 
 When Hdl21 cannot be run (no interpreter, or `hdl21` and `ihp_hdl21` do not import), the same cell file runs
 against Isotail's own netlist classes (`isotail/fallback.py`), which offer the small part of the Hdl21 and
 ihp-hdl21 interface that the cells use and refuse anything else by name. `--netlist fallback` forces that
 path. The synthesis report names the path that ran and why. A fallback netlist must equal the committed
-schematic device by device, and the fallback never writes `spice/`.
+schematic device by device.
 
 ## Rule table check
 
@@ -86,26 +94,70 @@ value that the drawing code uses is in `rules/sg13g2.toml` under the kit's rule 
 | site | `StsclSite`, 0.48 um by 7.56 um, class CORE, symmetry X Y; a cell is a whole number of sites wide |
 | VSS | Metal1 rails of 0.44 um centred on y = 0 and y = 7.56, full width; the two are joined by the level above |
 | VDD | Metal1 rail of 0.44 um centred on y = 3.78, full width |
-| VBN | Metal2 bars of 0.26 um centred on y = 0.63 and y = 6.93, full width, joined inside the cell |
-| VBP | Metal2 bars of 0.26 um centred on y = 3.15 and y = 4.41, full width, joined inside the cell |
-| layers | Activ, GatPoly, Cont, pSD, NWell, Metal1, Via1, Metal2 and prBoundary; nothing above Metal2 |
+| VBN | Metal2 bars of 0.26 um centred on y = 0.63 and y = 6.93, stopping 0.105 um short of each side edge |
+| VBP | Metal2 bars of 0.26 um centred on y = 3.15 and y = 4.41, stopping 0.105 um short of each side edge |
+| layers | Activ, GatPoly, Cont, pSD, NWell, ThickGateOx (tails only), Metal1, Via1, Metal2 and prBoundary; nothing above Metal2 |
 | pins | signal pins on Metal1, bias pins on Metal2, each labelled in the top cell |
 
 The bias bars sit at mirror positions about the VDD rail, so a cell flipped about X meets its neighbours bar
-to bar. The two bars of a bias net are joined by a poly jumper under the VDD rail, and signals that go from
-the lower row to the upper row cross the same way. Metal2 keeps one Metal2 spacing (M2.b) clear of the
-0.145 um band on either side of each rail centre that a power-grid via stack covers, and the drawing code
-refuses a bar that enters it.
+to bar. Two abutted cells leave 0.21 um (M2.b) between their bars, which the block's router closes; abutment
+never joins them. The two VBN bars are joined inside the cell by a poly line at the left edge with a contact
+and a Via1 onto each bar, and the two VBP bars by a poly jumper under the VDD rail at the right edge. Metal2
+keeps one Metal2 spacing (M2.b) clear of the 0.145 um band on either side of each rail centre that a
+power-grid via stack covers, and the cell's own Metal2 stays in the bands between the bars.
+
+Every signal pin has at least one Via1 window: a point of its Metal1 where a Via1 landing in either
+orientation fits, with a Metal2 piece of the least area (M2.d, 0.2 um by 0.72 um upright or lying) that keeps
+M2.b from every Metal2 of another net, bars included. The drawing code computes these windows, extends a pin
+on Metal1 to a free window where it has none, and refuses a cell that still has a pin without one. The
+label of each signal pin sits in a window.
+
+### Strips, islands and routing
+
+Each row holds an NMOS strip next to its VSS rail and a load strip next to the VDD rail, the upper row being
+the mirror image of the lower one. NMOS Activ starts 0.76 um above the rail centre, where a thick-oxide tail
+keeps its ThickGateOx 0.27 um (TGO.b) from the substrate tie and its gate 0.34 um (TGO.c) inside the
+ThickGateOx. Thin and thick-oxide units in one strip keep TGO.a plus TGO.b between their Activ, and a tail's
+ThickGateOx keeps 0.43 um (half of TGO.e) from the side edges. Tail gates reach the VBN bar of their row with
+a contact and a Via1 below the strip, and load gates reach the VBP bar with a contact and a Via1 above their
+island.
+
+Every contact and gate centre lies on a column pitch of 0.255 um, the distance from a contact centre to the
+centre of a minimum gate. A load of 0.15 um width is narrower than a contacted diffusion, so its Activ widens
+to the contact pads 0.07 um (Gat.d) past the gate.
+
+Nets are joined by a maze router on poly, Metal1 and Metal2 over a grid of the columns and of levels 65 nm
+apart in each row. Every wire, contact and Via1 it adds is checked against the shapes of other nets with the
+kit's spacing and enclosure rules before it is taken, Metal2 stays in the bands, and poly crosses the VDD
+rail wherever a net joins the two rows. Notches within a net are filled afterwards, and the drawing then
+checks its routed layers for spacing, width and minimum area before any view is written.
+
+### Placement
+
+The stick diagram (`isotail/stick.py`) classes every transistor as a thin-oxide NMOS, a thick-oxide tail, a
+load PMOS with its bulk on its drain, or a PMOS with source and bulk on VDD, and turns NMOS devices into
+units. A differential pair (two thin NMOS devices on one source with complementary gates) is one unit of four
+fingers in ABBA order around its shared source, with the two fingers of the inner device sharing their drain.
+Each PMOS becomes an island with its ntap beside the diffusion on its bulk net.
+
+The placer (`isotail/place.py`) gives each unit and island its row, column and orientation with OR-Tools
+CP-SAT. Neighbouring units share a diffusion only where their facing nets are equal, islands of one strip keep
+NW.b1 between them, and the two loads of a stage (outputs N and N_N) sit at the same column in the two rows,
+mirrored about the VDD rail. A first solve finds the least width in sites and a second keeps that width and
+finds the fewest Metal1 tracks, taken as the channel density of both rows. Both run on one worker with a
+fixed seed and a limit in deterministic time, and the synthesis report gives the width, the bound the solver
+proved, the solve time and "not proven" wherever the solver stopped short of a proof. A cell that cannot be
+placed is refused with the constraints that make it so, such as the site limit.
 
 ### NWell edges
 
 A kit cell's NWell overhangs its boundary by 0.24 um and spans y = 1.75 to 5.81 across a row pair. Every
 NWell island of ours therefore keeps 2.04 um from the left and right cell edges (NW.b1 of 1.80 um plus the
-overhang), and the drawing code refuses an island that comes nearer. Islands of different nets keep NW.b1
-from each other. An island encloses its P+ Activ by NW.c and its ntap by NW.e. NMOS diffusion keeps NW.d
-from the kit's overhang, so N+ Activ comes nearer than 0.55 um to a side edge only below y = 1.44 or above
-y = 6.12. No NWell reaches a rail or the top or bottom edge. Every other shape except the rails, the ties and
-the bars keeps half its layer's spacing from the side edges, so any two cells abut cleanly.
+overhang), and the placer and the drawing code refuse an island that comes nearer. Islands of different nets
+keep NW.b1 from each other. An island encloses its P+ Activ by NW.c and its ntap by NW.e. NMOS diffusion keeps
+NW.d from every island and from the kit's overhang (NW.d1 under ThickGateOx). No NWell reaches a rail or the
+top or bottom edge. Every other shape except the rails, the ties and the bars keeps half its layer's spacing
+from the side edges, so any two cells abut cleanly.
 
 ### Taps
 
@@ -116,27 +168,35 @@ jumpers, so no cell needs a tap cell.
 
 ## The buffer
 
-`stscl_buf` (Y = A, Y_N = !A; the inverter is the same cell with its outputs swapped) is 14 sites wide
-(6.72 um by 7.56 um, as `isotail synth` reports it in `build/reports/stscl_buf.synth.md`). The lower row holds the tail and the input pair in one strip and the Y_N load above
-them. The upper row holds the Y load, one NWell spacing above the lower island. The pair is two fingers per
-device in ABBA order sharing the source. The stick order (strip, column and source/drain side of each
-finger) is given in the cell source for now. Its A_N pin pad lies under the lower VBN bar, where no router
-can reach it; this is listed in `signoff/pending` and must be mended when the placer redraws the cell.
+`stscl_buf` (Y = A, Y_N = !A; the inverter is the same cell with its outputs swapped) is 15 sites wide
+(7.2 um by 7.56 um), and the placer proves that no narrower cell fits the template, as `isotail synth` reports
+in `build/reports/stscl_buf.synth.md`. The lower row holds the tail and the input pair in its NMOS strip and
+the Y_N load in its load strip, and the upper row holds the Y load, mirrored about the VDD rail.
 
 | device | size | reason |
 |---|---|---|
-| MA, MB (pair) | w = 0.8 um as 2 fingers of 0.4 um, l = 0.13 um | minimum length keeps the input capacitance that sets the delay at 1 nA small, and 0.4 um is the finger height that the lower row leaves between the tail track and the load island |
-| MT (tail) | w = 0.4 um, l = 1 um | a channel longer than minimum lessens the change of ISS with the pair's source voltage, and its width matches the pair fingers so both share one strip; how closely the tail copies the reference current is the replica bias's task (spec row rbias_tail) |
-| MLN, MLP (loads) | w = 0.4 um, l = 0.5 um | the replica bias sets VBP so that a load drops VSW = 0.3 V at ISS = 1 nA whatever its size, so a small device keeps the island and its well capacitance small; 0.5 um rather than minimum length helps the loads match the replica |
+| MA, MB (pair) | `sg13_lv_nmos`, w = 0.8 um as 2 fingers of 0.4 um, l = 0.13 um | minimum length keeps the input capacitance that sets the delay at 1 nA small, and two fingers per device give the ABBA order |
+| MT (tail) | `sg13_hv_nmos`, w = 0.3 um, l = 1 um | a thin-oxide tail carries 1 nA at slow with VBN near 0 V, while this thick-oxide device needs about 0.37 V at slow and 0.48 V at typical and leaks 0.7 pA at zero gate voltage (single DC sweeps of the architecture's section Bias range), which leaves the replica bias room at both corners |
+| MLN, MLP (loads) | `sg13_lv_pmos`, w = 0.15 um, l = 1 um | such a load needs VBP 148 mV below VDD at slow (same section), and a small device keeps the island and its well capacitance small |
+
+## Placement budget of the flip-flops
+
+`make budget` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
+are placement inputs and not cells, and writes `reports/placement.md`. In the run committed there both
+widths are proven, stscl_dff1 at 28 sites (13.44 um) and stscl_dff4 at 239 sites (114.72 um), so stscl_dff4
+over four stscl_dff1 is 2.13 against the goal of 0.5. Each latch of stscl_dff4 receives about ISS/8 from the
+shared tail, so its loads are 10 um long to keep the swing at 0.3 V, and these long islands set its width.
+The miss is listed in `signoff/pending`.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `netlist.py`, `fallback.py`, `draw.py`, `floorplan.py`, `synth.py`, `views/` |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `views/` |
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/` | committed views; each names its generator in its header |
+| `reports/` | the placement budget, written by `make budget` |
 | `signoff/` | configuration, locked limits and the pending list |
-| `docs/` | the review table |
-| `tests/` | unit tests; `tests/cases/` holds our own inputs |
+| `doc/` | the design review table |
+| `tests/` | unit tests; `tests/cases/` holds our own inputs and `tests/faults/` the planted faults |
