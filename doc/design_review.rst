@@ -104,15 +104,18 @@ Findings of the design review
        code extends a pin to a window or refuses the cell, and signal Metal1 stays between the strips.
      - ``tests/test_draw.py::test_pad_just_inside_the_window_is_drawn``, ``::test_pad_5nm_past_the_window_is_refused``,
        ``::test_metal1_landing_5nm_short_is_refused`` and
-       ``::test_buffer_tail_is_thick_oxide_and_every_pin_has_a_window``; routing in a block is pending,
-       ``plan:block:routed``
+       ``::test_buffer_tail_is_thick_oxide_and_every_pin_has_a_window``. An OpenROAD 26Q2 probe (not committed)
+       routed a ring of five redrawn buffers on Metal2 to Metal5 in N, FS and FN orientations with no pin
+       lacking an access point and no violation after the last iteration, where the same probe of the first
+       drawing stopped with DRT-0073 on ``A_N``. The routed block is pending, ``plan:block:routed``
    * - DR-15
      - Bars joined by abutment made the detailed router stop with DRT-0206.
      - high
      - Bars stop 0.105 um short of each side edge; the router or the tiler makes every join.
      - ``tests/test_draw.py::test_buffer_bars_stop_short_of_both_edges`` and
-       ``::test_bars_must_leave_m2b_between_abutted_cells``; the routed joins are pending,
-       ``plan:block:routed``
+       ``::test_bars_must_leave_m2b_between_abutted_cells``. In the OpenROAD probe of DR-14 the router joined
+       VBN and VBP across every abutment with short Metal2 straps, with no DRT-0206 and no open net. The routed
+       block is pending, ``plan:block:routed``
    * - DR-16
      - A select or clock pair stacked under a data pair has 10 to 15 mV of VDS.
      - medium

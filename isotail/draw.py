@@ -639,7 +639,7 @@ def add_pin_spur(d: CellDrawing, router: routing.Router, net: str) -> bool:
     if found is None:
         return False
     _, path = found
-    end = path[-1][0] if path else next(iter(sources & targets))
+    end = path[-1][0] if path else min(sources & targets)
     x, y = router.point(end)
     shapes = [rect for _, step in path for rect in step]
     shapes.append(routing.Rect("Metal1", x - landing, y - landing, x + landing, y + landing, net))

@@ -283,7 +283,7 @@ class Router:
                 names = ", ".join(t.name for t, _ in pending)
                 raise RouteError(f"{net}: no route from {first.name} to {names}")
             _, path = found
-            end = path[-1][0] if path else next(iter(tree & targets))
+            end = path[-1][0] if path else min(tree & targets)
             for state, shapes in path:
                 self.commit(shapes)
                 tree.add(state)

@@ -167,9 +167,17 @@ def test_off_grid_shape_is_refused():
 
 
 def test_same_source_gives_the_same_gds_twice(tmp_path):
+    # two processes with different string hashing, so that no set order can leak into the layout
+    import os
+    import subprocess
+    import sys
+
     cell = ROOT / "cells" / "stscl_buf.py"
-    synth(cell, tmp_path / "one", path="fallback")
-    synth(cell, tmp_path / "two", path="fallback")
+    for seed, folder in (("1", "one"), ("2", "two")):
+        command = [sys.executable, "-m", "isotail.cli", "synth", str(cell), "--out", str(tmp_path / folder),
+                   "--netlist", "fallback"]
+        subprocess.run(command, check=True, cwd=ROOT, env={**os.environ, "PYTHONHASHSEED": seed},
+                       capture_output=True)
     one = (tmp_path / "one" / "gds" / "stscl_buf.gds").read_bytes()
     two = (tmp_path / "two" / "gds" / "stscl_buf.gds").read_bytes()
     assert one == two
