@@ -8,9 +8,9 @@ CELLS := stscl_buf
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
-.PHONY: all setup cells rules signoff unit test views budget clean
+.PHONY: all setup cells rules signoff unit test views reports block clean
 
-all: cells signoff
+all: cells block signoff
 
 setup:
 	bash .ci/setup
@@ -20,7 +20,7 @@ cells: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: cells/%.py $(SOURCES)
 	$(ISOTAIL) synth $< --out build/
 
-signoff: cells
+signoff: cells block
 	@mkdir -p build
 	$(STAGE) signoff "$(words $(CELLS)) cells" signoff run signoff/isotail.toml
 	@echo "pending rows:"
@@ -39,14 +39,27 @@ build/reports/placement.md: $(BUDGET) $(SOURCES)
 	@mkdir -p build/reports
 	$(ISOTAIL) place spice/stscl_buf.spice $(BUDGET) --max-sites 400 --report $@
 
-budget: build/reports/placement.md
-	cp build/reports/placement.md reports/placement.md
+# the OpenROAD block with every row cell, its GDS and its report, with the ring's oscillation at typ
+BLOCK := build/block/stscl_ring
+BLOCK_INPUTS := block/stscl_ring.v block/stscl_ring.tcl block/ring_sim.sh block/stscl_ring_tt.sp
+block: $(BLOCK).gds
+
+$(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
+	bash block/ring_sim.sh
+	$(PYTHON) -m isotail.block --netlist block/stscl_ring.v --top stscl_ring --script block/stscl_ring.tcl \
+	    --out build/block --lef build/lef/isotail_sites.lef $(CELLS:%=--lef build/lef/%.lef) \
+	    $(CELLS:%=--gds build/gds/%.gds) --ring-log build/block/sim/ring.log --report build/reports/block.md
+
+# copy the generated reports over the committed ones
+reports: build/reports/placement.md $(BLOCK).gds
+	cp build/reports/placement.md build/reports/block.md reports/
 
 test:
 	@mkdir -p build
-	rm -rf build/gds build/lef build/spice build/reports
+	rm -rf build/gds build/lef build/spice build/reports build/block
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	$(STAGE) place "$$(( $(words $(BUDGET)) + 1 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
+	$(STAGE) block "$$(grep -cE '^  (stscl_|sg13g2_)' block/stscl_ring.v) instances" $(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory signoff

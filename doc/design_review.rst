@@ -107,15 +107,18 @@ Findings of the design review
        ``::test_buffer_tail_is_thick_oxide_and_every_pin_has_a_window``. An OpenROAD 26Q2 probe (not committed)
        routed a ring of five redrawn buffers on Metal2 to Metal5 in N, FS and FN orientations with no pin
        lacking an access point and no violation after the last iteration, where the same probe of the first
-       drawing stopped with DRT-0073 on ``A_N``. The routed block is pending, ``plan:block:routed``
+       drawing stopped with DRT-0073 on ``A_N``. ``make block`` routes the ring of ``block/stscl_ring.v``,
+       and its flow fails on any pin without an access point; ``reports/block.md`` gives the pin access
+       summary, and the ``routed`` check runs the kit's DRC and LVS on the block
    * - DR-15
      - Bars joined by abutment made the detailed router stop with DRT-0206.
      - high
      - Bars stop 0.105 um short of each side edge; the router or the tiler makes every join.
      - ``tests/test_draw.py::test_buffer_bars_stop_short_of_both_edges`` and
        ``::test_bars_must_leave_m2b_between_abutted_cells``. In the OpenROAD probe of DR-14 the router joined
-       VBN and VBP across every abutment with short Metal2 straps, with no DRT-0206 and no open net. The routed
-       block is pending, ``plan:block:routed``
+       VBN and VBP across every abutment with short Metal2 straps, with no DRT-0206 and no open net. In the
+       routed block, whose abutted buffers the router joins the same way, the ``routed`` check passes the
+       kit's DRC and LVS; the tiled demonstrator is pending, ``plan:block:lfsr4``
    * - DR-16
      - A select or clock pair stacked under a data pair has 10 to 15 mV of VDS.
      - medium
@@ -173,8 +176,8 @@ Case of the second reading
        latch of the shared tail needs 10 um loads; pending, ``isotail:goals:dff4_area_per_bit_ratio`` and
        ``plan:cell:stscl_dff4``
 
-Cases found by probes
----------------------
+Cases found by probes and runs
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +203,10 @@ Cases found by probes
      - low
      - None yet; the shift is measured again when ``stscl_dff1`` is drawn, as DR-16 asks.
      - pending, ``plan:cell:stscl_dff1``
+   * - bias pin Metal1
+     - In the first run of the routed block the detailed router dropped a Via1 on the Metal1 pad of a
+       buffer's VBN join near the side edge, and its Metal2 came 80 nm from the bar end of the
+       abutted neighbour; one Metal2 spacing violation on VBN stayed through 36 iterations.
+     - medium
+     - In LEF a bias pin is its Metal2 bars alone, and the Metal1 of the joins is an obstruction.
+     - ``make block`` ends with no violation after the last iteration (``reports/block.md``)

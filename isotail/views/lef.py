@@ -36,6 +36,11 @@ def shapes(region: db.Region, indent: str) -> list[str]:
     return lines
 
 
+# bias pins are their Metal2 bars alone; a router that took their Metal1 near a side edge would drop a Via1
+# whose Metal2 comes within M2.b of the abutted neighbour's bar
+PIN_LAYERS = {"VBN": ("Metal2",), "VBP": ("Metal2",)}
+
+
 def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
     """ports maps each port to its direction (INPUT, OUTPUT, INOUT) and use (SIGNAL, POWER, GROUND)."""
     name = drawing.name
@@ -51,7 +56,7 @@ def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
         lines.append("    PORT")
         found = False
         for layer, regions in layers.items():
-            if port in regions:
+            if port in regions and layer in PIN_LAYERS.get(port, (layer,)):
                 found = True
                 lines.append(f"      LAYER {layer} ;")
                 lines += shapes(regions[port], "        ")
@@ -62,7 +67,7 @@ def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
     for layer, regions in layers.items():
         inner = db.Region()
         for net, region in regions.items():
-            if net not in ports:
+            if net not in ports or layer not in PIN_LAYERS.get(net, (layer,)):
                 inner += region
         if not inner.is_empty():
             obstruction.append(f"    LAYER {layer} ;")

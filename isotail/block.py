@@ -1,0 +1,316 @@
+"""The OpenROAD block: run the flow's Tcl script, judge its log and outputs, stream its GDS and report it.
+
+The script in block/ floorplans the kit's rows with our site beside them, builds the kit's power grid, places
+and routes. This module runs it with two threads in its own run folder and fails, with the tool's own message,
+on any OpenROAD error, a pin without an access point, a detailed-route violation after the last iteration or
+a missing output. The GDS is then streamed with KLayout from the routed DEF, the kit's cell GDS and ours.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+THREADS = 2
+TIME_LIMIT_S = 1800
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LAYER_MAP = "platforms/ihp-sg13g2/sg13g2.map"
+
+ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\].*$", re.M)
+NO_ACCESS = re.compile(r"^\[(?:ERROR|WARNING) DRT-0073\].*$", re.M)
+PIN_COUNTS = re.compile(r"^#stdCellPin(NoAp|Cnt)\s*=\s*(\d+)\s*$", re.M)
+VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", re.M)
+DONE = "[INFO DRT-0198] Complete detail routing."
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclass
+class Outcome:
+    faults: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+
+
+def judge_log(text: str) -> Outcome:
+    """Faults and figures of an OpenROAD log of the block script."""
+    outcome = Outcome()
+    for line in ERROR.findall(text):
+        outcome.faults.append(f"OpenROAD: {line.strip()}")
+    for line in NO_ACCESS.findall(text):
+        outcome.faults.append(f"pin access: {line.strip()}")
+
+    counts = {}
+    for kind, value in PIN_COUNTS.findall(text):
+        counts[kind] = int(value)
+    if "NoAp" not in counts or "Cnt" not in counts:
+        outcome.faults.append("no pin access summary (#stdCellPinNoAp, #stdCellPinCnt) in the log")
+    else:
+        outcome.figures["pins"] = counts["Cnt"]
+        outcome.figures["pins_without_access"] = counts["NoAp"]
+        if counts["NoAp"]:
+            outcome.faults.append(f"pin access: {counts['NoAp']} of {counts['Cnt']} cell pins have no access point")
+
+    iterations = [int(v) for v in VIOLATIONS.findall(text)]
+    if not iterations or DONE not in text:
+        outcome.faults.append("no finished detailed route in the log")
+    else:
+        outcome.figures["route_iterations"] = len(iterations)
+        outcome.figures["route_violations"] = iterations[-1]
+        if iterations[-1]:
+            outcome.faults.append(f"detailed route: {iterations[-1]} violations after its last iteration")
+
+    core = re.search(r"^\[INFO GPL-0016\] Core area:\s+([\d.]+) um\^2", text, re.M)
+    utilisation = re.search(r"^\[INFO GPL-0019\] Utilization:\s+([\d.]+) %", text, re.M)
+    if core and utilisation:
+        outcome.figures["core_area_um2"] = float(core.group(1))
+        outcome.figures["utilisation_pct"] = float(utilisation.group(1))
+    else:
+        outcome.faults.append("no core area or utilisation in the log")
+    return outcome
+
+
+def components(def_text: str) -> dict:
+    """Instance count by master from a DEF."""
+    section = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    if section is None:
+        raise BlockError("the DEF has no COMPONENTS section")
+    counts = {}
+    for master in re.findall(r"^\s*-\s+\S+\s+(\S+)", section.group(1), re.M):
+        counts[master] = counts.get(master, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def wire_length(def_text: str, net: str) -> float:
+    """Routed length of a net in um, from the wires of its DEF entry; vias and patches add nothing."""
+    section = re.search(r"^NETS \d+ ;(.*?)^END NETS", def_text, re.M | re.S)
+    if section is None:
+        raise BlockError("the DEF has no NETS section")
+    entry = re.search(rf"^\s*-\s+{re.escape(net)}\s(.*?);\s*$", section.group(1), re.M | re.S)
+    if entry is None:
+        raise BlockError(f"the DEF has no net {net}")
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", def_text, re.M)
+    if units is None:
+        raise BlockError("the DEF has no UNITS DISTANCE MICRONS")
+    total = 0
+    for statement in re.split(r"\+ ROUTED|\bNEW\b", entry.group(1))[1:]:
+        statement = re.sub(r"RECT\s*\([^)]*\)", "", statement)
+        points = re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", statement)
+        previous = None
+        for x, y in points:
+            if previous is not None:
+                x = previous[0] if x == "*" else int(x)
+                y = previous[1] if y == "*" else int(y)
+                total += abs(x - previous[0]) + abs(y - previous[1])
+            else:
+                if "*" in (x, y):
+                    raise BlockError(f"net {net}: a wire starts at a point with '*'")
+                x, y = int(x), int(y)
+            previous = (x, y)
+    return total / int(units.group(1))
+
+
+def stream_gds(def_path: Path, lefs: list, gds_files: list, layer_map: Path, top: str, out: Path) -> list:
+    """Write the block's GDS; returns the faults found (cells without a layout, orphan cells)."""
+    options = db.LoadLayoutOptions()
+    config = options.lefdef_config
+    config.lef_files = [str(Path(p).resolve()) for p in lefs]
+    config.map_file = str(Path(layer_map).resolve())
+    config.read_lef_with_def = False
+    layout = db.Layout()
+    layout.read(str(def_path), options)
+    top_cell = layout.cell(top)
+    if top_cell is None:
+        return [f"the DEF holds no cell {top}"]
+    # cells the DEF made from LEF abstracts are emptied and filled again from the cell GDS
+    for cell in layout.each_cell():
+        if cell.cell_index() != top_cell.cell_index() and not cell.name.startswith("VIA_"):
+            cell.clear()
+    for path in gds_files:
+        layout.read(str(path))
+    result = db.Layout()
+    result.dbu = layout.dbu
+    result.create_cell(top).copy_tree(layout.cell(top))
+    faults = []
+    for cell in result.each_cell():
+        if cell.is_empty():
+            faults.append(f"cell {cell.name} has no layout in the GDS files")
+        elif cell.name != top and cell.parent_cells() == 0:
+            faults.append(f"orphan cell {cell.name}")
+    save = db.SaveLayoutOptions()
+    save.gds2_write_timestamps = False
+    result.write(str(out), save)
+    return faults
+
+
+RING_FIGURES = ("period_us", "stage_delay_us", "swing_v", "slope_v_per_us")
+RING_STAGES = 5
+RING_TOLERANCE = 0.05  # period against 2 N stage delays
+ISS = 1e-9
+VSW = 0.3
+
+
+def ring_figures(log: str) -> dict:
+    """The four figures that block/ring_sim.sh prints, each exactly once."""
+    figures = {}
+    for name in RING_FIGURES:
+        found = re.findall(rf"^{name} = (.*?)\s*$", log, re.M)
+        if len(found) != 1:
+            raise BlockError(f"the ring simulation log has {len(found)} lines of {name}, not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = None
+        if value is None or value != value or value in (float("inf"), float("-inf")):
+            raise BlockError(f"the ring simulation log gives {name} as {found[0]!r}")
+        if not value > 0:
+            raise BlockError(f"the ring simulation gives {name} = {found[0]}, so the ring did not oscillate")
+        figures[name] = value
+    return figures
+
+
+def ring_part(log: str) -> tuple:
+    """A Markdown part on the ring's oscillation, and its faults."""
+    f = ring_figures(log)
+    expected = 2 * RING_STAGES * f["stage_delay_us"]
+    ratio = f["period_us"] / expected
+    faults = []
+    if abs(ratio - 1) > RING_TOLERANCE:
+        faults.append(f"ring: the period of {f['period_us']} us is not 2 x {RING_STAGES} stage delays "
+                      f"({expected:.4g} us) within {RING_TOLERANCE:.0%}")
+    rl = VSW / ISS
+    # at the crossing the pair is balanced, so an output moves with about half the tail current
+    single = f["slope_v_per_us"] / 2 * 1e6
+    cl = (ISS / 2) / single
+    estimate = 0.6931 * rl * cl * 1e6
+    lines = [
+        "## Ring oscillation at the typical corner", "",
+        f"Made by `block/ring_sim.sh`: ngspice on the schematic netlist of the {RING_STAGES} `stscl_buf` stages of "
+        "the block, tt at 25 C, with VBN and VBP from ideal sources.", "",
+        "| figure | value |", "|---|---|",
+        f"| period | {f['period_us']:.4g} us |",
+        f"| stage delay, u0 to u1 | {f['stage_delay_us']:.4g} us |",
+        f"| 2 N stage delays (N = {RING_STAGES}) | {expected:.4g} us, {ratio:.3f} of the period |",
+        f"| single-ended swing | {f['swing_v']:.3g} V |",
+        f"| slope of the differential output at its crossing | {f['slope_v_per_us']:.3g} V/us |", "",
+        f"By hand, RL = VSW / ISS = {VSW} V / 1 nA = {rl / 1e6:.0f} MOhm. At the crossing the pair is balanced and "
+        f"an output moves with about ISS / 2 of net current, so CL = 0.5 nA / {single / 1e6:.4g} V/us = "
+        f"{cl * 1e15:.3g} fF and ln2 RL CL = {estimate:.3g} us, {estimate / f['stage_delay_us']:.2f} of the "
+        "simulated stage delay.",
+    ]
+    return "\n".join(lines) + "\n", faults
+
+
+def run(netlist: Path, top: str, out: Path, lefs: list, gds_files: list, script: Path) -> Outcome:
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    kit_cells = pdk_root / KIT_CELLS
+    out.mkdir(parents=True, exist_ok=True)
+    for path in [netlist, script, *lefs, *gds_files]:
+        if not Path(path).is_file():
+            raise BlockError(f"missing input {path}")
+    env = {**os.environ, "PDK_ROOT": str(pdk_root), "FLOW_HOME": str(flow_home),
+           "ISOTAIL_LEFS": " ".join(str(p) for p in lefs), "ISOTAIL_NETLIST": str(netlist),
+           "ISOTAIL_TOP": top, "ISOTAIL_OUT": str(out)}
+    log_path = out / "openroad.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["openroad", "-threads", str(THREADS), "-no_init", "-exit", str(script)],
+                                    stdout=log, stderr=subprocess.STDOUT, env=env, timeout=TIME_LIMIT_S)
+        except FileNotFoundError:
+            raise BlockError("openroad is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise BlockError(f"openroad ran longer than {TIME_LIMIT_S} s; see {log_path}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log_path.read_text()
+    outcome = judge_log(text)
+    if result.returncode:
+        outcome.faults.insert(0, f"openroad exited with status {result.returncode}; see {log_path}")
+    outcome.figures["openroad_cpu_min"] = round((after.ru_utime + after.ru_stime - before.ru_utime
+                                                 - before.ru_stime) / 60, 2)
+    outcome.figures["openroad_wall_min"] = round((time.monotonic() - start) / 60, 2)
+
+    outputs = {kind: out / f"{top}.{kind}" for kind in ("odb", "def", "v")}
+    missing = [str(path) for path in outputs.values() if not path.is_file()]
+    if missing:
+        outcome.faults.append("missing output: " + ", ".join(missing))
+        return outcome
+    def_text = outputs["def"].read_text()
+    outcome.figures["masters"] = components(def_text)
+    for net in ("VBN", "VBP"):
+        outcome.figures[f"{net}_um"] = round(wire_length(def_text, net), 2)
+
+    kit_lefs = [kit_cells / "lef" / "sg13g2_tech.lef", kit_cells / "lef" / "sg13g2_stdcell.lef"]
+    gds = out / f"{top}.gds"
+    outcome.faults += stream_gds(outputs["def"], kit_lefs + list(lefs), [kit_cells / "gds" / "sg13g2_stdcell.gds",
+                                 *gds_files], flow_home / LAYER_MAP, top, gds)
+    return outcome
+
+
+def report(outcome: Outcome, top: str, command: str, simulation: str | None) -> str:
+    f = outcome.figures
+    lines = [f"<!-- written by {command}; edits are overwritten -->", "", f"# Routed block {top}", "",
+             "| item | value |", "|---|---|",
+             f"| core area | {f['core_area_um2']:.1f} um2 |",
+             f"| utilisation (cells without fill) | {f['utilisation_pct']:.2f} % |",
+             f"| detailed-route violations after the last of {f['route_iterations']} iterations | "
+             f"{f['route_violations']} |",
+             f"| cell pins without an access point | {f['pins_without_access']} of {f['pins']} |",
+             f"| VBN wire length | {f['VBN_um']:.1f} um |",
+             f"| VBP wire length | {f['VBP_um']:.1f} um |",
+             f"| OpenROAD CPU time | {f['openroad_cpu_min']:.2f} min ({f['openroad_wall_min']:.2f} min wall) |",
+             "", "| master | instances |", "|---|---|"]
+    lines += [f"| {master} | {count} |" for master, count in f["masters"].items()]
+    if simulation:
+        lines += ["", simulation.rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m isotail.block")
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--script", type=Path, required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--lef", type=Path, action="append", default=[])
+    parser.add_argument("--gds", type=Path, action="append", default=[])
+    parser.add_argument("--report", type=Path)
+    parser.add_argument("--ring-log", type=Path, help="the log of block/ring_sim.sh")
+    args = parser.parse_args(argv)
+    try:
+        outcome = run(args.netlist, args.top, args.out, args.lef, args.gds, args.script)
+    except BlockError as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+    simulation = None
+    if args.ring_log:
+        try:
+            simulation, faults = ring_part(args.ring_log.read_text())
+        except (BlockError, OSError) as error:
+            simulation, faults = None, [str(error)]
+        outcome.faults += faults
+    for fault in outcome.faults:
+        print(f"block: {fault}", file=sys.stderr)
+    if outcome.faults:
+        return 1
+    if args.report:
+        args.report.parent.mkdir(parents=True, exist_ok=True)
+        args.report.write_text(report(outcome, args.top, "make block", simulation))
+    print(" ".join(f"{key}={value}" for key, value in outcome.figures.items() if key != "masters"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

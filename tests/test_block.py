@@ -1,0 +1,123 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from isotail import block
+from isotail.block import BlockError
+
+HERE = Path(__file__).parent
+CASES = HERE / "cases"
+# the log of an OpenROAD run of block/stscl_ring.tcl and of block/ring_sim.sh, copied as they were written
+ROUTE_LOG = (HERE / "fixtures" / "openroad_stscl_ring.log").read_text()
+RING_LOG = (HERE / "fixtures" / "ring_sim.log").read_text()
+ROOT = HERE.parent
+
+
+def test_clean_log_passes_with_its_figures():
+    outcome = block.judge_log(ROUTE_LOG)
+    assert outcome.faults == []
+    assert outcome.figures["pins_without_access"] == 0
+    assert outcome.figures["route_violations"] == 0
+    assert outcome.figures["core_area_um2"] == pytest.approx(9434.88)
+
+
+def test_pin_without_access_fails_with_the_tools_message():
+    text = ROUTE_LOG.replace("#stdCellPinNoAp        = 0", "#stdCellPinNoAp        = 1")
+    text += "[ERROR DRT-0073] No access point for u0/A_N (stscl_buf).\n"
+    faults = block.judge_log(text).faults
+    assert any("DRT-0073] No access point for u0/A_N" in fault for fault in faults)
+    assert any("1 of 34 cell pins have no access point" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("last, fails", [(0, False), (1, True)])
+def test_violations_after_the_last_iteration(last, fails):
+    text = ROUTE_LOG.replace("Number of violations = 0.", f"Number of violations = {last}.")
+    faults = block.judge_log(text).faults
+    assert any("violations after its last iteration" in fault for fault in faults) is fails
+
+
+def test_only_the_last_iteration_counts_in_either_order():
+    head = "#stdCellPinNoAp = 0\n#stdCellPinCnt = 4\n"
+    tail = ("[INFO DRT-0198] Complete detail routing.\n[INFO GPL-0016] Core area:   10.0 um^2\n"
+            "[INFO GPL-0019] Utilization:   1.0 %\n")
+    rising = head + "[INFO DRT-0199]   Number of violations = 0.\n[INFO DRT-0199]   Number of violations = 3.\n"
+    falling = head + "[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]   Number of violations = 0.\n"
+    assert block.judge_log(rising + tail).figures["route_violations"] == 3
+    assert block.judge_log(rising + tail).faults
+    assert block.judge_log(falling + tail).faults == []
+
+
+def test_illegal_placement_fails():
+    text = ROUTE_LOG + "[ERROR DPL-0033] detailed placement checks failed.\n"
+    assert any("DPL-0033" in fault for fault in block.judge_log(text).faults)
+
+
+def test_log_without_a_finished_route_fails():
+    text = ROUTE_LOG.replace("[INFO DRT-0198] Complete detail routing.", "")
+    assert "no finished detailed route in the log" in block.judge_log(text).faults
+    assert "no pin access summary (#stdCellPinNoAp, #stdCellPinCnt) in the log" in block.judge_log("").faults
+
+
+def test_wire_length_and_masters_of_a_def():
+    text = (CASES / "block_wires.def").read_text()
+    # 500 up, 500 across on Metal3, a via, a patch, then 500 up and 300 across
+    assert block.wire_length(text, "VBN") == pytest.approx(1.8)
+    with pytest.raises(BlockError, match="starts at a point with"):
+        block.wire_length(text, "VBP")
+    with pytest.raises(BlockError, match="no net VXX"):
+        block.wire_length(text, "VXX")
+    assert block.components(text) == {"sg13g2_fill_1": 1, "stscl_buf": 2}
+    with pytest.raises(BlockError, match="no COMPONENTS"):
+        block.components("DESIGN probe ;\n")
+
+
+def test_ring_figures_and_report():
+    figures = block.ring_figures(RING_LOG)
+    assert figures["period_us"] == pytest.approx(4.03761)
+    part, faults = block.ring_part(RING_LOG)
+    assert faults == []
+    assert "| period | 4.038 us |" in part
+
+
+@pytest.mark.parametrize("period, fails", [(4.2, False), (4.25, True), (3.84, False), (3.83, True)])
+def test_ring_period_against_stage_delays(period, fails):
+    # 2 x 5 x 0.40376 us = 4.0376 us; 5 % either side is 3.836 to 4.239 us
+    log = RING_LOG.replace("period_us = 4.03761", f"period_us = {period}")
+    assert bool(block.ring_part(log)[1]) is fails
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("swing_v = ", "swing = "), "0 lines of swing_v"),
+    (("period_us = 4.03761", "period_us = 4.03761\nperiod_us = 4.1"), "2 lines of period_us"),
+    (("stage_delay_us = 0.40376", "stage_delay_us = nan s"), "stage_delay_us as 'nan s'"),
+    (("slope_v_per_us = 0.47593", "slope_v_per_us = 0"), "did not oscillate"),
+])
+def test_missing_or_garbled_ring_log_fails(edit, message):
+    log = RING_LOG.replace(*edit)
+    assert log != RING_LOG
+    with pytest.raises(BlockError, match=message):
+        block.ring_figures(log)
+
+
+def flow(tmp_path, netlist, script):
+    lefs = [ROOT / "lef" / "isotail_sites.lef", ROOT / "lef" / "stscl_buf.lef"]
+    gds = tmp_path / "stscl_buf.gds"
+    gds.write_bytes(b"")
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    return block.run(netlist, "stscl_ring", tmp_path / "out", lefs, [gds], script)
+
+
+def test_netlist_with_a_cell_not_in_the_lef_fails_clearly(tmp_path):
+    outcome = flow(tmp_path, CASES / "block_unknown_cell.v", ROOT / "block" / "stscl_ring.tcl")
+    text = "\n".join(outcome.faults)
+    assert "openroad exited with status" in text
+    assert "stscl_nokit" in (tmp_path / "out" / "openroad.log").read_text()
+    assert "missing output" in text
+
+
+def test_missing_output_file_fails(tmp_path):
+    outcome = flow(tmp_path, ROOT / "block" / "stscl_ring.v", CASES / "block_no_output.tcl")
+    assert any(fault.startswith("missing output") for fault in outcome.faults)
+    assert "no finished detailed route in the log" in outcome.faults

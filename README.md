@@ -26,14 +26,15 @@ then runs sign-off:
 
     make
 
-The tests rebuild every cell from source, place the flip-flop netlists for the area budget, run the unit
-tests and run `signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly this after the setup:
+The tests rebuild every cell from source, place the flip-flop netlists for the area budget, place and route
+the block, run the unit tests and run `signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly
+this after the setup:
 
     make test
 
 `make views` copies freshly built LEF and schematics over the committed `lef/` and `spice/` after a deliberate
-change, and `make budget` renews `reports/placement.md`. CI does neither, so the `rebuilt` check catches a
-committed view that no longer matches its source.
+change, and `make reports` renews `reports/placement.md` and `reports/block.md` from the last build. CI does
+neither, so the `rebuilt` check catches a committed view that no longer matches its source.
 
 All packages that the plan names are served by PyPI (`hdl21` 7.0.0, `ihp-hdl21` 7.0.0, `klayout`,
 `ortools`), so no substitute is used.
@@ -181,22 +182,47 @@ the Y_N load in its load strip, and the upper row holds the Y load, mirrored abo
 
 ## Placement budget of the flip-flops
 
-`make budget` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
-are placement inputs and not cells, and writes `reports/placement.md`. In the run committed there both
+The `place` step of `make test` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
+are placement inputs and not cells, and `make reports` copies its table to `reports/placement.md`. In the run committed there both
 widths are proven, stscl_dff1 at 28 sites (13.44 um) and stscl_dff4 at 239 sites (114.72 um), so stscl_dff4
 over four stscl_dff1 is 2.13 against the goal of 0.5. Each latch of stscl_dff4 receives about ISS/8 from the
 shared tail, so its loads are 10 um long to keep the swing at 0.3 V, and these long islands set its width.
 The miss is listed in `signoff/pending`.
 
+## The routed block
+
+`make block` places and routes `block/stscl_ring.v` with OpenROAD (`block/stscl_ring.tcl`, two threads, run
+folder `build/block/`). The block is a ring oscillator of five `stscl_buf` stages, the last one inverting by
+its swapped outputs, with `VBN`, `VBP`, `Y` and `Y_N` as ports, and a buffer and an inverter of the kit on the
+kit's own rows. The floorplan has the kit's `CoreSite` rows with `StsclSite` as an additional site, so the
+double-height cells land on row pairs whose lower row has VSS at the bottom. The installed flow's IHP
+`pdn.tcl` builds the power grid as it is. Cells are placed globally and in detail without padding, empty rows
+get the kit's plain fill cells (`sg13g2_fill_1`, `sg13g2_fill_2`), and nets are routed on Metal2 to Metal5.
+`VBN` and `VBP` are ordinary nets, so the router also makes the short joins between the bars of abutted cells.
+The GDS is streamed with KLayout from the routed DEF, the kit's cell GDS and ours, and sign-off's `routed`
+check runs the kit's DRC and LVS on it.
+
+The flow fails with OpenROAD's own message on any error, on a pin without an access point, on a
+detailed-route violation after the last iteration and on a missing output. Before routing, `block/ring_sim.sh`
+runs the ring on the schematic netlist at typ in ngspice, with `VBN` and `VBP` from ideal sources until
+`stscl_rbias` exists. `reports/block.md` gives the cell count by master, the core area and utilisation, the
+router's violations, the pin access summary, the wire length of `VBN` and `VBP`, the run's CPU time and the
+ring's period against ten stage delays.
+
+In LEF the bias pins are their Metal2 bars alone, and the Metal1 of their joins is an obstruction. When the
+Metal1 pad of the VBN join was part of the pin, the router dropped a Via1 on it near the side edge, whose
+Metal2 came 80 nm from the bar end of the abutted neighbour, and that violation outlived every iteration.
+
 ## Repository
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `views/` |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `block.py`, `views/` |
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/` | committed views; each names its generator in its header |
-| `reports/` | the placement budget, written by `make budget` |
+| `block/` | the routed block: netlist, OpenROAD script and the ring's ngspice bench |
+| `reports/` | the placement budget and the block report, copied from the build by `make reports` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | the design review table |
-| `tests/` | unit tests; `tests/cases/` holds our own inputs and `tests/faults/` the planted faults |
+| `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/fixtures/` tool outputs read by the tests, and `tests/faults/` the planted faults |
