@@ -292,7 +292,7 @@ def island(pitch: Pitch, device, kind: str) -> Island:
     if tap_beside_drain:
         left, right = (p_side, tap_side), (tap_side, p_side)
     else:
-        left, right = (pitch.end + r("NW.e"), p_side), (p_side, pitch.end + r("NW.e"))
+        left, right = (tap_side, p_side), (p_side, tap_side)
     return Island(device.name, device.name, kind, bulk, nets["S"], nets["D"], nets["G"], span, width, length, k,
                   (normal, mirrored), left, right)
 

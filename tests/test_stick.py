@@ -44,6 +44,12 @@ def test_pmos_on_vdd_gets_its_ntap_beside_the_source():
     island = stick.island("MP")
     assert island.kind == "vdd"
     assert [(t.kind, t.net) for t in island.variants[0]][:2] == [("tap", "VDD"), ("diffusion", "VDD")]
+    # the well reaches past the ntap by the tap's Activ beyond its contact and NW.e, past the P+ by NW.c
+    pitch = sticks.Pitch(RULES, TEMPLATE)
+    tap_side = pitch.tap_length() - pitch.end + RULES.nm("NW.e")
+    p_side = pitch.end + RULES.nm("NW.c")
+    assert (island.left_extent, island.right_extent) == ((tap_side, p_side), (p_side, tap_side))
+    assert tap_side == 500 and p_side == 460
 
 
 def test_pmos_with_a_stray_bulk_is_refused():
