@@ -4,11 +4,11 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 ISOTAIL := $(VENV)/bin/isotail
 STAGE := python3 .ci/stage.py
-CELLS := stscl_buf
+CELLS := stscl_buf stscl_rbias
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
-.PHONY: all setup cells rules signoff unit test views reports block clean
+.PHONY: all setup cells rules signoff unit test views reports block rbias-loop clean
 
 all: cells block signoff
 
@@ -50,16 +50,23 @@ $(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
 	    --out build/block --lef build/lef/isotail_sites.lef $(CELLS:%=--lef build/lef/%.lef) \
 	    $(CELLS:%=--gds build/gds/%.gds) --ring-log build/block/sim/ring.log --report build/reports/block.md
 
+# phase margin of the replica bias's loops at slow against their step overshoot
+rbias-loop: build/reports/rbias_loop.md
+
+build/reports/rbias_loop.md: spice/stscl_rbias.spice isotail/loop.py
+	$(PYTHON) -m isotail.loop
+
 # copy the generated reports over the committed ones
-reports: build/reports/placement.md $(BLOCK).gds
-	cp build/reports/placement.md build/reports/block.md reports/
+reports: build/reports/placement.md $(BLOCK).gds build/reports/rbias_loop.md
+	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md reports/
 
 test:
 	@mkdir -p build
-	rm -rf build/gds build/lef build/spice build/reports build/block
+	rm -rf build/gds build/lef build/spice build/reports build/block build/loop
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	$(STAGE) place "$$(( $(words $(BUDGET)) + 1 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
 	$(STAGE) block "$$(grep -cE '^  (stscl_|sg13g2_)' block/stscl_ring.v) instances" $(MAKE) --no-print-directory block
+	$(STAGE) loop "2 loops" $(MAKE) --no-print-directory rbias-loop
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory signoff

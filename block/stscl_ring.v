@@ -1,8 +1,12 @@
-// Ring oscillator of five stscl_buf stages, the last one inverting, and a short chain of kit cells.
-module stscl_ring (VBN, VBP, IN, OUT, Y, Y_N);
-  input VBN, VBP, IN;
-  output OUT, Y, Y_N;
+// Ring oscillator of five stscl_buf stages, the last one inverting, biased by stscl_rbias, and a short
+// chain of kit cells.
+module stscl_ring (IREF, VREF, VBN, VBP, IN, OUT, Y, Y_N);
+  input IREF, VREF, IN;
+  output VBN, VBP, OUT, Y, Y_N;
   wire n1, n1_n, n2, n2_n, n3, n3_n, n4, n4_n, k1;
+
+  // replica bias of the ring
+  stscl_rbias ub (.IREF(IREF), .VREF(VREF), .VBN(VBN), .VBP(VBP));
 
   // STSCL ring, stage u4 inverting by its swapped outputs
   stscl_buf u0 (.A(Y), .A_N(Y_N), .Y(n1), .Y_N(n1_n), .VBN(VBN), .VBP(VBP));

@@ -4,17 +4,19 @@ stscl_ring five-stage STSCL ring oscillator, schematic netlist, tt, 25 C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .include ../spice/stscl_buf.spice
+.include ../spice/stscl_rbias.spice
 
 * expected stage delay at 1 nA; the time steps and the stop time follow from it
 .param tst=0.4u
 .param tper={10*tst}
 .temp 25
 
-* supplies and bias
+* supplies, and the bias from the replica with 1 nA of IREF and VREF 0.3 V below VDD
 vdd vdd 0 1.2
 vss vss 0 0
-vbn vbn 0 0.4867
-vbp vbp 0 0.9972
+vref vdd vref 0.3
+iref iref 0 1n
+xub iref vref vbn vbp vdd vss stscl_rbias
 
 * ring, u4 inverting by its swapped outputs
 xu0 y y_n n1 n1_n vbn vbp vdd vss stscl_buf

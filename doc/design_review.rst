@@ -31,7 +31,8 @@ Findings of the design review
      - high
      - The fixture puts ``stscl_rbias`` on a bias supply of its own, and internal energy follows sign-off's
        definition.
-     - pending, ``plan:characterisation`` and ``plan:cell:stscl_rbias``
+     - ``benches/rbias.sp`` puts IREF, VREF and the replica's VDD on a supply of their own; the characterisation
+       fixture that does the same is pending, ``plan:characterisation``
    * - DR-3
      - Liberty written into the committed folder, and Verilog before Liberty.
      - medium
@@ -57,8 +58,8 @@ Findings of the design review
      - No device class for a PMOS whose source and bulk are on VDD.
      - medium
      - The stick diagram classes such a PMOS as a VDD island with its ntap beside the source.
-     - ``tests/test_stick.py::test_pmos_on_vdd_gets_its_ntap_beside_the_source``; no drawn cell has one
-       yet, pending ``plan:cell:stscl_rbias``
+     - ``tests/test_stick.py::test_pmos_on_vdd_gets_its_ntap_beside_the_source``; ``stscl_rbias`` draws four
+       such devices (P2, PB, P5, P6) and passes ``drc``, ``lvs`` and ``abutment`` in ``make test``
    * - DR-7
      - A test that elaborates each cell both ways cannot run where Hdl21 is missing.
      - medium
@@ -68,7 +69,10 @@ Findings of the design review
      - A DC bench passes an unstable replica loop.
      - high
      - The locked row ``rbias_step`` bounds the overshoot with 10 fF and 1 pF on VBP at both corners.
-     - pending, ``isotail:spec:rbias_step``
+     - ``spec:rbias_step`` passes at both corners with 10 fF and 1 pF on the extracted cells (largest overshoot
+       2.9 % at typ with 10 fF in ``make test``); ``make rbias-loop`` compares both loops' phase margins at
+       slow with 1 pF against their overshoot (``reports/rbias_loop.md``), a weak comparison there because
+       both margins are near 90 degrees
    * - DR-9
      - The rule check would fail on template numbers kept in the kit table.
      - medium
@@ -128,12 +132,13 @@ Findings of the design review
      - At slow the thin-oxide tail carries 1 nA with VBN at 0.26 mV, leaving no bias range.
      - high
      - Tails and loads are sized for 0.1 V of margin at both corners, reported by the replica bench.
-     - pending, ``plan:cell:stscl_rbias``; the buffer carries the sizes of DR-20
+     - ``spec:rbias_margin``, a row of our own, passes at both corners on the extracted cells (152 mV at slow,
+       where VDD - VBP is the smaller side, in ``make test``)
    * - DR-18
      - A diode mirror copied IREF into the buffer's tail as 1.77 nA at tt and 2.48 nA at ss.
      - high
      - The replica bias has two loops, one for VBP and one for VBN, both at VREF.
-     - pending, ``isotail:spec:rbias_tail`` and ``plan:cell:stscl_rbias``
+     - ``spec:rbias_tail`` passes at both corners on the extracted cells (3.4 % at typ in ``make test``)
    * - DR-19
      - One island per load puts ``stscl_dff4`` over four ``stscl_dff1`` at 0.71 or more, against 0.5.
      - medium
@@ -147,7 +152,7 @@ Findings of the design review
      - Tails are thick-oxide ``sg13_hv_nmos`` of 0.3 um by 1 um in a ThickGateOx strip, loads are 0.15 um
        by 1 um, and both margins are a spec row of our own.
      - ``stscl_buf`` is drawn so and passes ``drc`` (both kit decks) and ``lvs``; the ThickGateOx rules pass
-       ``isotail rules --check``; the margin row is pending with ``plan:cell:stscl_rbias``
+       ``isotail rules --check``; ``spec:rbias_margin`` passes at both corners
    * - DR-21
      - A pulsed-latch ``stscl_dff4`` misses 0.5 and lets Q0 race into the next bit.
      - medium
@@ -210,3 +215,17 @@ Cases found by probes and runs
      - medium
      - In LEF a bias pin is its Metal2 bars alone, and the Metal1 of the joins is an obstruction.
      - ``make block`` ends with no violation after the last iteration (``reports/block.md``)
+   * - replica loop 2
+     - With 1 pF on the bias nets the replica's loop 2 crosses over at about the same frequency as loop 1
+       (1.27 and 1.20 kHz at slow), so it is not the slower loop the plan asks for.
+     - medium
+     - Loop 2 compares the replica's output with the copy load's drain rather than with VREF, so it aims at
+       the right VBN whatever VBP does, and VBN rises without overshoot during power-up. Random mismatch of
+       A2 was not simulated, and its offset decides how much margin that leaves.
+     - ``spec:rbias_powerup`` and ``spec:rbias_start`` pass at both corners (``make test``); ``reports/rbias_loop.md``
+   * - pin access time
+     - With ``stscl_rbias`` in the block, the detailed router's pin access took 6.5 CPU minutes of the
+       block's 6.6.
+     - low
+     - None yet; the time is within the CI budget and printed by ``.ci/run`` beside the block stage.
+     - ``build/ci-stages.txt`` of each CI run

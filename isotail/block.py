@@ -196,7 +196,8 @@ def ring_part(log: str) -> tuple:
     lines = [
         "## Ring oscillation at the typical corner", "",
         f"Made by `block/ring_sim.sh`: ngspice on the schematic netlist of the {RING_STAGES} `stscl_buf` stages of "
-        "the block, tt at 25 C, with VBN and VBP from ideal sources.", "",
+        "the block, tt at 25 C, biased by the schematic of `stscl_rbias` with 1 nA of IREF and VREF 0.3 V below "
+        "VDD.", "",
         "| figure | value |", "|---|---|",
         f"| period | {f['period_us']:.4g} us |",
         f"| stage delay, u0 to u1 | {f['stage_delay_us']:.4g} us |",

@@ -438,12 +438,12 @@ def metal2_zones(ctx: Context):
 
 
 def keepouts(ctx: Context) -> list:
-    """Signal Metal1 stays between the strips: the band under each NMOS strip is left to supplies and bias."""
+    """Pin Metal1 stays between the strips: under each NMOS strip it would sit below a VBN bar."""
     frame, width = ctx.frame, ctx.drawing.width
     zones = []
     for row in (0, 1):
         a, b = frame.row_y(row, 0), frame.row_y(row, frame.strip_bottom)
-        zones.append(("Metal1", routing.Rect("Metal1", 0, min(a, b), width, max(a, b)), SUPPLIES + BIAS))
+        zones.append(("Metal1", routing.Rect("Metal1", 0, min(a, b), width, max(a, b)), ctx.stick.pins))
     return zones
 
 
@@ -456,10 +456,10 @@ def connections(ctx: Context) -> list:
     jobs = []
     for net in SUPPLIES + BIAS:
         items = by_net.pop(net, [])
-        anchors = [t for t in items if t.layer != "Metal1" or "rail" in t.name] if net in SUPPLIES else \
-            [t for t in items if "bar" in t.name]
-        others = [t for t in items if t not in anchors]
-        for terminal in others:
+        anchors = [t for t in items if ("rail" in t.name if net in SUPPLIES else "bar" in t.name)]
+        for terminal in items:
+            if terminal in anchors:
+                continue
             near = [a for a in anchors if a.row in (terminal.row, -1)]
             if not near:
                 raise DrawError(f"{terminal.name} on {net} has nothing of its net in its row to join")
@@ -478,33 +478,35 @@ def connections(ctx: Context) -> list:
 
 
 def route_cell(ctx: Context):
+    """Route every job; a job that fails moves to the front and all are routed again, a bounded number of times."""
     d = ctx.drawing
     columns = [c * ctx.pitch.pitch for c in range(d.width // ctx.pitch.pitch + 1)]
     levels = route_levels(ctx)
     fixed, signals = connections(ctx)
-    order = [net for net, _ in signals]
-    items = dict(signals)
+    # supply and bias joins that reach across a channel go last, as they would wall it off
+    reach = ctx.frame.row_height // 2
+    near = [job for job in fixed if abs(job[1][0].rect[1] - job[1][1].rect[1]) < reach]
+    far = [job for job in fixed if job not in near]
+    order = near + signals + far
     last = None
     for attempt in range(ROUTE_ATTEMPTS):
         router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx),
                                 keepouts(ctx))
-        try:
-            for net, terminals in fixed:
+        failed = None
+        for index, (net, terminals) in enumerate(order):
+            try:
                 router.route(net, [as_route_terminal(t) for t in terminals])
-            for net in order:
-                router.route(net, [as_route_terminal(t) for t in items[net]])
-        except routing.RouteError as error:
-            last = error
-            failed = str(error).split(":")[0]
-            if failed in order and order.index(failed) > 0:
-                order.remove(failed)
-                order.insert(0, failed)
-                continue
+            except routing.RouteError as error:
+                last, failed = error, index
+                break
+        if failed is None:
+            for rect in router.added:
+                d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
+            d.report["route_attempts"] = attempt + 1
+            return router
+        if failed == 0:
             break
-        for rect in router.added:
-            d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
-        d.report["route_attempts"] = attempt + 1
-        return router
+        order.insert(0, order.pop(failed))
     raise DrawError(f"routing failed: {last}")
 
 
@@ -563,6 +565,17 @@ def self_check(d: CellDrawing) -> list:
             for b in nets[i + 1:]:
                 for pair in regions[a].separation_check(regions[b], space).each():
                     faults.append(f"{layer} of {a} and {b} nearer than {space} nm at {pair.first.p1}")
+    for layer, rule in (("Metal1", "M1.e"), ("Metal2", "M2.e")):
+        # the kit's check of wide metal: all of the layer against its parts at least rule_w wide
+        half = d.r(rule + "_w") // 2
+        merged = db.Region()
+        for region in d.net_regions(layer).values():
+            merged += region
+        merged.merge()
+        wide = merged.sized(-half, 2).sized(half, 2)
+        run = d.r(rule + "_cr") + 1
+        for pair in merged.separation_check(wide, d.r(rule), False, db.Metrics.Euclidian, None, run).each():
+            faults.append(f"{layer} nearer than {d.r(rule)} nm to wide metal over {run} nm at {pair.first.p1}")
     for layer, rule in (("Cont", "Cnt.b"), ("Via1", "V1.b")):
         region = db.Region()
         for box in d.boxes:
@@ -602,6 +615,41 @@ def metal2_windows(d: CellDrawing, net: str) -> db.Region:
 def pin_window(d: CellDrawing, net: str) -> db.Region:
     metal1 = d.net_regions("Metal1").get(net, db.Region())
     return via_landings(d, metal1) & metal2_windows(d, net)
+
+
+def patch_small_areas(d: CellDrawing, router: routing.Router):
+    """Stretch each routed Metal1 or Metal2 piece under the layer's least area along one axis, where the
+    stretch keeps the router's rules; what cannot be stretched is left for the self-check to report."""
+    grid = d.r("grid")
+    for layer in ("Metal1", "Metal2"):
+        least = round(d.rules[AREA_RULES[layer]] * 1e6)
+        for net, region in sorted(d.net_regions(layer).items()):
+            if not net:
+                continue
+            for polygon in region.each():
+                if polygon.area() >= least:
+                    continue
+                box = polygon.bbox()
+                width, height = box.width(), box.height()
+                for along_x in (width >= height, width < height):
+                    across = height if along_x else width
+                    length = -(-least // across)
+                    grow = length - (width if along_x else height)
+                    grow += (-grow) % (2 * grid)
+                    found = None
+                    for low, high in ((grow // 2, grow // 2), (0, grow), (grow, 0)):
+                        if along_x:
+                            candidate = (box.left - low, box.bottom, box.right + high, box.top)
+                        else:
+                            candidate = (box.left, box.bottom - low, box.right, box.top + high)
+                        rect = routing.Rect(layer, *candidate, net)
+                        if router.legal(rect):
+                            found = rect
+                            break
+                    if found:
+                        router.commit([found])
+                        d.add(layer, found.x0, found.y0, found.x1, found.y1, net)
+                        break
 
 
 def require_window(d: CellDrawing, net: str) -> db.Region:
@@ -683,6 +731,7 @@ def draw(stick: Stick, placement, rules: Rules, template: Template, frame: Frame
     for net in stick.pins:
         if pin_window(d, net).is_empty() and not add_pin_spur(d, router, net):
             raise DrawError(f"pin {net} has no Via1 window and none can be reached on poly and Metal1")
+    patch_small_areas(d, router)
     fill_notches(d)
     faults = self_check(d)
     if faults:

@@ -63,6 +63,8 @@ def build(rules: Rules, template: Template) -> Frame:
         tie_psd + r("pSD.j"),
         tie_half + r("TGO.b") + r("TGO.c"),
         tie_psd + r("pSD.j1"),
+        # ThickGateOx of cells stacked on a shared VSS rail must keep TGO.e between them
+        -(-r("TGO.e") // 2) + r("TGO.c"),
     )
     row_height = t("cell.row_height")
     island_top = row_height - r("NW.b1") // 2

@@ -21,6 +21,7 @@ MAX_SITES = 64
 SEED = 7
 WIDTH_LIMIT = 30.0  # deterministic time of the width solve
 TRACK_LIMIT = 2.0
+TRACK_WEIGHT = 10000
 
 
 class PlaceError(ValueError):
@@ -186,6 +187,28 @@ class _Model:
             for a, b in zip(self.variant[first], self.variant[second]):
                 m.Add(a == b).OnlyEnforceIf(mirror)
 
+    def span(self, sites: int):
+        """Total column span of the nets, a measure of wire length."""
+        m, frame = self.model, self.frame
+        columns = sites * frame.site // self.pitch.pitch
+        nets = {}
+        for item in self.stick.units + self.stick.islands:
+            first = item.variants[0]
+            terminals = first.terminals if hasattr(first, "terminals") else first
+            for net in sorted({t.net for t in terminals if _routed(t.net)}):
+                nets.setdefault(net, []).append(item)
+        total = []
+        for net, items in sorted(nets.items()):
+            if len(items) < 2:
+                continue
+            low = m.NewIntVar(0, columns, f"span low {net}")
+            high = m.NewIntVar(0, columns, f"span high {net}")
+            for item in items:
+                m.Add(low <= self.x[item.name])
+                m.Add(high >= self.x[item.name] + item.span)
+            total.append(high - low)
+        return sum(total)
+
     def tracks(self, sites: int):
         """Channel density of both rows, with the width fixed."""
         m, p, frame = self.model, self.pitch.pitch, self.frame
@@ -273,7 +296,8 @@ def place(stick: Stick, pitch: Pitch, frame: Frame, max_sites: int = MAX_SITES,
     second = _Model(stick, pitch, frame, max_sites)
     second.model.Add(second.sites == sites)
     density = second.tracks(sites)
-    second.model.Minimize(sum(density))
+    # tracks first, then the span of the nets, so that the units of a net come together
+    second.model.Minimize(TRACK_WEIGHT * sum(density) + second.span(sites))
     for literal, _ in second.groups.values():
         second.model.Add(literal == 1)
     for name, spot in {**fallback.units, **fallback.islands}.items():
@@ -287,7 +311,7 @@ def place(stick: Stick, pitch: Pitch, frame: Frame, max_sites: int = MAX_SITES,
         placement = _read(second, solver2, stick, sites)
         report.update({
             "tracks": int(sum(solver2.Value(d) for d in density)),
-            "tracks_bound": int(round(solver2.BestObjectiveBound())),
+            "tracks_bound": int(solver2.BestObjectiveBound() // TRACK_WEIGHT),
             "tracks_status": _status(solver2, status2),
         })
     else:

@@ -100,6 +100,8 @@ class Router:
         self.columns = sorted(set(columns))
         self.levels = sorted(set(levels))
         self.spacing = {POLY: r("Gat.b"), M1: r("M1.b"), M2: r("M2.b")}
+        # metal at least this wide asks the wider spacing of M1.e and M2.e, taken here whatever the run
+        self.wide = {M1: (r("M1.e_w"), r("M1.e")), M2: (r("M2.e_w"), r("M2.e"))}
         self.half = {POLY: r("Gat.a") // 2, M1: r("M1.a") // 2, M2: r("M2.a") // 2}
         self.margin = {POLY: r("Gat.b") // 2, M1: r("M1.b") // 2, M2: -(-r("M2.b") // 2)}
         self.gat_d = r("Gat.d")
@@ -118,7 +120,7 @@ class Router:
         for net, zone in gate_zones:
             self.gate_zones[net].append(Rect(POLY, *zone, net))
         self.metal2_zones = metal2_zones
-        self.keepouts = list(keepouts)  # (layer, rect, nets that may enter)
+        self.keepouts = list(keepouts)  # (layer, rect, nets kept out)
         self.added = []
         self._cache = {}
 
@@ -133,14 +135,19 @@ class Router:
         if layer == M2 and not any(z[0] <= rect.x0 and z[1] <= rect.y0 and rect.x1 <= z[2] and rect.y1 <= z[3]
                                    for z in self.metal2_zones(net)):
             return False
-        for kept_layer, zone, allowed in self.keepouts:
-            if kept_layer == layer and net not in allowed and distance_squared(rect, zone) == 0 and \
+        for kept_layer, zone, kept in self.keepouts:
+            if kept_layer == layer and net in kept and distance_squared(rect, zone) == 0 and \
                     rect.x1 > zone.x0 and rect.x0 < zone.x1 and rect.y1 > zone.y0 and rect.y0 < zone.y1:
                 return False
         if layer in self.spacing:
             space = self.spacing[layer]
             if not self._clear(rect, layer, space, lambda other: other.net != net):
                 return False
+            if layer in self.wide:
+                width, wide_space = self.wide[layer]
+                wide = lambda other: other.net != net and min(other.x1 - other.x0, other.y1 - other.y0) >= width
+                if not self._clear(rect, layer, wide_space, wide):
+                    return False
         if layer == POLY:
             for piece in subtract(rect, self.gate_zones.get(net, ())):
                 if not self._clear(piece, "Activ", self.gat_d, lambda other: True):

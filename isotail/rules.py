@@ -24,9 +24,9 @@ RULE_NAMES = (
     "Gat.a", "Gat.a3", "Gat.b", "Gat.b1", "Gat.c", "Gat.d", "Gat.e",
     "pSD.a", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.j1", "pSD.k",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-    "M1.a", "M1.b", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
+    "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "M2.e", "M2.e_w", "M2.e_cr",
 )
 
 # section -> key -> kind ("num", "nums", "str")

@@ -58,6 +58,7 @@ INCLUDE = re.compile(r"^#\s*%include\s+(\S+)\s*$", re.M)
 STATED = re.compile(r"=\s*(\d+(?:\.\d+)?)\s*$")
 CODE_NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)\.(um2|um|nm)\b")
 NAME = re.compile(r"\b([A-Za-z_]\w*)\b")
+PARAMETER = re.compile(r"_(?:w|cr|min|nr)$")
 DEFINITION = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(?![=>~])(.*)$")
 
 # steps of derivation followed back from an output block; the extra deck's longest chain has six
@@ -392,6 +393,9 @@ def check_rule(kit: Kit, name: str, value) -> Row:
                                f"{_shown(relative)} has {other_text}")
 
     output = f"{generic.output_prefix}.{name.partition('.')[2]}" if generic else name
+    # a parameter of a rule, such as the width (M1.e_w) or run length (M1.e_cr) above which M1.e holds,
+    # is used by the deck that outputs the rule itself
+    output = PARAMETER.sub("", output)
     for deck in kit.main_decks:
         if key in deck.reads and output in deck.outputs:
             if generic and not _maps_layer(deck, generic):

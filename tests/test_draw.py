@@ -203,3 +203,18 @@ def test_bars_must_leave_m2b_between_abutted_cells(tmp_path, gap, refused):
             drawing.draw_template(ctx)
     else:
         drawing.draw_template(ctx)
+
+
+@pytest.mark.parametrize("gap, legal", [(220, True), (215, False)])
+def test_metal1_keeps_m1e_from_wide_metal(gap, legal):
+    r = router([drawing.Box("Metal1", 0, 0, 9600, 440, "VSS")])
+    assert r.legal(routing.Rect("Metal1", 1000, 440 + gap, 3000, 600 + gap, "A")) is legal
+
+
+@pytest.mark.parametrize("gap, run, faulty", [(180, 1200, True), (220, 1200, False), (180, 900, False)])
+def test_self_check_of_wide_metal_spacing(gap, run, faulty):
+    d = CellDrawing("probe", 20, RULES, TEMPLATE)
+    d.add("Metal1", 0, 0, 9600, 440, "VSS")
+    d.add("Metal1", 1000, 440 + gap, 1000 + run, 600 + gap, "A")
+    faults = [f for f in drawing.self_check(d) if "wide metal" in f]
+    assert bool(faults) is faulty

@@ -277,3 +277,19 @@ def test_real_kit_agrees_with_our_table():
     assert pdk_root, "PDK_ROOT is not set"
     report = check(RULE_TABLE, pdk_root)
     assert report.ok, "\n".join(report.lines())
+
+
+def test_parameters_of_a_rule_pass_through_the_deck_of_the_rule():
+    report = check(CASES / "parameters_ok.toml", KIT_ROOT)
+    assert report.ok, "\n".join(report.lines())
+    assert {row.name: row.decks for row in report.rows}["M2.e_w"] == ["rule_decks/beol/5_17_metaln.drc"]
+
+
+def test_parameter_just_past_the_kit_fails():
+    row = only_row("parameter_past.toml")
+    assert "ours 0.395 differs from the kit's 0.39" in reasons(row)
+
+
+def test_parameter_that_no_deck_reads_fails():
+    row = only_row("parameter_unread.toml")
+    assert "no rule deck uses Mn_x_w for M2.x_w" in reasons(row)

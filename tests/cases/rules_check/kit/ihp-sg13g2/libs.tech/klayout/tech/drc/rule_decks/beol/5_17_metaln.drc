@@ -22,5 +22,16 @@ if TABLES.include?('metaln') || BEOL
     mn_b_l = met_lay.space(mn_b_value.um, euclidian)
     mn_b_l.output("M#{met_no}.b", "5.17. M#{met_no}.b: Min. Metal#{met_no} space or notch: #{mn_b_value} μm.")
     mn_b_l.forget
+
+    # Rule Mn.e: Min. space of Metaln lines if, at least one line is wider than 0.39 um and the parallel run
+    # is more than 1.0 um is 0.24 um
+    logger.info("Executing rule M#{met_no}.e")
+    mn_e_value = drc_rules['Mn_e'].to_f
+    mn_e_width = drc_rules['Mn_e_w'].to_f / 2
+    mn_e_length = drc_rules['Mn_e_cr'].to_f
+    mn_e_l1 = met_lay.sized(-1 * mn_e_width.um).sized(mn_e_width.um)
+    mn_e_l = met_lay.sep(mn_e_l1, mn_e_value.um, projection_limits(mn_e_length.um + 0.001.um, nil))
+    mn_e_l.output("M#{met_no}.e", "5.17. M#{met_no}.e: Min. space of wide Metal#{met_no}: #{mn_e_value} um.")
+    mn_e_l.forget
   end
 end

@@ -1,0 +1,2 @@
+[rules]
+"M2.e_w" = 0.395

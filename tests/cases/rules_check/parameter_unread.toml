@@ -1,0 +1,2 @@
+[rules]
+"M2.x_w" = 0.5

@@ -180,6 +180,36 @@ the Y_N load in its load strip, and the upper row holds the Y load, mirrored abo
 | MT (tail) | `sg13_hv_nmos`, w = 0.3 um, l = 1 um | a thin-oxide tail carries 1 nA at slow with VBN near 0 V, while this thick-oxide device needs about 0.37 V at slow and 0.48 V at typical and leaks 0.7 pA at zero gate voltage (single DC sweeps of the architecture's section Bias range), which leaves the replica bias room at both corners |
 | MLN, MLP (loads) | `sg13_lv_pmos`, w = 0.15 um, l = 1 um | such a load needs VBP 148 mV below VDD at slow (same section), and a small device keeps the island and its well capacitance small |
 
+## The replica bias
+
+`stscl_rbias` makes `VBP` and `VBN` for a block from a reference current sunk from its `IREF` pin and a
+voltage `VREF` = VDD - VSW. In the first loop a copy load, the same device as every gate's load, carries IREF
+from VDD into the `IREF` pin, and amplifier A1 drives `VBP` until that load's drain sits at VREF, so every
+load drops VSW at ISS. In the second loop a replica gate (a tail on `VBN`, one pair device with its gate on VDD
+and one load on `VBP`, all the same devices as the buffer's) sits beside it, and amplifier A2 drives `VBN`
+until the replica's output sits at the copy load's drain, which loop 1 holds at VREF. Comparing the two
+loads' drains rather than the replica against VREF keeps loop 2 aimed at the right `VBN` whatever `VBP` does,
+so a low `VBP` at power-up cannot raise the tails of a block. The amplifiers' tails are biased from a PMOS
+whose gate is on VREF, so it carries current as soon as the supply is up and the cell needs no start-up
+circuit. A MOS capacitor on `VBN` is the only compensation; `VBP` is the dominant node of loop 1. The cell
+has 18 devices, among them four PMOS on VDD in VDD wells (the third device class) and two loads.
+
+`benches/rbias.sp` drives a real `stscl_buf` from `stscl_rbias` on the extracted netlists at both corners,
+with IREF, VREF and the replica's own VDD pin on a bias supply of their own. It prints the buffer's swing
+and tail current errors, the overshoot of `VBP` and `VBN` after a step of IREF from 0.9 to 1 nA with 10 fF
+and with 1 pF on each bias net, the bias margin (the smaller of `VBN` and VDD - `VBP`), the settling time,
+and two power-up runs with `VBP` held at 0 V and at VDD during a 100 us ramp of VDD. A row of our own holds
+the margin to at least 100 mV, one holds the peak supply current of the largest block during power-up to
+twice its settled current, and one asks both power-ups to settle to the warm-start point. `make rbias-loop`
+compares each loop's phase margin at slow with 1 pF against its step overshoot through the second-order
+relation and writes `reports/rbias_loop.md`.
+
+One `stscl_rbias` serves up to about 390 buffers, the number whose `VBP` pins add up to the 1 pF at which
+its loops are checked. A buffer's `VBP` pin is 2.54 fF at typ and its `VBN` pin 0.90 fF, from a 1 kHz AC
+run of the buffer's schematic made while the replica bias was designed, so `VBP` reaches 1 pF first. The
+bench models that block as one tail with m = 393. Wiring in a real block adds to both nets, so a block near
+that size should be checked with its own extracted load.
+
 ## Placement budget of the flip-flops
 
 The `place` step of `make test` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
