@@ -229,3 +229,12 @@ Cases found by probes and runs
      - low
      - None yet; the time is within the CI budget and printed by ``.ci/run`` beside the block stage.
      - ``build/ci-stages.txt`` of each CI run
+   * - router cut over a cell's cut
+     - In a CI run of the routed block with ``stscl_rbias``, the detailed router dropped a Via1 partly over a
+       Via1 of the cell on the same net, which the LEF did not show; the kit's DRC found V1.a and M2.c1 on the
+       merged cut.
+     - high
+     - The LEF lists every Via1 of a cell as an obstruction, and a pin's Via1 windows keep V1.b from the cell's
+       own cuts.
+     - ``tests/test_draw.py::test_window_keeps_v1b_from_the_cells_own_cuts`` and the ``routed`` check of
+       ``make test``

@@ -612,9 +612,18 @@ def metal2_windows(d: CellDrawing, net: str) -> db.Region:
     return upright | lying
 
 
+def free_points(d: CellDrawing, net: str) -> db.Region:
+    """Via1 centres that leave room for a router's Metal2 piece and keep V1.b from every Via1 of the cell."""
+    cuts = db.Region()
+    for box in d.boxes:
+        if box.layer == "Via1":
+            cuts.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    return metal2_windows(d, net) - cuts.sized(d.r("V1.b") + d.r("V1.a") // 2 - 1, 2)
+
+
 def pin_window(d: CellDrawing, net: str) -> db.Region:
     metal1 = d.net_regions("Metal1").get(net, db.Region())
-    return via_landings(d, metal1) & metal2_windows(d, net)
+    return via_landings(d, metal1) & free_points(d, net)
 
 
 def patch_small_areas(d: CellDrawing, router: routing.Router):
@@ -662,7 +671,7 @@ def require_window(d: CellDrawing, net: str) -> db.Region:
 
 def add_pin_spur(d: CellDrawing, router: routing.Router, net: str) -> bool:
     """Extend a pin's net on poly and Metal1 to a point with a Via1 window; False where none is reachable."""
-    windows = metal2_windows(d, net)
+    windows = free_points(d, net)
     landing = d.r("V1.a") // 2 + d.r("V1.c1")
     targets = set()
     for c, x in enumerate(router.columns):

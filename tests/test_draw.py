@@ -218,3 +218,12 @@ def test_self_check_of_wide_metal_spacing(gap, run, faulty):
     d.add("Metal1", 1000, 440 + gap, 1000 + run, 600 + gap, "A")
     faults = [f for f in drawing.self_check(d) if "wide metal" in f]
     assert bool(faults) is faulty
+
+
+@pytest.mark.parametrize("offset, has_window", [(410, True), (405, False)])
+def test_window_keeps_v1b_from_the_cells_own_cuts(offset, has_window):
+    # the only window point of the pad is its centre; a Via1 of the cell there at 220 nm edge to edge leaves it
+    d = window_probe(2000)
+    x, y = 4000, 1800
+    d.add("Via1", x + offset - 95, y - 95, x + offset + 95, y + 95)
+    assert (not drawing.pin_window(d, "A").is_empty()) is has_window

@@ -6,17 +6,17 @@
 |---|---|
 | core area | 9434.9 um2 |
 | utilisation (cells without fill) | 6.44 % |
-| detailed-route violations after the last of 2 iterations | 0 |
+| detailed-route violations after the last of 3 iterations | 0 |
 | cell pins without an access point | 0 of 38 |
-| VBN wire length | 52.1 um |
-| VBP wire length | 72.2 um |
-| OpenROAD CPU time | 6.76 min (6.55 min wall) |
+| VBN wire length | 51.1 um |
+| VBP wire length | 72.9 um |
+| OpenROAD CPU time | 5.15 min (4.88 min wall) |
 
 | master | instances |
 |---|---|
 | sg13g2_buf_1 | 1 |
-| sg13g2_fill_1 | 7 |
-| sg13g2_fill_2 | 2456 |
+| sg13g2_fill_1 | 9 |
+| sg13g2_fill_2 | 2455 |
 | sg13g2_inv_1 | 1 |
 | stscl_buf | 5 |
 | stscl_rbias | 1 |
