@@ -5,10 +5,13 @@ PYTHON := $(VENV)/bin/python
 ISOTAIL := $(VENV)/bin/isotail
 STAGE := python3 .ci/stage.py
 CELLS := stscl_buf stscl_rbias
+LOGIC := stscl_buf
+# transient runs of isotail char per cell and corner: two probes, two capacitance edges, 5 by 5 by 2 table points
+CHAR_RUNS := 54
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
-.PHONY: all setup cells rules signoff unit test views reports block rbias-loop clean
+.PHONY: all setup cells extracted char rules signoff unit test views reports block rbias-loop clean
 
 all: cells block signoff
 
@@ -20,7 +23,16 @@ cells: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: cells/%.py $(SOURCES)
 	$(ISOTAIL) synth $< --out build/
 
-signoff: cells block
+# Magic's extraction of every cell, then the well capacitance that it leaves out
+extracted: cells
+	signoff extract signoff/isotail.toml $(CELLS) -D extracted=
+	$(PYTHON) -m isotail.wellcap $(CELLS)
+
+# Liberty of both corners into build/lib, then the Verilog models into build/verilog
+char: extracted
+	for cell in $(LOGIC); do $(ISOTAIL) char $$cell --corner typ,slow || exit 1; done
+
+signoff: cells extracted char block
 	@mkdir -p build
 	$(STAGE) signoff "$(words $(CELLS)) cells" signoff run signoff/isotail.toml
 	@echo "pending rows:"
@@ -57,13 +69,17 @@ build/reports/rbias_loop.md: spice/stscl_rbias.spice isotail/loop.py
 	$(PYTHON) -m isotail.loop
 
 # copy the generated reports over the committed ones
-reports: build/reports/placement.md $(BLOCK).gds build/reports/rbias_loop.md
-	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md reports/
+reports: build/reports/placement.md $(BLOCK).gds build/reports/rbias_loop.md char
+	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/datasheet.md \
+	    reports/
 
 test:
 	@mkdir -p build
-	rm -rf build/gds build/lef build/spice build/reports build/block build/loop
+	rm -rf build/gds build/lef build/spice build/reports build/block build/loop build/extracted build/wells \
+	    build/char build/lib build/verilog
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
+	$(STAGE) extract "$(words $(CELLS)) cells" $(MAKE) --no-print-directory extracted
+	$(STAGE) char "$$(( $(words $(LOGIC)) * 2 * $(CHAR_RUNS) )) transient runs" $(MAKE) --no-print-directory char
 	$(STAGE) place "$$(( $(words $(BUDGET)) + 1 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
 	$(STAGE) block "$$(grep -cE '^  (stscl_|sg13g2_)' block/stscl_ring.v) instances" $(MAKE) --no-print-directory block
 	$(STAGE) loop "2 loops" $(MAKE) --no-print-directory rbias-loop
@@ -75,6 +91,9 @@ test:
 views: cells
 	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
+	$(MAKE) --no-print-directory char
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build

@@ -13,10 +13,13 @@ TAIL = IhpMosHvParams(w=0.3, l=1.0)
 # amplifier devices
 UNIT = IhpMosHvParams(w=0.3, l=1.0)
 DOUBLE = IhpMosHvParams(w=0.6, l=1.0, ng=2)
+# half a unit: 0.50 (typ) to 0.52 (slow) of its current at the sink's bias
+HALF = IhpMosHvParams(w=0.3, l=6.0)
 SHORT_INPUT = IhpMosHvParams(w=0.3, l=0.5)
 LONG_PULLUP = IhpMosParams(w=0.15, l=14.0)
 MIRROR = IhpMosParams(w=0.15, l=0.5)
 CAPACITOR = IhpMosParams(w=0.8, l=1.5, ng=2)
+THICK_CAPACITOR = IhpMosHvParams(w=0.6, l=6.0, ng=2)
 
 
 @h.module
@@ -33,6 +36,8 @@ class stscl_rbias:
     T1 = HV_NMOS(DOUBLE)(d=S1, g=VBA, s=VSS, b=VSS)
     P2 = LV_PMOS(LONG_PULLUP)(d=VBP, g=VREF, s=VDD, b=VDD)
     NSB = HV_NMOS(UNIT)(d=VBP, g=VBA, s=VSS, b=VSS)
+    # thick oxide: no gate leakage at VBP
+    C1 = HV_NMOS(THICK_CAPACITOR)(d=VSS, g=VBP, s=VSS, b=VSS)
 
     # amplifier bias, on as soon as the supply is up: VSG of PB is VSW
     PB = LV_PMOS(LONG_PULLUP)(d=VBA, g=VREF, s=VDD, b=VDD)
@@ -44,8 +49,9 @@ class stscl_rbias:
     TRT = HV_NMOS(TAIL)(d=TR, g=VBN, s=VSS, b=VSS)
     M3 = HV_NMOS(UNIT)(d=VDD, g=IREF, s=S3, b=VSS)
     M4 = HV_NMOS(UNIT)(d=X5, g=OUTR, s=S3, b=VSS)
-    T3 = HV_NMOS(DOUBLE)(d=S3, g=VBA, s=VSS, b=VSS)
+    # one unit, so that loop 2 is slower than loop 1
+    T3 = HV_NMOS(UNIT)(d=S3, g=VBA, s=VSS, b=VSS)
     P5 = LV_PMOS(MIRROR)(d=X5, g=X5, s=VDD, b=VDD)
     P6 = LV_PMOS(MIRROR)(d=VBN, g=X5, s=VDD, b=VDD)
-    NS = HV_NMOS(UNIT)(d=VBN, g=VBA, s=VSS, b=VSS)
+    NS = HV_NMOS(HALF)(d=VBN, g=VBA, s=VSS, b=VSS)
     C2 = LV_NMOS(CAPACITOR)(d=VSS, g=VBN, s=VSS, b=VSS)

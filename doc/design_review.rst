@@ -25,21 +25,26 @@ Findings of the design review
        delays read up to two times too fast.
      - high
      - One capacitor per island is added to the extracted netlist, which is then named as ``extracted``.
-     - pending, ``plan:well_capacitance``
+     - ``make extracted`` (``isotail/wellcap.py``); ``tests/test_wellcap.py`` compares one island with a hand
+       calculation and with an ngspice run of the kit's diode, within 10 %. The island of a buffer comes to
+       6.9 fF at 1.05 V, four times the plan's estimate, because the kit's model has a fixed corner term of
+       4.0 fF and the island is narrower than the model's smallest fitted box
    * - DR-2
      - The bias fixture on the cell's own VDD made a 1.2 nW buffer read about 4.8 nW.
      - high
      - The fixture puts ``stscl_rbias`` on a bias supply of its own, and internal energy follows sign-off's
        definition.
-     - ``benches/rbias.sp`` puts IREF, VREF and the replica's VDD on a supply of their own; the characterisation
-       fixture that does the same is pending, ``plan:characterisation``
+     - ``benches/rbias.sp`` and the cells' sign-off fixture put IREF, VREF and the replica's VDD on a supply of
+       their own; ``tests/test_char.py::test_static_current_at_typ_is_vdd_times_iss`` compares the buffer's
+       supply power at typ with 1.2 V times 1 nA by hand, and the ``arcs`` check holds its leakage and energy
    * - DR-3
      - Liberty written into the committed folder, and Verilog before Liberty.
      - medium
      - Characterisation writes ``build/lib/``, Verilog follows it, and ``[[rebuilt]]`` holds ``lib/``,
        ``verilog/`` and ``lef/`` to ``build/``.
-     - pending, ``isotail:liberty`` and ``plan:characterisation``; the ``[[rebuilt]]`` entries for ``lef/``
-       and ``spice/`` pass in ``make test``
+     - ``[[rebuilt]]`` holds ``lef/``, ``spice/``, ``lib/`` and ``verilog/`` to ``build/``, and the fault
+       ``stale_liberty`` (``tests/faults/stale_liberty.py``, every delay 10 % longer in the committed typical
+       Liberty) is caught by ``rebuilt`` in the ``faults`` check
    * - DR-4
      - With one column per device a pair could not be both same-oriented and source-shared.
      - high
@@ -77,12 +82,13 @@ Findings of the design review
      - The rule check would fail on template numbers kept in the kit table.
      - medium
      - Template numbers live in ``rules/template.toml``.
-     - ``tests/test_rules.py::test_unknown_rule_fails`` and ``isotail rules --check`` on all 53 rules
+     - ``tests/test_rules.py::test_unknown_rule_fails`` and ``isotail rules --check`` on all 59 rules
    * - DR-10
      - Characterisation had no count budget and would take about 100 CPU minutes.
      - medium
      - Fixed counts, windows scaled to the measured delay, runs reported per cell.
-     - pending, ``plan:characterisation``
+     - ``isotail char`` makes 54 transient runs per cell and corner and lists its runs in the datasheet;
+       ``.ci/run`` prints the char stage's CPU minutes beside that count
    * - DR-11
      - The first step held about ten three-hour units.
      - low
@@ -238,3 +244,18 @@ Cases found by probes and runs
        own cuts.
      - ``tests/test_draw.py::test_window_keeps_v1b_from_the_cells_own_cuts`` and the ``routed`` check of
        ``make test``
+   * - well capacitance in the replica
+     - Once the islands' well capacitance entered the extracted netlists, the replica bias as first sized
+       overshot by 11.9 % after the IREF step at typ with 10 fF on the bias nets, against the locked 10 %.
+     - high
+     - ``stscl_rbias`` was compensated again on the netlist with wells: a thick-oxide MOS capacitor on VBP,
+       loop 2's amplifier at one unit of current, and its VBN sink at half a unit.
+     - ``spec:rbias_step`` passes at both corners on ``build/wells/`` (``make test``)
+   * - energy figure by another definition
+     - While ``isotail char`` was written, its first energy figures (by our own first definition, about two
+       times sign-off's) passed the ``arcs`` check of a local ``signoff run``.
+     - medium
+     - The characteriser follows sign-off's definition of switching energy and now agrees with it to 0.2 %
+       at one arc (-7.18 against -7.19 fJ at typ, local run). The check's tolerance was not studied; it is
+       sign-off's.
+     - ``arcs:stscl_buf`` in ``make test``; ``tests/test_char.py::test_charge_of_a_constant_current``

@@ -25,6 +25,10 @@ def main(argv=None) -> int:
     place.add_argument("netlists", nargs="+", type=Path, help="cell sources (.py) or SPICE files in the kit's form")
     place.add_argument("--max-sites", type=int, default=None)
     place.add_argument("--report", type=Path, help="write a Markdown table here")
+    char = commands.add_parser("char", help="characterise a cell into Liberty and Verilog")
+    char.add_argument("cell")
+    char.add_argument("--corner", default="typ,slow")
+    char.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 
     if args.command == "synth":
@@ -39,6 +43,11 @@ def main(argv=None) -> int:
             return 1
         print(" ".join(f"{key}={value}" for key, value in report.items()))
         return 0
+
+    if args.command == "char":
+        from .char.run import main as char_main
+
+        return char_main(args)
 
     if args.command == "place":
         from .elaborate import ElaborationError

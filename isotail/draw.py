@@ -82,6 +82,7 @@ class CellDrawing:
         self.boxes: list[Box] = []
         self.labels: list[tuple[str, str, int, int]] = []
         self.gate_zones: list[tuple] = []
+        self.wells: list[dict] = []
         self.terminals: list[Terminal] = []
         self.report: dict = {}
 
@@ -276,6 +277,9 @@ def draw_units(ctx: Context):
             raise DrawError(f"{unit.name}: a finger of {unit.height} nm reaches above the NMOS strip")
         activ = d.add_rows(frame, row, "Activ", left - pitch.end, y0, right + pitch.end, y1)
         ctx.activ[(row, unit.name)] = (left - pitch.end, y0, right + pitch.end, y1)
+        gates = [t for t in variant.terminals if t.kind == "gate"]
+        # the fingers of one device are joined by a poly bar above the strip, which is then their one terminal
+        joined = not unit.pair and len(gates) > 1 and len({t.net for t in gates}) == 1
         for terminal in variant.terminals:
             x = ctx.x(spot.column + terminal.offset)
             if terminal.kind == "gate":
@@ -283,11 +287,21 @@ def draw_units(ctx: Context):
                 cap = d.r("Gat.c")
                 gate = d.add_rows(frame, row, "GatPoly", x - half, y0 - cap, x + half, y1 + cap, terminal.net)
                 d.gate_zones.append((terminal.net, (gate.x0, gate.y0, gate.x1, gate.y1)))
-                d.terminals.append(Terminal(terminal.net, "GatPoly", (gate.x0, gate.y0, gate.x1, gate.y1),
-                                            f"gate of {terminal.device} at {x / 1000:g}", row))
+                if not joined:
+                    d.terminals.append(Terminal(terminal.net, "GatPoly", (gate.x0, gate.y0, gate.x1, gate.y1),
+                                                f"gate of {terminal.device} at {x / 1000:g}", row))
             elif (row, x) not in drawn_contacts:
                 drawn_contacts.add((row, x))
                 d.diffusion_contacts(frame, row, x, y0, y1, terminal.net, f"{terminal.net} contact at {x / 1000:g}")
+        if joined:
+            half = unit.length // 2
+            first = ctx.x(spot.column + gates[0].offset) - half
+            last = ctx.x(spot.column + gates[-1].offset) + half
+            bar = d.add_rows(frame, row, "GatPoly", first, y1 + d.r("Gat.d"), last, y1 + d.r("Gat.d") + d.r("Gat.a"),
+                             gates[0].net)
+            d.gate_zones.append((gates[0].net, (bar.x0, bar.y0, bar.x1, bar.y1)))
+            d.terminals.append(Terminal(gates[0].net, "GatPoly", (bar.x0, bar.y0, bar.x1, bar.y1),
+                                        f"gates of {gates[0].device}", row))
         if unit.oxide == "thick":
             tgo[row].append((activ.x0 - d.r("TGO.a"), y0 - d.r("TGO.c"), activ.x1 + d.r("TGO.a"), y1 + d.r("TGO.c")))
 
@@ -372,7 +386,9 @@ def draw_islands(ctx: Context):
         well_y1 = pad_top + r("NW.c")
         if well_x0 < frame.island_keepout or d.width - well_x1 < frame.island_keepout:
             raise WidthError(f"NWell island of {isl.name} is nearer than the keep-out to an edge")
-        d.add_rows(frame, row, "NWell", well_x0, well_y0, well_x1, well_y1)
+        well = d.add_rows(frame, row, "NWell", well_x0, well_y0, well_x1, well_y1)
+        d.wells.append({"device": isl.name, "net": isl.bulk, "x0": well.x0, "y0": well.y0, "x1": well.x1,
+                        "y1": well.y1})
 
         # contacts
         for terminal in diffusions:
@@ -698,7 +714,7 @@ def add_pin_spur(d: CellDrawing, router: routing.Router, net: str) -> bool:
     _, path = found
     end = path[-1][0] if path else min(sources & targets)
     x, y = router.point(end)
-    shapes = [rect for _, step in path for rect in step]
+    shapes = [rect for _, step, _ in path for rect in step]
     shapes.append(routing.Rect("Metal1", x - landing, y - landing, x + landing, y + landing, net))
     router.commit(shapes)
     for rect in shapes:

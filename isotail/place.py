@@ -296,8 +296,11 @@ def place(stick: Stick, pitch: Pitch, frame: Frame, max_sites: int = MAX_SITES,
     second = _Model(stick, pitch, frame, max_sites)
     second.model.Add(second.sites == sites)
     density = second.tracks(sites)
-    # tracks first, then the span of the nets, so that the units of a net come together
-    second.model.Minimize(TRACK_WEIGHT * sum(density) + second.span(sites))
+    # the fuller channel first, as each row's channel holds only a few tracks, then both channels' tracks, then
+    # the span of the nets, so that the units of a net come together
+    fuller = second.model.NewIntVar(0, 10 * len(stick.units + stick.islands) + 10, "fuller channel")
+    second.model.AddMaxEquality(fuller, density)
+    second.model.Minimize(TRACK_WEIGHT * (len(density) + 1) * fuller + TRACK_WEIGHT * sum(density) + second.span(sites))
     for literal, _ in second.groups.values():
         second.model.Add(literal == 1)
     for name, spot in {**fallback.units, **fallback.islands}.items():
@@ -311,12 +314,12 @@ def place(stick: Stick, pitch: Pitch, frame: Frame, max_sites: int = MAX_SITES,
         placement = _read(second, solver2, stick, sites)
         report.update({
             "tracks": int(sum(solver2.Value(d) for d in density)),
-            "tracks_bound": int(solver2.BestObjectiveBound() // TRACK_WEIGHT),
+            "tracks_fuller_channel": int(solver2.Value(fuller)),
             "tracks_status": _status(solver2, status2),
         })
     else:
         placement = fallback
-        report.update({"tracks": density_of(stick, placement), "tracks_bound": None,
+        report.update({"tracks": density_of(stick, placement), "tracks_fuller_channel": None,
                        "tracks_status": f"not proven: the track solve stopped with {solver2.StatusName(status2)}, "
                                         "so the figure is the density of the width solution"})
     report["solve_seconds"] = round(time.monotonic() - start, 2)

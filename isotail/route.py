@@ -247,12 +247,14 @@ class Router:
                 path = []
                 while node in came:
                     previous, shapes = came[node]
-                    path.append((node[0], shapes))
+                    path.append((node[0], shapes, previous[0]))
                     node = previous
                 path.reverse()
                 return state, path
             for target, shapes, step in self.moves(net, state):
                 if target[0] not in layers:
+                    continue
+                if target[1:] == state[1:] and self.near_own_cut(shapes, node, came):
                     continue
                 direction = 1 if target[2] == state[2] and target[1] != state[1] else \
                     2 if target[1] == state[1] and target[2] != state[2] else 0
@@ -267,6 +269,36 @@ class Router:
                 best[following] = total
                 came[following] = (node, shapes)
                 heapq.heappush(queue, (total + estimate(target), total, following))
+        return None
+
+    def near_own_cut(self, shapes, node, came) -> bool:
+        """Whether a cut would come too near a cut that the path made in its last few steps."""
+        cut = next(rect for rect in shapes if rect.layer in ("Via1", "Cont"))
+        space = self.v1_b if cut.layer == "Via1" else self.cnt_b
+        reach = space + max(cut.x1 - cut.x0, cut.y1 - cut.y0)
+        travelled = 0
+        while node in came and travelled < 2 * reach:
+            previous, step = came[node]
+            for rect in step:
+                if rect.layer == cut.layer and distance_squared(rect, cut) < space * space:
+                    return True
+            here, there = self.point(node[0]), self.point(previous[0])
+            travelled += abs(here[0] - there[0]) + abs(here[1] - there[1])
+            node = previous
+        return False
+
+    def cut_clash(self, path, tree):
+        """The layer change of a path that comes too near an earlier cut of the same path, or None; the search
+        checks each cut against committed shapes only."""
+        cuts = []
+        for state, shapes, origin in path:
+            for rect in shapes:
+                if rect.layer in ("Via1", "Cont"):
+                    space = self.v1_b if rect.layer == "Via1" else self.cnt_b
+                    for other in cuts:
+                        if other.layer == rect.layer and distance_squared(rect, other) < space * space:
+                            return (origin, state)
+                    cuts.append(rect)
         return None
 
     def commit(self, shapes):
@@ -289,9 +321,11 @@ class Router:
             if found is None:
                 names = ", ".join(t.name for t, _ in pending)
                 raise RouteError(f"{net}: no route from {first.name} to {names}")
+            if self.cut_clash(found[1], tree) is not None:
+                raise RouteError(f"{net}: the route to {pending[0][0].name} puts two of its cuts too near")
             _, path = found
             end = path[-1][0] if path else min(tree & targets)
-            for state, shapes in path:
+            for state, shapes, _ in path:
                 self.commit(shapes)
                 tree.add(state)
             reached = [item for item in pending if end in item[1]]

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import time
 from pathlib import Path
 
@@ -39,8 +40,20 @@ def port_directions(ports: list[str], outputs: set[str]) -> dict:
     return result
 
 
-def outputs_of(ports) -> set:
-    return {p for p in ports if p.startswith("Y") or p.startswith("Q")}
+def outputs_of(cell_path: Path, ports) -> set:
+    """The outputs that the cell source declares, read with the fallback classes, which need no Hdl21."""
+    from . import fallback
+
+    try:
+        module = fallback.load_cell(cell_path)
+    except fallback.FallbackError as error:
+        raise SynthError(f"{cell_path}: the port directions cannot be read: {error}") from None
+    declared = {name: item._direction for name, item in module._items.items()
+                if isinstance(item, fallback.Signal) and item._direction}
+    missing = [p for p in ports if p not in declared]
+    if missing:
+        raise SynthError(f"{cell_path} declares no direction for port {missing[0]}")
+    return {p for p in ports if declared[p] == "output"}
 
 
 def write_gds(layout: db.Layout, path: Path):
@@ -138,13 +151,17 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
     except DrawError as error:
         raise SynthError(f"{name}: {error}") from None
 
-    for folder in ("gds", "lef", "spice", "reports"):
+    for folder in ("gds", "lef", "spice", "reports", "wells"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     write_gds(drawing.to_layout(), out / "gds" / f"{name}.gds")
     (out / "spice" / f"{name}.spice").write_text(schematic)
     ports = list(stick.ports)
-    (out / "lef" / f"{name}.lef").write_text(cell_lef(drawing, port_directions(ports, outputs_of(ports)), GENERATOR))
+    directions = port_directions(ports, outputs_of(cell_path, ports))
+    (out / "lef" / f"{name}.lef").write_text(cell_lef(drawing, directions, GENERATOR))
     (out / "lef" / "isotail_sites.lef").write_text(site_lef(template, GENERATOR))
+    # the NWell islands as drawn, in nm, for the well capacitance that extraction leaves out
+    wells = {"cell": name, "generator": GENERATOR, "unit": "nm", "wells": drawing.wells}
+    (out / "wells" / f"{name}.json").write_text(json.dumps(wells, indent=1) + "\n")
 
     report = {
         "cell": name,

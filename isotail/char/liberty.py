@@ -1,0 +1,217 @@
+"""Liberty of one corner from the characterisation results of the cells, and the Verilog models after it."""
+
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from ..rules import load_template
+from . import sim
+from .cell import DELAY_AT, FUNCTIONS, SLEW_HIGH, SLEW_LOW, pins_of
+
+TIME = 1e-9  # Liberty time unit, ns
+CAP = 1e-15  # ff
+POWER = 1e-12  # pW
+ENERGY = 1e-15  # fJ, the capacitance unit times the voltage unit squared
+GENERATOR = "isotail char"
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def numbers(values, scale) -> str:
+    return ", ".join(f"{v / scale:.6g}" for v in values)
+
+
+def table(name: str, values, slews, loads, scale=TIME, template="delay_template") -> list:
+    if any(v is None for row in values for v in row):
+        raise LibertyError(f"the {name} table has an empty point")
+    rows = ", \\\n            ".join(f'"{numbers(row, scale)}"' for row in values)
+    return [f"        {name} ({template}) {{", f'          index_1 ("{numbers(slews, TIME)}");',
+            f'          index_2 ("{numbers(loads, CAP)}");', f"          values ({rows});", "        }"]
+
+
+def cell_area(cell: str) -> float:
+    lef = Path("build/lef") / f"{cell}.lef"
+    text = lef.read_text() if lef.is_file() else ""
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
+    if match is None:
+        raise LibertyError(f"no SIZE in {lef}")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def logic_cell(result: dict) -> list:
+    cell = result["cell"]
+    pins = pins_of(cell)
+    leakage = result["leakage"]
+    lines = [f"  cell ({cell}) {{", f"    area : {cell_area(cell)};",
+             f"    cell_leakage_power : {sum(leakage.values()) / len(leakage) / POWER:.6g};"]
+    for condition, power in sorted(leakage.items()):
+        lines += ["    leakage_power () {", f'      when : "{condition}";', f"      value : {power / POWER:.6g};",
+                  "    }"]
+    for pin in pins.inputs + pins.bias:
+        capacitance = result["capacitance"].get(pin)
+        if capacitance is None:
+            raise LibertyError(f"{cell} has no capacitance of pin {pin}")
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {capacitance / CAP:.6g};",
+                  "    }"]
+    for output, function in FUNCTIONS[cell].items():
+        source, positive = pins.outputs[output]
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+                  "      timing () {", f'        related_pin : "{source}";',
+                  f"        timing_sense : {'positive_unate' if positive else 'negative_unate'};",
+                  "        timing_type : combinational;"]
+        for name, edge, kind in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+                                 ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
+            values = result["tables"][f"{output} {edge} {kind}"]
+            lines += table(name, values, result["slews"], result["loads"])
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{source}";']
+        for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            values = result["tables"][f"{output} {edge} energy"]
+            lines += table(name, values, result["slews"], result["loads"], ENERGY, "energy_template")
+        lines += ["      }", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def bias_cell(cell: str) -> list:
+    """A cell with no logic, such as the replica bias, by its pins alone."""
+    schematic = Path("spice") / f"{cell}.spice"
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", schematic.read_text(), re.M | re.I)
+    if match is None:
+        raise LibertyError(f"{schematic} defines no subcircuit {cell}")
+    lines = [f"  cell ({cell}) {{", f"    area : {cell_area(cell)};", "    dont_use : true;"]
+    for pin in match.group(1).split():
+        if pin in ("VDD", "VSS"):
+            continue
+        direction = "output" if pin in ("VBN", "VBP") else "input"
+        lines += [f"    pin ({pin}) {{", f"      direction : {direction};"]
+        if direction == "input":
+            lines.append("      capacitance : 0;")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(corner: sim.Corner, results: list, bias_cells: list) -> str:
+    name = Path(corner.lib).stem
+    if not results:
+        raise LibertyError(f"no characterised cell for {name}")
+    slews, loads = results[0]["slews"], results[0]["loads"]
+    lines = [f"/* written by {GENERATOR} from the cells' characterisation at {corner.name}; edits are overwritten */",
+             f"library ({name}) {{", "  delay_model : table_lookup;", '  time_unit : "1ns";',
+             '  voltage_unit : "1V";', '  current_unit : "1nA";', '  pulling_resistance_unit : "1kohm";',
+             '  leakage_power_unit : "1pW";', "  capacitive_load_unit (1, ff);"]
+    for edge in ("rise", "fall"):
+        lines += [f"  slew_lower_threshold_pct_{edge} : {SLEW_LOW:g};",
+                  f"  slew_upper_threshold_pct_{edge} : {SLEW_HIGH:g};",
+                  f"  input_threshold_pct_{edge} : {DELAY_AT:g};", f"  output_threshold_pct_{edge} : {DELAY_AT:g};"]
+    lines += ["  nom_process : 1;", f"  nom_voltage : {corner.vdd:g};", f"  nom_temperature : {corner.temp:g};",
+              f"  operating_conditions ({corner.name}) {{", "    process : 1;", f"    voltage : {corner.vdd:g};",
+              f"    temperature : {corner.temp:g};", "  }", f"  default_operating_conditions : {corner.name};",
+              "  lu_table_template (delay_template) {", "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{numbers(slews, TIME)}");',
+              f'    index_2 ("{numbers(loads, CAP)}");', "  }",
+              "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
+              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{numbers(slews, TIME)}");',
+              f'    index_2 ("{numbers(loads, CAP)}");', "  }"]
+    for result in results:
+        if result["slews"] != slews or result["loads"] != loads:
+            raise LibertyError(f"{result['cell']} has other table axes than {results[0]['cell']}")
+        lines += logic_cell(result)
+    for cell in bias_cells:
+        lines += bias_cell(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def verilog(cell: str, result: dict | None) -> str:
+    """The cell's Verilog model; delays in its specify block come from the typical Liberty at the point of
+    fanout one."""
+    schematic = Path("spice") / f"{cell}.spice"
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", schematic.read_text(), re.M | re.I)
+    if match is None:
+        raise LibertyError(f"{schematic} defines no subcircuit {cell}")
+    ports = [p for p in match.group(1).split() if p not in ("VDD", "VSS")]
+    lines = [f"// written by {GENERATOR}; edits are overwritten", "`timescale 1ns/1ps",
+             f"module {cell} ({', '.join(ports)});"]
+    if result is None:
+        inputs = [p for p in ports if p not in ("VBN", "VBP")]
+        lines += [f"  input {', '.join(inputs)};", "  output VBN, VBP;", "endmodule", ""]
+        return "\n".join(lines)
+    pins = pins_of(cell)
+    outputs = list(FUNCTIONS[cell])
+    inputs = [p for p in ports if p not in outputs]
+    lines += [f"  input {', '.join(inputs)};", f"  output {', '.join(outputs)};"]
+    for output, function in FUNCTIONS[cell].items():
+        expression = function.replace("!", "~")
+        lines.append(f"  assign {output} = {expression};")
+    lines.append("  specify")
+    for output in outputs:
+        source, positive = pins.outputs[output]
+        rise = point(result, output, "rise")
+        fall = point(result, output, "fall")
+        lines.append(f"    ({source} => {output}) = ({rise / TIME:.4g}, {fall / TIME:.4g});")
+    lines += ["  endspecify", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def point(result: dict, output: str, edge: str) -> float:
+    """The table's delay at the middle slew and the smallest load, which lies inside its range."""
+    values = result["tables"][f"{output} {edge} delay"]
+    return values[len(values) // 2][0]
+
+
+def write(corners: dict, results: dict, bias_cells: list, out: Path):
+    """results maps corner name -> list of result dicts; writes build/lib and then build/verilog."""
+    (out / "lib").mkdir(parents=True, exist_ok=True)
+    (out / "verilog").mkdir(parents=True, exist_ok=True)
+    for name, corner in corners.items():
+        text = library(corner, results[name], bias_cells)
+        (out / "lib" / Path(corner.lib).name).write_text(text)
+    typical = {r["cell"]: r for r in results["typ"]}
+    for cell, result in typical.items():
+        (out / "verilog" / f"{cell}.v").write_text(verilog(cell, result))
+    for cell in bias_cells:
+        (out / "verilog" / f"{cell}.v").write_text(verilog(cell, None))
+    (out / "reports").mkdir(parents=True, exist_ok=True)
+    (out / "reports" / "datasheet.md").write_text(datasheet(corners, results))
+
+
+def load_results(folder: Path) -> dict:
+    found = {}
+    for path in sorted(folder.glob("*/*.json")):
+        data = json.loads(path.read_text())
+        found.setdefault(data["corner"], []).append(data)
+    return found
+
+
+def datasheet(corners: dict, results: dict) -> str:
+    """One row a cell and corner; every figure names the run folder under build/char that made it."""
+    lines = [f"<!-- written by {GENERATOR} (make char) from build/char; edits are overwritten -->", "",
+             "# Datasheet", "",
+             "Each figure comes from the run folder named beside it, under `build/char/CELL/CORNER/`, on the "
+             "extracted netlist with well capacitance and the replica bias on a supply of its own. The swing is "
+             "VDD less the low output level of the leakage runs, the supply current is the cell's own at rest, "
+             "the delay is the mean of the table's four delays at fanout one (the cell's own input capacitance "
+             "and its fanout-one transition), the maximum rate is the highest toggle rate at which both outputs "
+             "still swing 90 % with fanout one, and the gain is the differential gain at the switching point.",
+             "", "| cell | corner | swing (mV) | supply current (nA) | delay at fanout one (us) | maximum rate (kHz) "
+             "| gain | runs |", "|---|---|---|---|---|---|---|---|"]
+    for name, corner in corners.items():
+        for result in sorted(results.get(name, []), key=lambda r: r["cell"]):
+            f = result["figures"]
+            levels = [v for k, v in f.items() if k.startswith("level ")]
+            swing = max(levels) - min(levels)
+            current = sum(result["leakage"].values()) / len(result["leakage"]) / corner.vdd
+            lines.append(
+                f"| {result['cell']} | {name} | {swing * 1e3:.1f} (leakage) | {current * 1e9:.3f} (leakage) | "
+                f"{f['delay_fo1_s'] * 1e6:.3g} (arcs_{result_pin(result)}) | {f['max_rate_hz'] / 1e3:.3g} (rate*) | "
+                f"{f['gain']:.2f} (gain) | {sum(result['runs'].values())} |")
+    return "\n".join(lines) + "\n"
+
+
+def result_pin(result: dict) -> str:
+    return next(key for key in result["runs"] if key.startswith("arcs_")).split("_", 1)[1]

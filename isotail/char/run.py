@@ -1,0 +1,62 @@
+"""isotail char CELL --corner typ,slow: characterise a cell and rewrite the Liberty and Verilog views."""
+
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+from . import liberty, sim
+from .cell import Characteriser, CharError
+from .measure import MeasureError
+
+BIAS_CELLS = ["stscl_rbias"]
+
+
+def to_json(result) -> dict:
+    return {
+        "cell": result.cell, "corner": result.corner, "slews": result.slews, "loads": result.loads,
+        "tables": {" ".join(key): value for key, value in result.tables.items()},
+        "capacitance": result.capacitance, "leakage": result.leakage,
+        "levels": {pin: list(values) for pin, values in result.levels.items()},
+        "runs": result.runs, "figures": result.figures,
+    }
+
+
+def characterise(cell: str, corner_names: list, out: Path) -> list:
+    corners = sim.corners()
+    written = []
+    for name in corner_names:
+        if name not in corners:
+            raise CharError(f"no corner {name}; the specification has {', '.join(corners)}")
+        folder = out / "char" / cell / name
+        start = time.monotonic()
+        result = Characteriser(cell, corners[name], folder).run()
+        result.figures["seconds"] = round(time.monotonic() - start, 1)
+        path = out / "char" / cell / f"{name}.json"
+        path.write_text(json.dumps(to_json(result), indent=1) + "\n")
+        written.append(path)
+    return written
+
+
+def views(out: Path):
+    corners = sim.corners()
+    results = liberty.load_results(out / "char")
+    missing = [name for name in corners if name not in results]
+    if missing:
+        raise CharError(f"no characterised cell at corner {missing[0]}")
+    liberty.write(corners, results, BIAS_CELLS, out)
+
+
+def main(arguments) -> int:
+    out = Path(arguments.out)
+    try:
+        for path in characterise(arguments.cell, arguments.corner.split(","), out):
+            data = json.loads(path.read_text())
+            runs = sum(data["runs"].values())
+            print(f"{data['cell']} {data['corner']}: {runs} ngspice runs, {data['figures']['seconds']} s")
+        views(out)
+    except (CharError, MeasureError, sim.SimError, liberty.LibertyError) as error:
+        print(f"isotail char: {error}")
+        return 1
+    return 0

@@ -1,0 +1,150 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from isotail.char import liberty, measure, sim
+from isotail.char.cell import level
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+# measurements
+
+def test_crossing_is_interpolated_between_points():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 0.0, 1.0, 1.0]
+    assert measure.crossing(t, v, 0.25, True) == pytest.approx(1.25)
+    assert measure.crossing(t, [1 - x for x in v], 0.25, False) == pytest.approx(1.75)
+
+
+def test_crossing_that_never_happens_fails():
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing([0.0, 1.0], [0.0, 0.4], 0.5, True)
+    with pytest.raises(measure.MeasureError, match="as many values"):
+        measure.crossing([0.0, 1.0], [0.0], 0.5, True)
+
+
+def test_transition_of_a_straight_ramp_by_hand():
+    # a ramp from 0 to 1 V in 10 s crosses 20 % at 2 s and 80 % at 8 s
+    t = np.linspace(0, 10, 11)
+    assert measure.transition(t, t / 10, 0.0, 1.0, True) == pytest.approx(6.0)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.transition(t, t / 10, 1.0, 1.0, True)
+
+
+def test_charge_of_a_constant_current():
+    t = np.linspace(0, 1e-6, 101)
+    assert measure.charge(t, np.full(t.size, 2e-9), 0.25e-6, 0.75e-6) == pytest.approx(1e-15)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.charge(t, np.full(t.size, 2e-9), 0.0, 2e-6)
+
+
+@pytest.mark.parametrize("values, larger, expected", [
+    ({"a": 1.0, "b": 3.0}, True, ("b", 3.0)),
+    ({"a": 3.0, "b": 1.0}, True, ("a", 3.0)),
+    ({"a": 1.0, "b": 3.0}, False, ("a", 1.0)),
+    ({"a": 3.0, "b": 1.0}, False, ("b", 1.0)),
+])
+def test_worst_of_unequal_values_in_both_orders(values, larger, expected):
+    assert measure.worst(values, larger) == expected
+
+
+def test_bisection_ends_at_most_one_step_past_the_boundary():
+    boundary = 0.3
+    result = measure.bisect(lambda x: x >= boundary, 0.0, 1.0, 6)
+    step = 1.0 / 2 ** 6
+    assert boundary <= result <= boundary + step
+    # a boundary one step further is found one step further
+    assert measure.bisect(lambda x: x >= boundary + step, 0.0, 1.0, 6) == pytest.approx(result + step)
+
+
+def test_bisection_with_wrong_ends_fails():
+    with pytest.raises(measure.MeasureError, match="low end"):
+        measure.bisect(lambda x: True, 0.0, 1.0, 6)
+    with pytest.raises(measure.MeasureError, match="high end"):
+        measure.bisect(lambda x: False, 0.0, 1.0, 6)
+
+
+def test_level_expressions():
+    corner = sim.Corner("typ", "tt", 1.2, 25, {"iss": 1e-9, "vsw": 0.3}, "lib/x.lib")
+    assert level("vdd - 0.9 * vsw", corner) == pytest.approx(0.93)
+    with pytest.raises(Exception, match="not an arithmetic"):
+        level("__import__('os')", corner)
+
+
+# simulator output
+
+def test_missing_or_garbled_simulator_output_fails(tmp_path):
+    with pytest.raises(sim.SimError, match="wrote no"):
+        sim.read_table(tmp_path / "absent.txt", 2)
+    (tmp_path / "short.txt").write_text("0 1 2\n1 1\n")
+    with pytest.raises(sim.SimError, match="line 2: 2 fields, not 3"):
+        sim.read_table(tmp_path / "short.txt", 2)
+    (tmp_path / "garbled.txt").write_text("0 1 2\n1 1 nan(x)\n")
+    with pytest.raises(sim.SimError, match="not a number"):
+        sim.read_table(tmp_path / "garbled.txt", 2)
+    log = "power0 = 1.2e-9\npower1 = 1.2e-9\npower1 = 1.3e-9\nlevel = 0.9x\n"
+    assert sim.printed(log, "power0") == pytest.approx(1.2e-9)
+    with pytest.raises(sim.SimError, match="2 times"):
+        sim.printed(log, "power1")
+    with pytest.raises(sim.SimError, match="0 times"):
+        sim.printed(log, "power2")
+    with pytest.raises(sim.SimError, match="gives level"):
+        sim.printed(log, "level")
+
+
+# the buffer's characterisation against hand calculations; make char writes these results before the tests
+
+def result(corner):
+    path = ROOT / "build" / "char" / "stscl_buf" / f"{corner}.json"
+    if not path.is_file():
+        pytest.fail(f"no characterisation at {path}; run make char first")
+    return json.loads(path.read_text())
+
+
+def test_static_current_at_typ_is_vdd_times_iss():
+    data = result("typ")
+    power = sum(data["leakage"].values()) / len(data["leakage"])
+    # 1.2 V times 1 nA is 1.2 nW; the tail carries ISS within the replica's tail error of 10 %
+    assert power == pytest.approx(1.2 * 1e-9, rel=0.10)
+
+
+def test_delay_at_fanout_one_against_the_load_time_constant():
+    data = result("typ")
+    netlist = (ROOT / "build" / "wells" / "stscl_buf.spice").read_text()
+    # the output net's own capacitance: wiring to every other net, its island, and the fanout gate
+    wiring = 0.0
+    for name, a, b, value in re.findall(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", netlist, re.M):
+        if "Y" in (a, b) and "Y_N" not in (a, b):
+            wiring += float(value)
+        elif {a, b} == {"Y", "Y_N"}:
+            wiring += 2 * float(value)  # the two outputs move apart, so the cross capacitance counts twice
+    fanout = data["loads"][0]
+    cl = wiring + fanout
+    rl = 0.3 / 1e-9
+    # a rising output charges through its load like an RC, a falling one is pulled by the steered tail current
+    rise_estimate = math.log(2) * rl * cl
+    fall_estimate = 0.5 * rl * cl
+    rise = data["tables"]["Y rise delay"][0][0]
+    fall = data["tables"]["Y fall delay"][0][0]
+    assert 0.8 < rise / rise_estimate < 1.5, (rise, rise_estimate)
+    assert 0.8 < fall / fall_estimate < 1.5, (fall, fall_estimate)
+    assert rise > fall
+
+
+def test_liberty_refuses_an_empty_table_point():
+    with pytest.raises(liberty.LibertyError, match="empty point"):
+        liberty.table("cell_rise", [[1e-9, None]], [1e-9], [1e-15, 2e-15])
+
+
+def test_committed_liberty_has_the_buffer_and_its_bias_pins():
+    text = (ROOT / "lib" / "isotail_stscl_typ_1p20V_25C.lib").read_text()
+    assert "cell (stscl_buf)" in text and "cell (stscl_rbias)" in text
+    for pin in ("A", "A_N", "VBN", "VBP"):
+        block = re.search(rf"pin \({pin}\) \{{(.*?)\}}", text, re.S).group(1)
+        assert "direction : input;" in block and "capacitance :" in block

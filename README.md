@@ -26,14 +26,16 @@ then runs sign-off:
 
     make
 
-The tests rebuild every cell from source, place the flip-flop netlists for the area budget, place and route
-the block, run the unit tests and run `signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly
+The tests rebuild every cell from source, extract it and add its well capacitance, characterise the logic
+cells, place the flip-flop netlists for the area budget, place and route the block, run the unit tests and run
+`signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly
 this after the setup:
 
     make test
 
-`make views` copies freshly built LEF and schematics over the committed `lef/` and `spice/` after a deliberate
-change, and `make reports` renews `reports/placement.md` and `reports/block.md` from the last build. CI does
+`make views` copies freshly built LEF, schematics, Liberty and Verilog models over the committed `lef/`,
+`spice/`, `lib/` and `verilog/` after a deliberate change, and `make reports` renews `reports/placement.md`, `reports/block.md`, `reports/rbias_loop.md` and
+`reports/datasheet.md` from the last build. CI does
 neither, so the `rebuilt` check catches a committed view that no longer matches its source.
 
 All packages that the plan names are served by PyPI (`hdl21` 7.0.0, `ihp-hdl21` 7.0.0, `klayout`,
@@ -191,8 +193,13 @@ until the replica's output sits at the copy load's drain, which loop 1 holds at 
 loads' drains rather than the replica against VREF keeps loop 2 aimed at the right `VBN` whatever `VBP` does,
 so a low `VBP` at power-up cannot raise the tails of a block. The amplifiers' tails are biased from a PMOS
 whose gate is on VREF, so it carries current as soon as the supply is up and the cell needs no start-up
-circuit. A MOS capacitor on `VBN` is the only compensation; `VBP` is the dominant node of loop 1. The cell
-has 18 devices, among them four PMOS on VDD in VDD wells (the third device class) and two loads.
+circuit. Each loop is compensated at its bias net: a thick-oxide MOS capacitor on `VBP` (thick so that its
+gate leaks nothing into a node driven by nanoamperes) and a thin-oxide one on `VBN`. Loop 2's amplifier runs
+at half the current of loop 1's, so loop 2 is the slower of the two and does not chase a `VBP` that is still
+moving. The cell has 19 devices, among them four PMOS on VDD in VDD wells (the third device class) and two
+loads. The capacitors and the amplifier currents were set again once the well capacitance of the islands
+(below) entered the extracted netlist: with it, the first sizing overshot by 11.9 % after the IREF step at
+typ with 10 fF, against the limit of 10 %.
 
 `benches/rbias.sp` drives a real `stscl_buf` from `stscl_rbias` on the extracted netlists at both corners,
 with IREF, VREF and the replica's own VDD pin on a bias supply of their own. It prints the buffer's swing
@@ -209,6 +216,40 @@ its loops are checked. A buffer's `VBP` pin is 2.54 fF at typ and its `VBN` pin 
 run of the buffer's schematic made while the replica bias was designed, so `VBP` reaches 1 pF first. The
 bench models that block as one tail with m = 393. Wiring in a real block adds to both nets, so a block near
 that size should be checked with its own extracted load.
+
+## Extraction and characterisation
+
+`make extracted` runs Magic's extraction through `signoff extract` and then `python -m isotail.wellcap`, which
+adds one capacitor per NWell island to each extracted netlist and writes `build/wells/CELL.spice`. Magic gives
+a well no capacitance to the substrate, yet every load island sits on an output. The capacitance comes from
+the island's drawn area and perimeter (written by `isotail synth` to `build/wells/CELL.json`) and the kit's
+NWell-to-substrate junction (`ddnwpsub` in the kit's diode models, with its area, sidewall and corner
+terms) at the node's operating voltage, VDD - VSW/2 at the typical corner for an output and VDD for a VDD
+well. A buffer's island comes to 6.9 fF, of which 4.0 fF is the model's fixed corner term. These netlists are
+the ones that the sign-off configuration names as `extracted`, so sign-off simulates exactly what we
+characterise.
+
+`isotail char CELL --corner typ,slow` characterises a logic cell on that netlist at each corner, one ngspice
+session per arc group, each with one thread and a run folder of its own under `build/char/`. The fixture is
+the one of the sign-off configuration: `stscl_rbias` with its IREF, VREF and its own VDD pin on a bias supply
+of its own, so the supply current is the cell's alone. Input pairs are driven together by straight ramps
+between VDD - VSW and VDD, both outputs carry the same load, and each output is measured between the levels it
+settles at, with thresholds of 50 % for delay and 20 and 80 % for transitions. The cell's delay at fanout one
+from a first run sets the axes, five input transitions of 0.25 to 4 times its fanout-one transition and five
+loads of 1 to 16 times its input capacitance. A cell and corner takes 54 transient runs (two probes, two for
+the input capacitance and 50 table points) and a few operating-point, AC and DC runs for leakage, the bias
+pins' capacitance and the gain, plus eight transients that search the maximum rate. Switching energy follows
+sign-off's definition: what the cell's supply gives over a run, less leakage and C VDD^2 of the load that
+rises. A constant-current gate draws the same current before and after an edge, so the figure is negative,
+and each output that switches in an edge carries its whole energy, as sign-off counts it per output pin.
+
+Liberty for both corners goes to `build/lib/`, and the Verilog models follow into `build/verilog/`, with their
+`specify` delays from the typical Liberty at the middle input transition and the smallest load. The
+committed `lib/` and `verilog/` are copies that the `rebuilt` check holds to the build, and the fault
+`stale_liberty` shows that a stale committed Liberty fails it. `reports/datasheet.md` gives the swing, supply
+current, delay at fanout one, maximum rate and gain of each cell at each corner, each with the run it comes
+from. The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
+and an output counts as 0 below VDD - 0.9 VSW and as 1 above VDD - 0.1 VSW.
 
 ## Placement budget of the flip-flops
 
@@ -247,12 +288,13 @@ Metal2 came 80 nm from the bar end of the abutted neighbour, and that violation 
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `block.py`, `views/` |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `block.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
-| `lef/`, `spice/` | committed views; each names its generator in its header |
+| `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |
+| `benches/` | ngspice benches that sign-off runs: the replica bias and the swing margin |
 | `block/` | the routed block: netlist, OpenROAD script and the ring's ngspice bench |
-| `reports/` | the placement budget and the block report, copied from the build by `make reports` |
+| `reports/` | the placement budget, the block report, the replica loops' check and the datasheet, copied from the build by `make reports` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/fixtures/` tool outputs read by the tests, and `tests/faults/` the planted faults |

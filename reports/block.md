@@ -6,17 +6,17 @@
 |---|---|
 | core area | 9434.9 um2 |
 | utilisation (cells without fill) | 6.44 % |
-| detailed-route violations after the last of 3 iterations | 0 |
+| detailed-route violations after the last of 4 iterations | 0 |
 | cell pins without an access point | 0 of 38 |
 | VBN wire length | 51.1 um |
-| VBP wire length | 72.9 um |
-| OpenROAD CPU time | 5.15 min (4.88 min wall) |
+| VBP wire length | 75.7 um |
+| OpenROAD CPU time | 6.88 min (6.66 min wall) |
 
 | master | instances |
 |---|---|
 | sg13g2_buf_1 | 1 |
-| sg13g2_fill_1 | 9 |
-| sg13g2_fill_2 | 2455 |
+| sg13g2_fill_1 | 5 |
+| sg13g2_fill_2 | 2457 |
 | sg13g2_inv_1 | 1 |
 | stscl_buf | 5 |
 | stscl_rbias | 1 |
@@ -27,10 +27,10 @@ Made by `block/ring_sim.sh`: ngspice on the schematic netlist of the 5 `stscl_bu
 
 | figure | value |
 |---|---|
-| period | 4.454 us |
-| stage delay, u0 to u1 | 0.4454 us |
-| 2 N stage delays (N = 5) | 4.454 us, 1.000 of the period |
-| single-ended swing | 0.26 V |
-| slope of the differential output at its crossing | 0.409 V/us |
+| period | 4.496 us |
+| stage delay, u0 to u1 | 0.4496 us |
+| 2 N stage delays (N = 5) | 4.496 us, 1.000 of the period |
+| single-ended swing | 0.258 V |
+| slope of the differential output at its crossing | 0.402 V/us |
 
-By hand, RL = VSW / ISS = 0.3 V / 1 nA = 300 MOhm. At the crossing the pair is balanced and an output moves with about ISS / 2 of net current, so CL = 0.5 nA / 0.2043 V/us = 2.45 fF and ln2 RL CL = 0.509 us, 1.14 of the simulated stage delay.
+By hand, RL = VSW / ISS = 0.3 V / 1 nA = 300 MOhm. At the crossing the pair is balanced and an output moves with about ISS / 2 of net current, so CL = 0.5 nA / 0.2012 V/us = 2.49 fF and ln2 RL CL = 0.517 us, 1.15 of the simulated stage delay.

@@ -8,12 +8,12 @@ The predicted overshoot is that of a second-order loop, 100 exp(-pi zeta / sqrt(
 
 | loop | opened at | net | bias net | gain at 1 Hz | unity gain | phase margin | predicted overshoot | measured overshoot | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | XM1 gate | IREF | VBP | 30.7 dB | 1.2 kHz | 91.6 deg | 0.0779 % | 3.9e-07 % | agrees |
-| 2 | XM4 gate | OUTR | VBN | 40.9 dB | 1.27 kHz | 90.3 deg | 0.135 % | 4e-07 % | agrees |
+| 1 | XM1 gate | IREF | VBP | 30.7 dB | 1.18 kHz | 91.6 deg | 0.0778 % | 3.9e-06 % | agrees |
+| 2 | XM4 gate | OUTR | VBN | 42.7 dB | 0.63 kHz | 90.3 deg | 0.138 % | 0 % | agrees |
 
 A measured overshoot agrees when it exceeds the prediction by at most 2 points and falls below it by at most half the prediction plus 2 points.
 
-VBP settles from 0.9328 V to 0.9277 V, a step of -5.123 mV. VBN settles from 0.3613 V to 0.3663 V, a step of +4.986 mV.
+VBP settles from 0.9328 V to 0.9277 V, a step of -5.123 mV. VBN settles from 0.3618 V to 0.3667 V, a step of +4.988 mV.
 
 ## Runs
 
