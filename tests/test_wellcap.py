@@ -152,38 +152,23 @@ def test_replica_wells_take_the_netlist_spelling_and_vdd(tmp_path):
 
 # refused inputs
 
-def test_missing_extracted_netlist_is_refused(tmp_path, capsys):
-    assert "no extracted netlist" in refused(tmp_path, capsys, None, "wellcap_buf.json")
-
-
-def test_truncated_netlist_is_refused(tmp_path, capsys):
-    assert "has no .ends" in refused(tmp_path, capsys, "wellcap_truncated.spice", "wellcap_buf.json")
-
-
-def test_garbled_netlist_line_is_refused(tmp_path, capsys):
-    assert "line 27" in refused(tmp_path, capsys, "wellcap_garbled.spice", "wellcap_buf.json")
-
-
-def test_netlist_of_another_cell_is_refused(tmp_path, capsys):
-    message = refused(tmp_path, capsys, "wellcap_other_cell.spice", "wellcap_buf.json")
-    assert "stscl_inv, not stscl_buf" in message
-
-
-def test_missing_wells_file_is_refused(tmp_path, capsys):
-    assert "no wells file" in refused(tmp_path, capsys, "wellcap_buf.spice", None)
-
-
-def test_garbled_wells_file_is_refused(tmp_path, capsys):
-    assert "cannot read the wells file" in refused(tmp_path, capsys, "wellcap_buf.spice", "wellcap_garbled.json")
-
-
-def test_well_on_a_net_outside_the_cell_is_refused(tmp_path, capsys):
-    message = refused(tmp_path, capsys, "wellcap_buf.spice", "wellcap_foreign_net.json")
-    assert "YN_, which is not a node of stscl_buf" in message
-
-
-def test_well_of_zero_area_is_refused(tmp_path, capsys):
-    assert "MLN has zero area" in refused(tmp_path, capsys, "wellcap_buf.spice", "wellcap_zero_area.json")
+@pytest.mark.parametrize(
+    "netlist, wells, message",
+    [
+        (None, "wellcap_buf.json", "no extracted netlist"),
+        ("wellcap_truncated.spice", "wellcap_buf.json", "has no .ends"),
+        ("wellcap_garbled.spice", "wellcap_buf.json", "line 27"),
+        ("wellcap_other_cell.spice", "wellcap_buf.json", "stscl_inv, not stscl_buf"),
+        ("wellcap_buf.spice", None, "no wells file"),
+        ("wellcap_buf.spice", "wellcap_garbled.json", "cannot read the wells file"),
+        ("wellcap_buf.spice", "wellcap_foreign_net.json", "YN_, which is not a node of stscl_buf"),
+        ("wellcap_buf.spice", "wellcap_zero_area.json", "MLN has zero area"),
+    ],
+    ids=["missing_netlist", "truncated_netlist", "garbled_netlist_line", "netlist_of_another_cell",
+         "missing_wells_file", "garbled_wells_file", "well_on_a_foreign_net", "well_of_zero_area"],
+)
+def test_bad_input_is_refused(tmp_path, capsys, netlist, wells, message):
+    assert message in refused(tmp_path, capsys, netlist, wells)
 
 
 def test_netlist_already_written_is_refused(tmp_path):
