@@ -68,6 +68,8 @@ let gmid = deriv(lid)
 meas dc gmid_iss find gmid when id=$iss
 let nn_gm = 1/($ut*gmid_iss)
 let nn_agreement_pct = 100*abs(nn_gm - nn)/nn
+* the two values of nn must agree within this, or the bench gives no margin
+let nn_limit_pct = 5
 * ---------- figures
 let vsw_mv = 1000*$sw1
 if $sw2 < $sw1
@@ -87,6 +89,10 @@ echo nn_gm = $nngf
 echo nn_agreement_pct = $agr
 echo vsw_mv = $vswf
 echo bound_mv = $bnd
-echo margin_mv = $mgn
+if nn_agreement_pct > nn_limit_pct
+  echo nn check failed: the slope fit and gm/ID at ISS differ by $agr %, more than 5 %, so no margin is given
+else
+  echo margin_mv = $mgn
+end
 .endc
 .end

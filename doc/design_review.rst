@@ -75,7 +75,7 @@ Findings of the design review
      - high
      - The locked row ``rbias_step`` bounds the overshoot with 10 fF and 1 pF on VBP at both corners.
      - ``spec:rbias_step`` passes at both corners with 10 fF and 1 pF on the extracted cells (largest overshoot
-       2.9 % at typ with 10 fF in ``make test``); ``make rbias-loop`` compares both loops' phase margins at
+       3.0 % at typ with 10 fF in the CI run of issue 10); ``make rbias-loop`` compares both loops' phase margins at
        slow with 1 pF against their overshoot (``reports/rbias_loop.md``), a weak comparison there because
        both margins are near 90 degrees
    * - DR-9
@@ -144,7 +144,7 @@ Findings of the design review
      - A diode mirror copied IREF into the buffer's tail as 1.77 nA at tt and 2.48 nA at ss.
      - high
      - The replica bias has two loops, one for VBP and one for VBN, both at VREF.
-     - ``spec:rbias_tail`` passes at both corners on the extracted cells (3.4 % at typ in ``make test``)
+     - ``spec:rbias_tail`` passes at both corners on the extracted cells (4.8 % at typ in the CI run of issue 10)
    * - DR-19
      - One island per load puts ``stscl_dff4`` over four ``stscl_dff1`` at 0.71 or more, against 0.5.
      - medium

@@ -251,6 +251,14 @@ current, delay at fanout one, maximum rate and gain of each cell at each corner,
 from. The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
 and an output counts as 0 below VDD - 0.9 VSW and as 1 above VDD - 0.1 VSW.
 
+`benches/swing.sp`, the `swing` bench of the sign-off configuration, fits the subthreshold slope factor nn of
+the buffer's pair device from its own ngspice DC sweep of `sg13_lv_nmos` (w = 0.8 um as two fingers, l = 0.13
+um, at the VDS and VSB of the on-side device in the extracted buffer): the least-squares slope of ln ID
+against VGS for ID between ISS/2 and ISS. It compares that nn with the one from gm/ID at ISS in the same run
+and gives no figure when the two differ by more than 5 %, so the row fails. Otherwise it prints
+`swing.margin_mv`, the smaller of the two outputs' swings less 4 nn UT. In the CI run of issue 10, nn was 1.36
+at typ and 1.22 at slow (the two fits within 0.03 %), and the margins 149.6 mV and 126.2 mV.
+
 ## Placement budget of the flip-flops
 
 The `place` step of `make test` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
