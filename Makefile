@@ -7,7 +7,8 @@ STAGE := python3 .ci/stage.py
 CELLS := stscl_buf stscl_rbias
 LOGIC := stscl_buf
 # transient runs of isotail char per cell and corner: two probes, two capacitance edges, 5 by 5 by 2 table points
-CHAR_RUNS := 54
+# and eight runs that search the maximum rate
+CHAR_RUNS := 62
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 

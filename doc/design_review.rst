@@ -87,7 +87,7 @@ Findings of the design review
      - Characterisation had no count budget and would take about 100 CPU minutes.
      - medium
      - Fixed counts, windows scaled to the measured delay, runs reported per cell.
-     - ``isotail char`` makes 54 transient runs per cell and corner and lists its runs in the datasheet;
+     - ``isotail char`` makes 62 transient runs per cell and corner and lists its runs in the datasheet;
        ``.ci/run`` prints the char stage's CPU minutes beside that count
    * - DR-11
      - The first step held about ten three-hour units.

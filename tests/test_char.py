@@ -148,3 +148,20 @@ def test_committed_liberty_has_the_buffer_and_its_bias_pins():
     for pin in ("A", "A_N", "VBN", "VBP"):
         block = re.search(rf"pin \({pin}\) \{{(.*?)\}}", text, re.S).group(1)
         assert "direction : input;" in block and "capacitance :" in block
+
+
+def test_transient_runs_are_counted_apart_from_the_others():
+    runs = {"probe": 2, "capacitance_A": 2, "leakage": 1, "bias": 3, "arcs_A": 50, "gain": 1, "maximum rate": 8}
+    assert liberty.transient_runs(runs) == 62
+
+
+def test_unknown_run_group_is_refused():
+    with pytest.raises(liberty.LibertyError, match="neither"):
+        liberty.transient_runs({"arcs_A": 50, "noise": 4})
+
+
+def test_characterised_buffer_made_its_counted_runs():
+    for corner in ("typ", "slow"):
+        runs = json.loads((ROOT / "build" / "char" / "stscl_buf" / f"{corner}.json").read_text())["runs"]
+        # two probes, two capacitance edges, 5 by 5 by 2 table points, eight rate runs (the Makefile's CHAR_RUNS)
+        assert liberty.transient_runs(runs) == 62

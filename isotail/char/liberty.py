@@ -199,7 +199,7 @@ def datasheet(corners: dict, results: dict) -> str:
              "and its fanout-one transition), the maximum rate is the highest toggle rate at which both outputs "
              "still swing 90 % with fanout one, and the gain is the differential gain at the switching point.",
              "", "| cell | corner | swing (mV) | supply current (nA) | delay at fanout one (us) | maximum rate (kHz) "
-             "| gain | runs |", "|---|---|---|---|---|---|---|---|"]
+             "| gain | transient runs | all ngspice runs |", "|---|---|---|---|---|---|---|---|---|"]
     for name, corner in corners.items():
         for result in sorted(results.get(name, []), key=lambda r: r["cell"]):
             f = result["figures"]
@@ -209,8 +209,24 @@ def datasheet(corners: dict, results: dict) -> str:
             lines.append(
                 f"| {result['cell']} | {name} | {swing * 1e3:.1f} (leakage) | {current * 1e9:.3f} (leakage) | "
                 f"{f['delay_fo1_s'] * 1e6:.3g} (arcs_{result_pin(result)}) | {f['max_rate_hz'] / 1e3:.3g} (rate*) | "
-                f"{f['gain']:.2f} (gain) | {sum(result['runs'].values())} |")
+                f"{f['gain']:.2f} (gain) | {transient_runs(result['runs'])} | {sum(result['runs'].values())} |")
     return "\n".join(lines) + "\n"
+
+
+# run groups of isotail char: transient ones, and operating-point, AC and DC ones
+TRANSIENT_GROUPS = ("probe", "capacitance_", "arcs_", "maximum rate")
+OTHER_GROUPS = ("leakage", "bias", "gain")
+
+
+def transient_runs(runs: dict) -> int:
+    """The transient runs among a result's run groups; a group of neither kind is an error."""
+    count = 0
+    for group, number in runs.items():
+        if any(group == g or (g.endswith("_") and group.startswith(g)) for g in TRANSIENT_GROUPS):
+            count += number
+        elif group not in OTHER_GROUPS:
+            raise LibertyError(f"run group {group!r} is neither a transient nor an operating-point group")
+    return count
 
 
 def result_pin(result: dict) -> str:

@@ -236,9 +236,9 @@ of its own, so the supply current is the cell's alone. Input pairs are driven to
 between VDD - VSW and VDD, both outputs carry the same load, and each output is measured between the levels it
 settles at, with thresholds of 50 % for delay and 20 and 80 % for transitions. The cell's delay at fanout one
 from a first run sets the axes, five input transitions of 0.25 to 4 times its fanout-one transition and five
-loads of 1 to 16 times its input capacitance. A cell and corner takes 54 transient runs (two probes, two for
-the input capacitance and 50 table points) and a few operating-point, AC and DC runs for leakage, the bias
-pins' capacitance and the gain, plus eight transients that search the maximum rate. Switching energy follows
+loads of 1 to 16 times its input capacitance. A cell and corner takes 62 transient runs (two probes, two for
+the input capacitance, 50 table points and eight that search the maximum rate) and five operating-point, AC
+and DC runs for leakage, the bias pins' capacitance and the gain; the datasheet gives both counts. Switching energy follows
 sign-off's definition: what the cell's supply gives over a run, less leakage and C VDD^2 of the load that
 rises. A constant-current gate draws the same current before and after an edge, so the figure is negative,
 and each output that switches in an edge carries its whole energy, as sign-off counts it per output pin.
