@@ -169,6 +169,14 @@ class CellDrawing:
             cell.shapes(index[layer + ".text"]).insert(db.Text(net, db.Trans(x, y)))
         return layout
 
+    def layer_region(self, layer: str) -> db.Region:
+        """Every box of a layer, whatever its net, as drawn (not merged)."""
+        region = db.Region()
+        for box in self.boxes:
+            if box.layer == layer:
+                region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        return region
+
     def net_regions(self, layer: str) -> dict[str, db.Region]:
         regions: dict[str, db.Region] = {}
         for box in self.boxes:
@@ -593,11 +601,7 @@ def self_check(d: CellDrawing) -> list:
         for pair in merged.separation_check(wide, d.r(rule), False, db.Metrics.Euclidian, None, run).each():
             faults.append(f"{layer} nearer than {d.r(rule)} nm to wide metal over {run} nm at {pair.first.p1}")
     for layer, rule in (("Cont", "Cnt.b"), ("Via1", "V1.b")):
-        region = db.Region()
-        for box in d.boxes:
-            if box.layer == layer:
-                region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-        for pair in region.merged().space_check(d.r(rule)).each():
+        for pair in d.layer_region(layer).merged().space_check(d.r(rule)).each():
             faults.append(f"{layer} cuts nearer than {d.r(rule)} nm at {pair.first.p1}")
     return faults
 
@@ -630,10 +634,7 @@ def metal2_windows(d: CellDrawing, net: str) -> db.Region:
 
 def free_points(d: CellDrawing, net: str) -> db.Region:
     """Via1 centres that leave room for a router's Metal2 piece and keep V1.b from every Via1 of the cell."""
-    cuts = db.Region()
-    for box in d.boxes:
-        if box.layer == "Via1":
-            cuts.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    cuts = d.layer_region("Via1")
     return metal2_windows(d, net) - cuts.sized(d.r("V1.b") + d.r("V1.a") // 2 - 1, 2)
 
 

@@ -187,18 +187,22 @@ class _Model:
             for a, b in zip(self.variant[first], self.variant[second]):
                 m.Add(a == b).OnlyEnforceIf(mirror)
 
-    def span(self, sites: int):
-        """Total column span of the nets, a measure of wire length."""
-        m, frame = self.model, self.frame
-        columns = sites * frame.site // self.pitch.pitch
+    def net_items(self) -> dict:
+        """The units and islands of each routed net, in stick order."""
         nets = {}
         for item in self.stick.units + self.stick.islands:
             first = item.variants[0]
             terminals = first.terminals if hasattr(first, "terminals") else first
             for net in sorted({t.net for t in terminals if _routed(t.net)}):
                 nets.setdefault(net, []).append(item)
+        return nets
+
+    def span(self, sites: int):
+        """Total column span of the nets, a measure of wire length."""
+        m, frame = self.model, self.frame
+        columns = sites * frame.site // self.pitch.pitch
         total = []
-        for net, items in sorted(nets.items()):
+        for net, items in sorted(self.net_items().items()):
             if len(items) < 2:
                 continue
             low = m.NewIntVar(0, columns, f"span low {net}")
@@ -213,12 +217,7 @@ class _Model:
         """Channel density of both rows, with the width fixed."""
         m, p, frame = self.model, self.pitch.pitch, self.frame
         columns = sites * frame.site // p
-        spans = {}
-        for item in self.stick.units + self.stick.islands:
-            first = item.variants[0]
-            terminals = first.terminals if hasattr(first, "terminals") else first
-            for net in sorted({t.net for t in terminals if _routed(t.net)}):
-                spans.setdefault(net, []).append(item)
+        spans = self.net_items()
         density = []
         for row in (0, 1):
             total = m.NewIntVar(0, len(spans), f"density {row}")

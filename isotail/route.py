@@ -287,7 +287,7 @@ class Router:
             node = previous
         return False
 
-    def cut_clash(self, path, tree):
+    def cut_clash(self, path):
         """The layer change of a path that comes too near an earlier cut of the same path, or None; the search
         checks each cut against committed shapes only."""
         cuts = []
@@ -321,7 +321,7 @@ class Router:
             if found is None:
                 names = ", ".join(t.name for t, _ in pending)
                 raise RouteError(f"{net}: no route from {first.name} to {names}")
-            if self.cut_clash(found[1], tree) is not None:
+            if self.cut_clash(found[1]) is not None:
                 raise RouteError(f"{net}: the route to {pending[0][0].name} puts two of its cuts too near")
             _, path = found
             end = path[-1][0] if path else min(tree & targets)

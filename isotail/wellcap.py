@@ -19,6 +19,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .spice import statements
+
 REPO_ROOT = Path(__file__).resolve().parent.parent
 BUILD = REPO_ROOT / "build"
 KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
@@ -107,20 +109,6 @@ def spice_value(text: str, scope: dict) -> float:
     return result
 
 
-def logical_lines(text: str) -> list:
-    """Lines without comments, with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 @dataclass(frozen=True)
 class Term:
     """One depletion capacitance, c0 times its size, graded as (1 + V / built_in) ** -grading."""
@@ -179,7 +167,7 @@ def read_junction(path: Path | None = None) -> Junction:
         raise WellCapError(f"cannot read the kit's diode models {path}: {error}") from None
 
     # the subcircuit's lines
-    lines = logical_lines(text)
+    lines = [statement.text for statement in statements(text)]
     starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", KIT_SUBCKT]]
     if len(starts) != 1:
         raise WellCapError(f"{path} has {len(starts)} subcircuits {KIT_SUBCKT}, not one")

@@ -199,6 +199,7 @@ library (isotail_stscl_typ_1p20V_25C) {
   cell (stscl_rbias) {
     area : 224.9856;
     dont_use : true;
+    /* its inputs carry analog references; their capacitance is not characterised and is written as 0 */
     pin (IREF) {
       direction : input;
       capacitance : 0;

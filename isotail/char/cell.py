@@ -65,14 +65,19 @@ class Result:
     figures: dict = field(default_factory=dict)
 
 
-def pins_of(cell: str) -> Pins:
+def ports_of(cell: str) -> list:
+    """The ports of the cell's committed schematic, in order."""
     schematic = ROOT / "spice" / f"{cell}.spice"
     if not schematic.is_file():
         raise CharError(f"no schematic {schematic}")
     match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", schematic.read_text(), re.M | re.I)
     if match is None:
         raise CharError(f"{schematic} defines no subcircuit {cell}")
-    ports = match.group(1).split()
+    return match.group(1).split()
+
+
+def pins_of(cell: str) -> Pins:
+    ports = ports_of(cell)
     if cell not in FUNCTIONS:
         raise CharError(f"no logic function is given for {cell}")
     outputs = {}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..rules import load_template
 from . import sim
-from .cell import DELAY_AT, FUNCTIONS, SLEW_HIGH, SLEW_LOW, pins_of
+from .cell import DELAY_AT, FUNCTIONS, SLEW_HIGH, SLEW_LOW, pins_of, ports_of
 
 TIME = 1e-9  # Liberty time unit, ns
 CAP = 1e-15  # ff
@@ -33,8 +33,8 @@ def table(name: str, values, slews, loads, scale=TIME, template="delay_template"
             f'          index_2 ("{numbers(loads, CAP)}");', f"          values ({rows});", "        }"]
 
 
-def cell_area(cell: str) -> float:
-    lef = Path("build/lef") / f"{cell}.lef"
+def cell_area(cell: str, lef_dir: Path) -> float:
+    lef = lef_dir / f"{cell}.lef"
     text = lef.read_text() if lef.is_file() else ""
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if match is None:
@@ -42,11 +42,11 @@ def cell_area(cell: str) -> float:
     return round(float(match.group(1)) * float(match.group(2)), 4)
 
 
-def logic_cell(result: dict) -> list:
+def logic_cell(result: dict, lef_dir: Path) -> list:
     cell = result["cell"]
     pins = pins_of(cell)
     leakage = result["leakage"]
-    lines = [f"  cell ({cell}) {{", f"    area : {cell_area(cell)};",
+    lines = [f"  cell ({cell}) {{", f"    area : {cell_area(cell, lef_dir)};",
              f"    cell_leakage_power : {sum(leakage.values()) / len(leakage) / POWER:.6g};"]
     for condition, power in sorted(leakage.items()):
         lines += ["    leakage_power () {", f'      when : "{condition}";', f"      value : {power / POWER:.6g};",
@@ -76,14 +76,11 @@ def logic_cell(result: dict) -> list:
     return lines
 
 
-def bias_cell(cell: str) -> list:
+def bias_cell(cell: str, lef_dir: Path) -> list:
     """A cell with no logic, such as the replica bias, by its pins alone."""
-    schematic = Path("spice") / f"{cell}.spice"
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", schematic.read_text(), re.M | re.I)
-    if match is None:
-        raise LibertyError(f"{schematic} defines no subcircuit {cell}")
-    lines = [f"  cell ({cell}) {{", f"    area : {cell_area(cell)};", "    dont_use : true;"]
-    for pin in match.group(1).split():
+    lines = [f"  cell ({cell}) {{", f"    area : {cell_area(cell, lef_dir)};", "    dont_use : true;",
+             "    /* its inputs carry analog references; their capacitance is not characterised and is written as 0 */"]
+    for pin in ports_of(cell):
         if pin in ("VDD", "VSS"):
             continue
         direction = "output" if pin in ("VBN", "VBP") else "input"
@@ -95,7 +92,7 @@ def bias_cell(cell: str) -> list:
     return lines
 
 
-def library(corner: sim.Corner, results: list, bias_cells: list) -> str:
+def library(corner: sim.Corner, results: list, bias_cells: list, lef_dir: Path) -> str:
     name = Path(corner.lib).stem
     if not results:
         raise LibertyError(f"no characterised cell for {name}")
@@ -120,9 +117,9 @@ def library(corner: sim.Corner, results: list, bias_cells: list) -> str:
     for result in results:
         if result["slews"] != slews or result["loads"] != loads:
             raise LibertyError(f"{result['cell']} has other table axes than {results[0]['cell']}")
-        lines += logic_cell(result)
+        lines += logic_cell(result, lef_dir)
     for cell in bias_cells:
-        lines += bias_cell(cell)
+        lines += bias_cell(cell, lef_dir)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -130,11 +127,7 @@ def library(corner: sim.Corner, results: list, bias_cells: list) -> str:
 def verilog(cell: str, result: dict | None) -> str:
     """The cell's Verilog model; delays in its specify block come from the typical Liberty at the point of
     fanout one."""
-    schematic = Path("spice") / f"{cell}.spice"
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", schematic.read_text(), re.M | re.I)
-    if match is None:
-        raise LibertyError(f"{schematic} defines no subcircuit {cell}")
-    ports = [p for p in match.group(1).split() if p not in ("VDD", "VSS")]
+    ports = [p for p in ports_of(cell) if p not in ("VDD", "VSS")]
     lines = [f"// written by {GENERATOR}; edits are overwritten", "`timescale 1ns/1ps",
              f"module {cell} ({', '.join(ports)});"]
     if result is None:
@@ -169,7 +162,7 @@ def write(corners: dict, results: dict, bias_cells: list, out: Path):
     (out / "lib").mkdir(parents=True, exist_ok=True)
     (out / "verilog").mkdir(parents=True, exist_ok=True)
     for name, corner in corners.items():
-        text = library(corner, results[name], bias_cells)
+        text = library(corner, results[name], bias_cells, out / "lef")
         (out / "lib" / Path(corner.lib).name).write_text(text)
     typical = {r["cell"]: r for r in results["typ"]}
     for cell, result in typical.items():

@@ -73,10 +73,7 @@ def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
             obstruction.append(f"    LAYER {layer} ;")
             obstruction += shapes(inner, "      ")
     # the cell's own cuts, so that a router keeps V1.b from them rather than dropping a Via1 half over one
-    cuts = db.Region()
-    for box in drawing.boxes:
-        if box.layer == "Via1":
-            cuts.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    cuts = drawing.layer_region("Via1")
     if not cuts.is_empty():
         obstruction.append("    LAYER Via1 ;")
         obstruction += shapes(cuts, "      ")
