@@ -253,9 +253,13 @@ Cases found by probes and runs
      - ``spec:rbias_step`` passes at both corners on ``build/wells/`` (``make test``)
    * - energy figure by another definition
      - While ``isotail char`` was written, its first energy figures (by our own first definition, about two
-       times sign-off's) passed the ``arcs`` check of a local ``signoff run``.
+       times sign-off's) were said to have passed the ``arcs`` check of a local ``signoff run``. That was not
+       borne out: ``signoff run signoff/isotail.toml --only arcs`` on a copy of the committed views with
+       every energy table doubled failed all four energy items (typ -14.34 fJ against -7.193 fJ from
+       ngspice, slow -11.53 against -5.776 fJ). The first figures were not kept, so the earlier run cannot be
+       repeated.
      - medium
-     - The characteriser follows sign-off's definition of switching energy and now agrees with it to 0.2 %
-       at one arc (-7.18 against -7.19 fJ at typ, local run). The check's tolerance was not studied; it is
-       sign-off's.
-     - ``arcs:stscl_buf`` in ``make test``; ``tests/test_char.py::test_charge_of_a_constant_current``
+     - The characteriser follows sign-off's definition of switching energy and agrees with it to 0.2 % at
+       one arc (-7.18 against -7.19 fJ at typ, local run).
+     - ``arcs:stscl_buf`` in ``make test``; the doubled-energy run above, one local run on a copy of the
+       project on 2026-12-20 that CI does not repeat; ``tests/test_char.py::test_charge_of_a_constant_current``

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isotail.char import liberty, measure, sim
+from isotail.char import liberty, measure, sim, symmetry
 from isotail.char.cell import level
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,6 +135,44 @@ def test_delay_at_fanout_one_against_the_load_time_constant():
     assert 0.8 < rise / rise_estimate < 1.5, (rise, rise_estimate)
     assert 0.8 < fall / fall_estimate < 1.5, (fall, fall_estimate)
     assert rise > fall
+
+
+def test_input_capacitance_mismatch_against_the_extracted_coupling_capacitors():
+    data = result("typ")
+    netlist = (ROOT / "build" / "wells" / "stscl_buf.spice").read_text()
+    capacitors = re.findall(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", netlist, re.M)
+    assert capacitors
+    # An input edge moves the pin by VSW. Over the whole edge a capacitor to a quiet net takes C VSW, one to the
+    # output that follows the pin about nothing, and one to the output that moves against it or to the other
+    # input of the pair about twice that, since the outputs swing by g VSW.
+    f = data["figures"]
+    g = abs(f["level A Y"] - f["level !A Y"]) / 0.3
+    follows = {"A": "Y", "A_N": "Y_N"}
+
+    def wiring(pin):
+        partner = "A_N" if pin == "A" else "A"
+        total = 0.0
+        for _, a, b, value in capacitors:
+            if pin not in (a, b) or a == b:
+                continue
+            other = b if a == pin else a
+            if other == partner:
+                weight = 2.0
+            elif other in ("Y", "Y_N"):
+                weight = 1 - g if other == follows[pin] else 1 + g
+            else:
+                weight = 1.0
+            total += weight * float(value)
+        return total
+
+    # the pair devices are alike, so their gate charge cancels in the difference
+    by_netlist = wiring("A") - wiring("A_N")
+    by_simulation = data["capacitance"]["A"] - data["capacitance"]["A_N"]
+    assert by_netlist * by_simulation > 0
+    assert by_netlist == pytest.approx(by_simulation, rel=0.15), (by_netlist, by_simulation)
+    smaller = min(data["capacitance"]["A"], data["capacitance"]["A_N"])
+    assert symmetry.mismatch_pct(data["capacitance"]["A"], data["capacitance"]["A_N"]) == pytest.approx(
+        100 * abs(by_netlist) / smaller, rel=0.15)
 
 
 def test_liberty_refuses_an_empty_table_point():

@@ -9,7 +9,7 @@ from isotail.rules_check import CHAIN_DEPTH, RuleCheckError, check, main, read_t
 
 CASES = Path(__file__).parent / "cases" / "rules_check"
 RULE_CASES = Path(__file__).parent / "cases" / "rules"
-KIT_ROOT = CASES / "kit"
+KIT_ROOT = Path(__file__).parent / "fixtures" / "rules_check_kit"
 DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
 TECH_MOD = Path("ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
 MAXIMAL = DRC / "rule_decks/sg13g2_maximal.drc"

@@ -7,8 +7,8 @@ import re
 from pathlib import Path
 
 from ..rules import load_template
-from . import sim
-from .cell import DELAY_AT, FUNCTIONS, SLEW_HIGH, SLEW_LOW, pins_of, ports_of
+from . import sim, symmetry
+from .cell import DELAY_AT, FUNCTIONS, SLEW_FACTORS, SLEW_HIGH, SLEW_LOW, pins_of, ports_of
 
 TIME = 1e-9  # Liberty time unit, ns
 CAP = 1e-15  # ff
@@ -203,6 +203,19 @@ def datasheet(corners: dict, results: dict) -> str:
                 f"| {result['cell']} | {name} | {swing * 1e3:.1f} (leakage) | {current * 1e9:.3f} (leakage) | "
                 f"{f['delay_fo1_s'] * 1e6:.3g} (arcs_{result_pin(result)}) | {f['max_rate_hz'] / 1e3:.3g} (rate*) | "
                 f"{f['gain']:.2f} (gain) | {transient_runs(result['runs'])} | {sum(result['runs'].values())} |")
+    lines += ["", "## Symmetry", "",
+              "The input figure compares the capacitance of the two pins of a complementary pair (capacitance_*), and "
+              "the output figure the delays of the two outputs of a pair at fanout one (arcs_*), on the edge where "
+              "they differ more. Both are in % of the smaller value, against the limits of the sign-off rows "
+              f"`{symmetry.PIN_ROW}` and `{symmetry.DELAY_ROW}`.", "",
+              "| cell | corner | pins | edge | values | mismatch (%) | limit (%) | met |", "|---|---|---|---|---|---|---|---|"]
+    for name in corners:
+        for result in sorted(results.get(name, []), key=lambda r: r["cell"]):
+            for entry in symmetry.of_result(result, SLEW_FACTORS.index(1.0)):
+                scale, unit = (1e15, "fF") if not entry.edge else (1e6, "us")
+                values = " / ".join(f"{v * scale:.3f}" for v in entry.values)
+                lines.append(f"| {result['cell']} | {name} | {' / '.join(entry.pair)} | {entry.edge or 'input'} | "
+                             f"{values} {unit} | {entry.pct:.1f} | {entry.limit:g} | {'yes' if entry.met else 'no'} |")
     return "\n".join(lines) + "\n"
 
 

@@ -6,8 +6,8 @@ import json
 import time
 from pathlib import Path
 
-from . import liberty, sim
-from .cell import Characteriser, CharError
+from . import liberty, sim, symmetry
+from .cell import SLEW_FACTORS, Characteriser, CharError
 from .measure import MeasureError
 
 BIAS_CELLS = ["stscl_rbias"]
@@ -55,8 +55,11 @@ def main(arguments) -> int:
             data = json.loads(path.read_text())
             runs = sum(data["runs"].values())
             print(f"{data['cell']} {data['corner']}: {runs} ngspice runs, {data['figures']['seconds']} s")
+            for entry in symmetry.of_result(data, SLEW_FACTORS.index(1.0)):
+                what = f"{entry.edge} delay" if entry.edge else "capacitance"
+                print(f"  {'/'.join(entry.pair)} {what} mismatch {entry.pct:.1f} % (limit {entry.limit:g} %)")
         views(out)
-    except (CharError, MeasureError, sim.SimError, liberty.LibertyError) as error:
+    except (CharError, MeasureError, sim.SimError, liberty.LibertyError, symmetry.SymmetryError) as error:
         print(f"isotail char: {error}")
         return 1
     return 0

@@ -1,0 +1,4 @@
+# a spec row cut short
+[[spec]]
+name = "pin_cap_symmetry
+max = 10

@@ -259,6 +259,18 @@ and gives no figure when the two differ by more than 5 %, so the row fails. Othe
 `swing.margin_mv`, the smaller of the two outputs' swings less 4 nn UT. In the CI run of issue 10, nn was 1.36
 at typ and 1.22 at slow (the two fits within 0.03 %), and the margins 149.6 mV and 126.2 mV.
 
+Complementary pins must match, because a pair that loads one side more than the other shifts the crossing
+point of every gate it drives. `isotail char` gives, for each cell and corner, the capacitance mismatch of
+every complementary input pair (`A` against `A_N`) and the delay mismatch of every complementary output pair
+(`Y` against `Y_N`) at fanout one on the edge where the two differ more, both in % of the smaller value, and
+the datasheet prints them beside their limits. Two spec rows of our own in the sign-off configuration hold
+each cell alone to them: `pin_cap_symmetry` (at most 10 %) and `delay_symmetry` (at most 5 %). Their bench,
+`benches/symmetry.sp`, repeats the characteriser's method on the extracted netlist at both corners: a probe
+edge at 100 ns and 2 fF sets the input slew, the input capacitance is charge over swing at that slew, and the
+delays are taken with both outputs loaded by the larger input capacitance. As a second calculation,
+`tests/test_char.py` rebuilds the difference between the two input capacitances from the extracted coupling
+capacitors, with each capacitor weighted by how far its other net moves against the pin.
+
 ## Placement budget of the flip-flops
 
 The `place` step of `make test` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
