@@ -259,3 +259,12 @@ Cases found by probes and runs
        at one arc (-7.18 against -7.19 fJ at typ, local run). The check's tolerance was not studied; it is
        sign-off's.
      - ``arcs:stscl_buf`` in ``make test``; ``tests/test_char.py::test_charge_of_a_constant_current``
+   * - balancing stub beside a bias net
+     - While the buffer's complementary nets were first balanced, a poly stub of ``A_N`` ran beside the VBN
+       poly line and under a VBN bar. It coupled ``A_N`` to VBN by 0.188 fF against 0.132 fF for ``A``, so
+       each edge kicked the tail's gate, and ``Y_N`` fell 4.3 % later than ``Y`` at fanout one (2.353 against
+       2.257 us at typ, ``make char``), where the drawn cell had 0.1 %.
+     - medium
+     - A balancing stub is placed where no net other than the supplies and the cell's pins comes within 0.3 um
+       of it. The fall mismatch is then 1.0 % at typ and 0.1 % at slow.
+     - ``make char`` figures in the README's section on the buffer; ``tests/test_balance.py``

@@ -13,10 +13,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import balance as balancing
 from . import route as routing
 from .frame import Frame
 from .rules import Rules, Template
-from .stick import BIAS, SUPPLIES, Island, Pitch, Stick, Unit
+from .stick import BIAS, SUPPLIES, Island, Pitch, Stick, Unit, complement
 
 LAYERS = {
     "Activ": (1, 0),
@@ -501,12 +502,53 @@ def connections(ctx: Context) -> list:
     return jobs, [(net, items) for _, net, items in signals]
 
 
+def mirror_of(terminals: list, images: list, width: int, height: int):
+    """The reflection about the VDD rail, about an upright axis or about both that maps one net's terminals
+    exactly onto another's, or None."""
+    if len(terminals) != len(images):
+        return None
+    target = sorted((t.layer, *t.rect) for t in images)
+    x_sum = min(t.rect[0] for t in terminals) + max(t.rect[2] for t in images)
+    for image in (routing.Mirror(y_sum=height), routing.Mirror(x_sum=x_sum), routing.Mirror(x_sum, height)):
+        if image.x_sum is not None and not 0 <= x_sum <= 2 * width:
+            continue
+        mapped = sorted((r.layer, r.x0, r.y0, r.x1, r.y1)
+                        for r in (image.rect(routing.Rect(t.layer, *t.rect)) for t in terminals))
+        if mapped == target:
+            return image
+    return None
+
+
+def mirrors(ctx: Context, signals: list) -> dict:
+    """For each signal net whose complement's terminals are its mirror image: the complement and the mirror."""
+    by_net = dict(signals)
+    found = {}
+    for net, terminals in signals:
+        other = complement(net)
+        if net.endswith("_N") or other not in by_net:
+            continue
+        image = mirror_of(terminals, by_net[other], ctx.drawing.width, ctx.drawing.height)
+        if image is not None:
+            found[net] = (other, image)
+            found[other] = (net, image)
+    return found
+
+
+def mirror_name(image) -> str:
+    if image.x_sum is None:
+        return "about the VDD rail"
+    axis = f"about x = {image.x_sum / 2000:g} um"
+    return axis if image.y_sum is None else f"{axis} and the VDD rail"
+
+
 def route_cell(ctx: Context):
-    """Route every job; a job that fails moves to the front and all are routed again, a bounded number of times."""
+    """Route every job; a job that fails moves to the front and all are routed again, a bounded number of times.
+    A net whose complement's terminals are its mirror image is followed at once by that image of its route."""
     d = ctx.drawing
     columns = [c * ctx.pitch.pitch for c in range(d.width // ctx.pitch.pitch + 1)]
     levels = route_levels(ctx)
     fixed, signals = connections(ctx)
+    images = mirrors(ctx, signals)
     # supply and bias joins that reach across a channel go last, as they would wall it off
     reach = ctx.frame.row_height // 2
     near = [job for job in fixed if abs(job[1][0].rect[1] - job[1][1].rect[1]) < reach]
@@ -517,16 +559,29 @@ def route_cell(ctx: Context):
         router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx),
                                 keepouts(ctx))
         failed = None
+        mirrored, done = {}, set()
         for index, (net, terminals) in enumerate(order):
+            if net in mirrored:
+                continue
             try:
-                router.route(net, [as_route_terminal(t) for t in terminals])
+                shapes = router.route(net, [as_route_terminal(t) for t in terminals])
             except routing.RouteError as error:
                 last, failed = error, index
                 break
+            done.add(net)
+            if net in images and images[net][0] not in done:
+                other, image = images[net]
+                copied = router.mirror(shapes, other, image)
+                if copied is not None:
+                    router.commit(copied)
+                    mirrored[other] = net
+                    done.add(other)
         if failed is None:
             for rect in router.added:
                 d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
             d.report["route_attempts"] = attempt + 1
+            pairs = sorted((min(a, b), max(a, b), images[a][1]) for a, b in mirrored.items())
+            d.report["mirrored"] = "; ".join(f"{a} and {b} {mirror_name(image)}" for a, b, image in pairs) or "none"
             return router
         if failed == 0:
             break
@@ -745,7 +800,10 @@ def place_labels(d: CellDrawing, stick: Stick, frame: Frame, windows: dict):
     d.label("Metal2", "VBP", d.width // 2, t.nm("bars.vbp_y")[0])
 
 
-def draw(stick: Stick, placement, rules: Rules, template: Template, frame: Frame, pitch: Pitch) -> CellDrawing:
+def draw(stick: Stick, placement, rules: Rules, template: Template, frame: Frame, pitch: Pitch,
+         extract=None) -> CellDrawing:
+    """The cell's layout. With an extractor, the lighter net of each complementary pair then gets wire until
+    the two nets load their drivers alike."""
     d = CellDrawing(stick.cell, placement.sites, rules, template)
     ctx = Context(d, frame, pitch, stick, placement)
     draw_template(ctx)
@@ -758,6 +816,8 @@ def draw(stick: Stick, placement, rules: Rules, template: Template, frame: Frame
         if pin_window(d, net).is_empty() and not add_pin_spur(d, router, net):
             raise DrawError(f"pin {net} has no Via1 window and none can be reached on poly and Metal1")
     patch_small_areas(d, router)
+    if extract is not None:
+        d.report.update(balancing.balance(d, stick, router, extract))
     fill_notches(d)
     faults = self_check(d)
     if faults:

@@ -86,6 +86,19 @@ class ShapeIndex:
 
 
 @dataclass(frozen=True)
+class Mirror:
+    """Reflection about x = x_sum / 2, about y = y_sum / 2, or both; None leaves that axis alone."""
+
+    x_sum: int | None = None
+    y_sum: int | None = None
+
+    def rect(self, rect: Rect, net: str | None = None) -> Rect:
+        x0, x1 = (self.x_sum - rect.x1, self.x_sum - rect.x0) if self.x_sum is not None else (rect.x0, rect.x1)
+        y0, y1 = (self.y_sum - rect.y1, self.y_sum - rect.y0) if self.y_sum is not None else (rect.y0, rect.y1)
+        return Rect(rect.layer, x0, y0, x1, y1, rect.net if net is None else net)
+
+
+@dataclass(frozen=True)
 class Terminal:
     net: str
     layer: str
@@ -97,6 +110,7 @@ class Router:
     def __init__(self, rules, width: int, columns, levels, boxes, gate_zones, metal2_zones, keepouts=()):
         r = rules.nm
         self.width = width
+        self.grid = r("grid")
         self.columns = sorted(set(columns))
         self.levels = sorted(set(levels))
         self.spacing = {POLY: r("Gat.b"), M1: r("M1.b"), M2: r("M2.b")}
@@ -307,8 +321,30 @@ class Router:
             self.added.append(rect)
         self._cache.clear()
 
-    def route(self, net: str, terminals: list, layers=LAYERS):
-        """Join all terminals of a net; raises RouteError naming the terminals that could not be reached."""
+    def withdraw(self, shapes):
+        """Take back shapes that commit added."""
+        for rect in shapes:
+            for bucket in self.index[rect.layer].cells.values():
+                for k in range(len(bucket) - 1, -1, -1):
+                    if bucket[k] is rect:
+                        del bucket[k]
+            for k in range(len(self.added) - 1, -1, -1):
+                if self.added[k] is rect:
+                    del self.added[k]
+                    break
+        self._cache.clear()
+
+    def mirror(self, shapes, net: str, image: "Mirror"):
+        """The image of a route's shapes on another net, or None where any of them breaks a rule."""
+        mirrored = [image.rect(rect, net) for rect in shapes]
+        if not all(self.legal(rect) for rect in mirrored):
+            return None
+        return mirrored
+
+    def route(self, net: str, terminals: list, layers=LAYERS) -> list:
+        """Join all terminals of a net and return the shapes added; raises RouteError naming the terminals that
+        could not be reached."""
+        start = len(self.added)
         pending = [(t, self.states_in(t)) for t in terminals]
         for terminal, states in pending:
             if not states:
@@ -332,3 +368,4 @@ class Router:
             for _, states in reached:
                 tree |= states
             pending = [item for item in pending if end not in item[1]]
+        return self.added[start:]

@@ -12,6 +12,7 @@ from . import frame as frames
 from . import place as placer
 from . import spice
 from . import stick as sticks
+from .balance import BalanceError, Magic
 from .draw import DrawError, draw
 from .elaborate import elaborate
 from .place import PlaceError
@@ -147,8 +148,8 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
 
     stick, pitch, frame, placement = plan(name, elaborated.netlist, rules=rules, template=template)
     try:
-        drawing = draw(stick, placement, rules, template, frame, pitch)
-    except DrawError as error:
+        drawing = draw(stick, placement, rules, template, frame, pitch, extract=Magic())
+    except (DrawError, BalanceError) as error:
         raise SynthError(f"{name}: {error}") from None
 
     for folder in ("gds", "lef", "spice", "reports", "wells"):

@@ -27,14 +27,14 @@ library (isotail_stscl_slow_1p08V_125C) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1100, 2200, 4400, 8900, 18000");
-    index_2 ("2.5, 4.9, 9.8, 20, 39");
+    index_1 ("1100, 2300, 4500, 9000, 18000");
+    index_2 ("2.5, 5, 10, 20, 40");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1100, 2200, 4400, 8900, 18000");
-    index_2 ("2.5, 4.9, 9.8, 20, 39");
+    index_1 ("1100, 2300, 4500, 9000, 18000");
+    index_2 ("2.5, 5, 10, 20, 40");
   }
   cell (stscl_buf) {
     area : 54.432;
@@ -49,19 +49,19 @@ library (isotail_stscl_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.46039;
+      capacitance : 2.50843;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.89369;
+      capacitance : 2.51407;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 4.52372;
+      capacitance : 4.51873;
     }
     pin (VBP) {
       direction : input;
-      capacitance : 5.04369;
+      capacitance : 5.0727;
     }
     pin (Y) {
       direction : output;
@@ -71,61 +71,61 @@ library (isotail_stscl_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("2768.46, 3317.3, 4445.9, 6861.68, 11340.9", \
-            "2753.82, 3305.53, 4455.32, 6824.16, 11310", \
-            "2847.54, 3375.16, 4445.3, 6754.44, 11177.8", \
-            "3143.59, 3635.69, 4656.16, 6858.9, 11196.1", \
-            "3859.58, 4347.05, 5360.18, 7436.48, 11514.8");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("2782.61, 3372.91, 4519.08, 6878.58, 11601.2", \
+            "2792.73, 3349.89, 4517.18, 6832.42, 11473.6", \
+            "2893.88, 3438.51, 4521.14, 6786.08, 11476.8", \
+            "3190.79, 3705.24, 4735.01, 6915.6, 11437.4", \
+            "3923.93, 4405.43, 5427.79, 7491.1, 11764.4");
         }
         rise_transition (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("5489.76, 6595.11, 8859.5, 13575, 22426.5", \
-            "5582.31, 6664.08, 8894.7, 13596, 22487.3", \
-            "5837.72, 6901.99, 9067.33, 13729.8, 22573.4", \
-            "6849.22, 7741.31, 9719.97, 14220, 22855.4", \
-            "9711.14, 10339.3, 12073.3, 15814.2, 23855.7");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("5580.19, 6722.7, 9040.22, 13679.4, 22970.8", \
+            "5679.32, 6786.22, 9085.56, 13733.9, 23064.9", \
+            "5951.91, 7061.06, 9250.16, 13840.8, 23143.6", \
+            "6968.31, 7905.5, 9939, 14304.7, 23421.4", \
+            "9780.71, 10545.2, 12179, 15936.2, 24344.4");
         }
         cell_fall (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("1916.78, 2368.99, 3293.45, 5170.46, 8646.28", \
-            "1866.5, 2283.81, 3193.8, 5056.48, 8542.09", \
-            "2036.67, 2420.72, 3212.84, 4937.88, 8428.81", \
-            "2092.57, 2518.95, 3343.04, 5036.26, 8219.81", \
-            "1887.04, 2375.01, 3315.59, 5143.27, 8364.91");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("1955.41, 2409.47, 3350.8, 5167.31, 8859.67", \
+            "1905.97, 2331.68, 3242.9, 5085.21, 8688.98", \
+            "2076.12, 2474.15, 3278.02, 4981.27, 8607.24", \
+            "2127.29, 2570.69, 3409.15, 5064.61, 8430.51", \
+            "1940.85, 2435.8, 3398.78, 5149.42, 8586.47");
         }
         fall_transition (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("3600.12, 4381.89, 5881.96, 9048.94, 14744", \
-            "3528.29, 4267.75, 5758.11, 8976.73, 14745.6", \
-            "3605.59, 4299.36, 5751.26, 8732.74, 14481.8", \
-            "4644.43, 5171.59, 6271.85, 8895.45, 14304.9", \
-            "7013.79, 7416.18, 8449.48, 10567.2, 15168.6");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("3616.11, 4454.39, 5965.94, 9036, 15008.5", \
+            "3564.91, 4267.91, 5807.97, 9001.7, 15066.6", \
+            "3651.36, 4357.16, 5772.38, 8759.27, 14890.6", \
+            "4670.21, 5250.93, 6367.6, 8932.31, 14818.5", \
+            "7125.69, 7480.98, 8479.36, 10700.8, 15521");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("-2.91228, -5.70406, -11.4051, -23.2709, -45.3559", \
-            "-2.92099, -5.70838, -11.4163, -23.2755, -45.3625", \
-            "-2.967, -5.74973, -11.4402, -23.291, -45.3741", \
-            "-3.03319, -5.83027, -11.5249, -23.3525, -45.4096", \
-            "-3.09256, -5.89552, -11.6384, -23.5269, -45.5716");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("-2.86746, -5.77699, -11.5919, -23.2287, -46.4848", \
+            "-2.87862, -5.7846, -11.6069, -23.2293, -46.4964", \
+            "-2.92377, -5.82458, -11.63, -23.2541, -46.4901", \
+            "-2.98995, -5.90289, -11.7123, -23.3116, -46.5318", \
+            "-3.05584, -5.96999, -11.8212, -23.4826, -46.6875");
         }
         fall_power (energy_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("-2.85271, -5.64586, -11.3502, -23.2167, -45.3145", \
-            "-2.85937, -5.65154, -11.3536, -23.2212, -45.3209", \
-            "-2.89993, -5.68654, -11.3741, -23.2377, -45.3259", \
-            "-2.97125, -5.767, -11.4584, -23.2869, -45.3471", \
-            "-3.02736, -5.83919, -11.5712, -23.4632, -45.5053");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("-2.8971, -5.80545, -11.6263, -23.2609, -46.5154", \
+            "-2.90487, -5.81179, -11.6312, -23.263, -46.5259", \
+            "-2.94715, -5.84928, -11.6537, -23.2781, -46.5258", \
+            "-3.01647, -5.92963, -11.738, -23.334, -46.5556", \
+            "-3.08075, -6.00123, -11.8476, -23.508, -46.7105");
         }
       }
     }
@@ -137,61 +137,61 @@ library (isotail_stscl_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("2913.32, 3465.63, 4617.49, 7025.84, 11532.5", \
-            "2890, 3429.93, 4578.58, 6961.79, 11416.3", \
-            "2968.33, 3490.25, 4584.56, 6892.63, 11406.8", \
-            "3235.2, 3743.19, 4773.17, 6994.86, 11338.7", \
-            "3963.57, 4458.53, 5458.11, 7561.35, 11627");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("2936.47, 3501.61, 4699.74, 7052.78, 11821", \
+            "2897.65, 3478.34, 4667.03, 6990.5, 11714.2", \
+            "2988.38, 3530.16, 4651.96, 6964.43, 11667.2", \
+            "3262.66, 3789.45, 4842.55, 7022.33, 11626.6", \
+            "3991.39, 4495.95, 5519.16, 7559.3, 11906");
         }
         rise_transition (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("5701.85, 6818.08, 9093.48, 13877.4, 22657.4", \
-            "5828.27, 6922.76, 9160.64, 13889, 22750", \
-            "6114.93, 7134.17, 9368.18, 14005.7, 22809.1", \
-            "7073.64, 8003.3, 10014.2, 14497.1, 23014.5", \
-            "9864.19, 10591.4, 12238.8, 16079.4, 24161.5");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("5793.31, 6964.53, 9263.22, 13930.2, 23214.4", \
+            "5889.7, 7013.59, 9317.49, 13955.6, 23247.9", \
+            "6175.12, 7257.41, 9519.61, 14064.3, 23342.1", \
+            "7105.44, 8077.4, 10134.6, 14518.8, 23614.7", \
+            "9800.2, 10622.3, 12314.1, 16127.2, 24646");
         }
         cell_fall (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("1942.98, 2374.4, 3247.64, 5048.66, 8418.07", \
-            "1908.41, 2315.31, 3173.54, 4980.28, 8365.21", \
-            "2064.83, 2447.98, 3206.63, 4882.84, 8201.42", \
-            "2117.27, 2528.34, 3346.72, 5008.28, 8146.5", \
-            "1918.69, 2410.59, 3348.02, 5146.84, 8354.12");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("1941.33, 2399.15, 3300.17, 5081.55, 8690.33", \
+            "1912.81, 2327.01, 3209.91, 5018.72, 8551.15", \
+            "2073.51, 2472.58, 3249.4, 4901.74, 8487.26", \
+            "2131.19, 2561.44, 3391.68, 5051.89, 8340.62", \
+            "1968.46, 2436.18, 3400.56, 5165.81, 8566.02");
         }
         fall_transition (delay_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("3483.92, 4234.09, 5760.75, 8757.12, 14605.5", \
-            "3431.56, 4132.48, 5595.63, 8605.55, 14503.5", \
-            "3585.4, 4237.16, 5637.31, 8590.67, 14440.7", \
-            "4670.96, 5177.73, 6288.38, 8844.22, 14393", \
-            "7123.66, 7553.88, 8587.38, 10668.9, 15166.8");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("3581.83, 4350.72, 5918.54, 8808.95, 14778.1", \
+            "3474.07, 4233.96, 5745.06, 8796.06, 14962.4", \
+            "3650.69, 4347.5, 5760.55, 8714.58, 14800.3", \
+            "4735.34, 5241.87, 6405.09, 8930.65, 14760.9", \
+            "7217.55, 7625.41, 8524.93, 10734.8, 15514.3");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("-2.85271, -5.64586, -11.3502, -23.2167, -45.3145", \
-            "-2.85937, -5.65154, -11.3536, -23.2212, -45.3209", \
-            "-2.89993, -5.68654, -11.3741, -23.2377, -45.3259", \
-            "-2.97125, -5.767, -11.4584, -23.2869, -45.3471", \
-            "-3.02736, -5.83919, -11.5712, -23.4632, -45.5053");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("-2.8971, -5.80545, -11.6263, -23.2609, -46.5154", \
+            "-2.90487, -5.81179, -11.6312, -23.263, -46.5259", \
+            "-2.94715, -5.84928, -11.6537, -23.2781, -46.5258", \
+            "-3.01647, -5.92963, -11.738, -23.334, -46.5556", \
+            "-3.08075, -6.00123, -11.8476, -23.508, -46.7105");
         }
         fall_power (energy_template) {
-          index_1 ("1100, 2200, 4400, 8900, 18000");
-          index_2 ("2.5, 4.9, 9.8, 20, 39");
-          values ("-2.91228, -5.70406, -11.4051, -23.2709, -45.3559", \
-            "-2.92099, -5.70838, -11.4163, -23.2755, -45.3625", \
-            "-2.967, -5.74973, -11.4402, -23.291, -45.3741", \
-            "-3.03319, -5.83027, -11.5249, -23.3525, -45.4096", \
-            "-3.09256, -5.89552, -11.6384, -23.5269, -45.5716");
+          index_1 ("1100, 2300, 4500, 9000, 18000");
+          index_2 ("2.5, 5, 10, 20, 40");
+          values ("-2.86746, -5.77699, -11.5919, -23.2287, -46.4848", \
+            "-2.87862, -5.7846, -11.6069, -23.2293, -46.4964", \
+            "-2.92377, -5.82458, -11.63, -23.2541, -46.4901", \
+            "-2.98995, -5.90289, -11.7123, -23.3116, -46.5318", \
+            "-3.05584, -5.96999, -11.8212, -23.4826, -46.6875");
         }
       }
     }

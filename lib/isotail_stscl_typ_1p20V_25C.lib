@@ -27,14 +27,14 @@ library (isotail_stscl_typ_1p20V_25C) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1200, 2400, 4700, 9400, 19000");
-    index_2 ("2.5, 5, 10, 20, 40");
+    index_1 ("1200, 2400, 4800, 9600, 19000");
+    index_2 ("2.5, 5.1, 10, 20, 41");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1200, 2400, 4700, 9400, 19000");
-    index_2 ("2.5, 5, 10, 20, 40");
+    index_1 ("1200, 2400, 4800, 9600, 19000");
+    index_2 ("2.5, 5.1, 10, 20, 41");
   }
   cell (stscl_buf) {
     area : 54.432;
@@ -49,19 +49,19 @@ library (isotail_stscl_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.48991;
+      capacitance : 2.53878;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.92462;
+      capacitance : 2.54729;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 4.54294;
+      capacitance : 4.53283;
     }
     pin (VBP) {
       direction : input;
-      capacitance : 6.02891;
+      capacitance : 6.05297;
     }
     pin (Y) {
       direction : output;
@@ -71,61 +71,61 @@ library (isotail_stscl_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("2837.22, 3468.25, 4661.98, 7139.75, 12174", \
-            "2832.87, 3442.46, 4681.05, 7131.2, 12109.2", \
-            "2900.77, 3482.94, 4674.77, 7092.03, 11997.6", \
-            "3145.53, 3683.79, 4820.2, 7207.96, 12025.6", \
-            "3709.61, 4251.16, 5326.46, 7521.02, 12207.9");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("2874.95, 3519.04, 4692.41, 7182.73, 12451.1", \
+            "2863.09, 3482.83, 4677.75, 7109.93, 12372.3", \
+            "2953.78, 3538.07, 4689.91, 7086.45, 12259.1", \
+            "3181.66, 3750.09, 4890.59, 7175.44, 12226.9", \
+            "3755.42, 4312.59, 5374.23, 7598.15, 12581.1");
         }
         rise_transition (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("5729.99, 6959.35, 9359.75, 14279, 24061.6", \
-            "5831.71, 7013.69, 9457.52, 14338.7, 24198.7", \
-            "6077.3, 7236.98, 9578.02, 14416.1, 24277.4", \
-            "6856.5, 7850.35, 10141, 14846, 24508.8", \
-            "9155.33, 10043.6, 11905.4, 16011.3, 25288.5");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("5837.91, 7093.75, 9461.36, 14419.8, 24710", \
+            "5934.07, 7144.46, 9522.43, 14423.1, 24810.1", \
+            "6183.14, 7405.22, 9718.11, 14505.7, 24914.6", \
+            "6984.06, 8053.9, 10319.5, 14929.9, 25056.8", \
+            "9259.42, 10178.7, 12024.5, 16126.1, 25967.3");
         }
         cell_fall (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("2114.52, 2626.73, 3671.89, 5671.13, 9675.13", \
-            "2059.27, 2557.69, 3566.41, 5570.92, 9543.01", \
-            "2265.88, 2705, 3586.08, 5460.32, 9364.61", \
-            "2362.98, 2840.58, 3757.42, 5570.99, 9195.05", \
-            "2273.16, 2803.61, 3811.92, 5687.86, 9461.81");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("2150.4, 2684.22, 3691.7, 5668.4, 9846.35", \
+            "2097.52, 2612.48, 3585.52, 5580.16, 9716.96", \
+            "2307.69, 2754.92, 3618.89, 5454.28, 9577.63", \
+            "2402.4, 2898.85, 3804.87, 5596.75, 9393.34", \
+            "2324.01, 2865.62, 3851.36, 5723.77, 9684.8");
         }
         fall_transition (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("3944.76, 4838.31, 6526.26, 9842.92, 16108", \
-            "3843.6, 4670.79, 6336.43, 9645.36, 16201.5", \
-            "3781.98, 4593.45, 6184.25, 9381.28, 16162.5", \
-            "4619.12, 5264.64, 6549.52, 9474.23, 15907.5", \
-            "6591.14, 7139.84, 8272.95, 10828.8, 16364");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("3929.64, 4830.7, 6579.38, 9784.02, 16591.3", \
+            "3826.38, 4714.15, 6338.96, 9770.95, 16599.7", \
+            "3832.96, 4649.37, 6200.76, 9493.57, 16300.7", \
+            "4701.99, 5371.22, 6593.7, 9441.5, 16136.2", \
+            "6635.23, 7211.38, 8331.6, 10858.3, 16740.8");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("-3.6168, -7.2134, -14.4026, -28.7868, -57.5046", \
-            "-3.63796, -7.22957, -14.4122, -28.7937, -57.5138", \
-            "-3.71138, -7.29335, -14.4642, -28.8259, -57.5563", \
-            "-3.83705, -7.43411, -14.6101, -28.9445, -57.6347", \
-            "-4.00044, -7.60776, -14.8278, -29.2256, -57.9");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("-3.56278, -7.30617, -14.3546, -28.7336, -58.923", \
+            "-3.58374, -7.32273, -14.3708, -28.749, -58.928", \
+            "-3.65813, -7.38387, -14.417, -28.7816, -58.9477", \
+            "-3.78585, -7.52708, -14.5607, -28.8916, -59.0217", \
+            "-3.94382, -7.69784, -14.7765, -29.1752, -59.2792");
         }
         fall_power (energy_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("-3.55231, -7.15175, -14.3457, -28.7263, -57.4821", \
-            "-3.56621, -7.16581, -14.3583, -28.7436, -57.4977", \
-            "-3.63753, -7.2225, -14.3987, -28.7647, -57.5125", \
-            "-3.76909, -7.36419, -14.5397, -28.872, -57.5766", \
-            "-3.93415, -7.54058, -14.7536, -29.1572, -57.8332");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("-3.60725, -7.34676, -14.394, -28.7797, -58.9661", \
+            "-3.62377, -7.36363, -14.4126, -28.7925, -58.977", \
+            "-3.69398, -7.42273, -14.4571, -28.8211, -58.9968", \
+            "-3.82838, -7.5678, -14.601, -28.9335, -59.0703", \
+            "-3.98956, -7.74161, -14.8121, -29.2175, -59.3194");
         }
       }
     }
@@ -137,61 +137,61 @@ library (isotail_stscl_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("2989.7, 3625.23, 4868.23, 7332.1, 12399.7", \
-            "2981.86, 3584.01, 4822.74, 7327.39, 12348.3", \
-            "3031.56, 3618.46, 4815.54, 7273.65, 12192.6", \
-            "3223, 3783.77, 4935.15, 7252.48, 12122.4", \
-            "3813.06, 4357.16, 5449.63, 7642.02, 12356.8");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("3042.01, 3690.74, 4899.26, 7436.88, 12708.8", \
+            "3008.71, 3644.27, 4861.35, 7364.67, 12647.3", \
+            "3067.17, 3667.27, 4836.12, 7272.17, 12520.1", \
+            "3256.03, 3838.18, 4972.96, 7294.81, 12419.7", \
+            "3828.17, 4392.32, 5465.86, 7663.1, 12638.3");
         }
         rise_transition (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("6000.36, 7198.1, 9673.72, 14543, 24348.7", \
-            "6076.86, 7295.66, 9686.26, 14572.7, 24377.2", \
-            "6337.85, 7514.66, 9852.28, 14712.9, 24389.7", \
-            "7105.16, 8159.49, 10457.1, 15115.9, 24754.1", \
-            "9394.3, 10280.1, 12171.5, 16325.8, 25577.5");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("6092.18, 7356.7, 9735.83, 14617.5, 24866", \
+            "6144.9, 7399.9, 9754.54, 14615, 24919.3", \
+            "6407.12, 7635.09, 9931.89, 14768.5, 25050.9", \
+            "7154.7, 8243.44, 10488.9, 15112.8, 25252.1", \
+            "9376.88, 10312.5, 12156.5, 16288.8, 26087.5");
         }
         cell_fall (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("2104.29, 2590.96, 3568.87, 5455.21, 9341.5", \
-            "2080.92, 2550.98, 3501.18, 5418.01, 9287.85", \
-            "2264.23, 2704.96, 3569.6, 5330.95, 9141.54", \
-            "2398.43, 2844.81, 3754.7, 5570.62, 9130.41", \
-            "2327.55, 2847.95, 3825.8, 5688.91, 9425.54");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("2115.66, 2623.32, 3578.93, 5528.14, 9632.83", \
+            "2081.34, 2571.03, 3516.62, 5454.75, 9537.99", \
+            "2283.81, 2740.99, 3581.87, 5364.16, 9368.5", \
+            "2396.86, 2875.73, 3788.68, 5549.7, 9273.77", \
+            "2336.94, 2872.13, 3843, 5738.48, 9735.64");
         }
         fall_transition (delay_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("3745.75, 4544.59, 6309.18, 9579.83, 16286.6", \
-            "3673.96, 4471.99, 6011.65, 9341.44, 16184", \
-            "3743.53, 4501.29, 6020.35, 9193.26, 16052.3", \
-            "4634.65, 5256.75, 6504.4, 9401.34, 15770.2", \
-            "6723.9, 7249.2, 8330.39, 10886.6, 16317.4");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("3836.91, 4686.56, 6414.12, 9569.18, 16576.3", \
+            "3757.38, 4605.02, 6201, 9598.38, 16528.5", \
+            "3819.21, 4601.47, 6123.4, 9332.5, 16389.8", \
+            "4750.72, 5376.91, 6629.56, 9412.03, 16142.9", \
+            "6710.19, 7264.23, 8360.58, 10889.6, 16746.8");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("-3.55231, -7.15175, -14.3457, -28.7263, -57.4821", \
-            "-3.56621, -7.16581, -14.3583, -28.7436, -57.4977", \
-            "-3.63753, -7.2225, -14.3987, -28.7647, -57.5125", \
-            "-3.76909, -7.36419, -14.5397, -28.872, -57.5766", \
-            "-3.93415, -7.54058, -14.7536, -29.1572, -57.8332");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("-3.60725, -7.34676, -14.394, -28.7797, -58.9661", \
+            "-3.62377, -7.36363, -14.4126, -28.7925, -58.977", \
+            "-3.69398, -7.42273, -14.4571, -28.8211, -58.9968", \
+            "-3.82838, -7.5678, -14.601, -28.9335, -59.0703", \
+            "-3.98956, -7.74161, -14.8121, -29.2175, -59.3194");
         }
         fall_power (energy_template) {
-          index_1 ("1200, 2400, 4700, 9400, 19000");
-          index_2 ("2.5, 5, 10, 20, 40");
-          values ("-3.6168, -7.2134, -14.4026, -28.7868, -57.5046", \
-            "-3.63796, -7.22957, -14.4122, -28.7937, -57.5138", \
-            "-3.71138, -7.29335, -14.4642, -28.8259, -57.5563", \
-            "-3.83705, -7.43411, -14.6101, -28.9445, -57.6347", \
-            "-4.00044, -7.60776, -14.8278, -29.2256, -57.9");
+          index_1 ("1200, 2400, 4800, 9600, 19000");
+          index_2 ("2.5, 5.1, 10, 20, 41");
+          values ("-3.56278, -7.30617, -14.3546, -28.7336, -58.923", \
+            "-3.58374, -7.32273, -14.3708, -28.749, -58.928", \
+            "-3.65813, -7.38387, -14.417, -28.7816, -58.9477", \
+            "-3.78585, -7.52708, -14.5607, -28.8916, -59.0217", \
+            "-3.94382, -7.69784, -14.7765, -29.1752, -59.2792");
         }
       }
     }

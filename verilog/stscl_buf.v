@@ -6,7 +6,7 @@ module stscl_buf (A, A_N, Y, Y_N, VBN, VBP);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (2901, 2266);
-    (A => Y_N) = (3032, 2264);
+    (A => Y) = (2954, 2308);
+    (A => Y_N) = (3067, 2284);
   endspecify
 endmodule

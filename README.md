@@ -135,6 +135,27 @@ kit's spacing and enclosure rules before it is taken, Metal2 stays in the bands,
 rail wherever a net joins the two rows. Notches within a net are filled afterwards, and the drawing then
 checks its routed layers for spacing, width and minimum area before any view is written.
 
+### Complementary nets
+
+A gate is only as symmetric as its wiring, so the two nets of every complementary pair (X and X_N) must
+load their drivers alike. Where the terminals of X_N are the mirror image of those of X, about the VDD rail,
+about an upright axis or about both, the router routes X and then lays the image of that route for X_N,
+provided that every shape of the image keeps the rules. Otherwise each net is routed on its own and the pair
+is balanced afterwards.
+
+For the balance, `isotail synth` extracts the drawn cell with Magic and the kit's own Magic setup and adds
+up, for each net, its coupling to every other net. A coupling counts twice where the other net moves against
+this one when the gate switches, not at all where it moves with it, and once where it stays put, so the sum
+is the charge per volt that the net's driver supplies through the wiring. Within a differential pair, a gate
+moves against its own drain and with the drain of the other device. The lighter net of a pair then gets
+straight stubs of Metal1 or poly that start on its own shapes, and the cell is extracted again after each
+stub until the two sums agree within 1 % of the heavier. A stub is placed where no net other than the
+supplies and the cell's pins comes within 0.3 um of it. Near a bias net it would kick `VBN` or `VBP` at
+every edge, and through them the tail current. When we first let a stub of `A_N` run under a VBN bar, the
+fall of `Y_N` became 4 % slower. The synthesis report gives each pair's two sums as drawn and as balanced,
+with the wire added. It says "NOT balanced" where the cell has no room left, and sign-off's figures are then
+the judge.
+
 ### Placement
 
 The stick diagram (`isotail/stick.py`) classes every transistor as a thin-oxide NMOS, a thick-oxide tail, a
@@ -181,6 +202,28 @@ the Y_N load in its load strip, and the upper row holds the Y load, mirrored abo
 | MA, MB (pair) | `sg13_lv_nmos`, w = 0.8 um as 2 fingers of 0.4 um, l = 0.13 um | minimum length keeps the input capacitance that sets the delay at 1 nA small, and two fingers per device give the ABBA order |
 | MT (tail) | `sg13_hv_nmos`, w = 0.3 um, l = 1 um | a thin-oxide tail carries 1 nA at slow with VBN near 0 V, while this thick-oxide device needs about 0.37 V at slow and 0.48 V at typical and leaks 0.7 pA at zero gate voltage (single DC sweeps of the architecture's section Bias range), which leaves the replica bias room at both corners |
 | MLN, MLP (loads) | `sg13_lv_pmos`, w = 0.15 um, l = 1 um | such a load needs VBP 148 mV below VDD at slow (same section), and a small device keeps the island and its well capacitance small |
+
+The pair is ABBA, so neither `A` and `A_N` nor `Y` and `Y_N` have mirrored terminals, and both pairs are
+balanced with wire. As drawn, the wiring of `A` came to 1.311 fF and that of `A_N` to 0.740 fF by the sums
+above, because the outer fingers' gates need the longer join and their wiring passes the outer drains on
+`Y_N`. Stubs of 6.47 um of poly and 0.48 um of Metal1 on `A_N` bring the two to 1.359 and 1.357 fF. `Y`
+came to 1.363 fF against 1.674 fF on `Y_N`, and 2.32 um of poly under the VDD rail on `Y` bring them to
+1.658 and 1.646 fF.
+
+| figure (`make char`) | typ, drawn | typ, balanced | slow, drawn | slow, balanced |
+|---|---|---|---|---|
+| input capacitance of `A` and `A_N` (fF) | 2.490 and 1.925 | 2.539 and 2.547 | 2.460 and 1.894 | 2.508 and 2.514 |
+| their mismatch | 29.4 % | 0.3 % | 29.9 % | 0.2 % |
+| rise delay at fanout one of `Y` and `Y_N` (us) | 2.901 and 3.032 | 2.954 and 3.067 | 2.848 and 2.968 | 2.894 and 2.988 |
+| their mismatch | 4.5 % | 3.8 % | 4.2 % | 3.3 % |
+| fall delay at fanout one of `Y` and `Y_N` (us) | 2.266 and 2.264 | 2.308 and 2.284 | 2.037 and 2.065 | 2.076 and 2.074 |
+| their mismatch | 0.1 % | 1.0 % | 1.4 % | 0.1 % |
+
+The delays are those of the Liberty tables at the middle input transition and the smallest load. The
+balance counts wiring only, so it leaves out the junctions of the pair's outer drains, which put 0.272 um2 of
+drain diffusion on `Y_N` against 0.152 um2 on `Y`. It also weighs a rising and a falling edge alike, although
+a rising output is charged by its load alone. We have not yet traced how much of the remaining rise mismatch
+each of the two accounts for.
 
 ## The replica bias
 
@@ -296,7 +339,7 @@ Metal2 came 80 nm from the bar end of the abutted neighbour, and that violation 
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `block.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |

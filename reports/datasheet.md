@@ -6,5 +6,5 @@ Each figure comes from the run folder named beside it, under `build/char/CELL/CO
 
 | cell | corner | swing (mV) | supply current (nA) | delay at fanout one (us) | maximum rate (kHz) | gain | transient runs | all ngspice runs |
 |---|---|---|---|---|---|---|---|---|
-| stscl_buf | typ | 288.9 (leakage) | 0.952 (leakage) | 2.62 (arcs_A) | 39.5 (rate*) | 3.17 (gain) | 62 | 67 |
-| stscl_buf | slow | 292.6 (leakage) | 1.036 (leakage) | 2.48 (arcs_A) | 42.2 (rate*) | 2.69 (gain) | 62 | 67 |
+| stscl_buf | typ | 288.9 (leakage) | 0.952 (leakage) | 2.65 (arcs_A) | 38.7 (rate*) | 3.17 (gain) | 62 | 67 |
+| stscl_buf | slow | 292.6 (leakage) | 1.036 (leakage) | 2.51 (arcs_A) | 41.3 (rate*) | 2.69 (gain) | 62 | 67 |
