@@ -24,7 +24,7 @@ from .stick import BIAS, SUPPLIES, Stick, complement
 # a pair is balanced within this fraction of its heavier net's switched capacitance, or within FLOOR
 TOLERANCE = 0.01
 FLOOR = 2e-18
-EXTRACTIONS = 16
+EXTRACTIONS_PER_PAIR = 8
 STUB_LAYERS = (routing.M1, routing.POLY)
 # a first guess of a minimum-width wire's capacitance per nm, corrected from the extraction after each stub
 GUESS_PER_NM = {routing.M1: 8.5e-20, routing.POLY: 1.0e-19}
@@ -327,7 +327,7 @@ def balance(drawing, stick: Stick, router, extract) -> dict:
     stubs = {pair: [] for pair in pairs}
     per_nm = {}
     last = None  # (pair, stub, difference before it)
-    for _ in range(EXTRACTIONS):
+    for _ in range(EXTRACTIONS_PER_PAIR * len(pairs)):
         open_pairs = [pair for pair in pairs if not within(values[pair])]
         if not open_pairs:
             break

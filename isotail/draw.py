@@ -582,6 +582,7 @@ def route_cell(ctx: Context):
             d.report["route_attempts"] = attempt + 1
             pairs = sorted((min(a, b), max(a, b), images[a][1]) for a, b in mirrored.items())
             d.report["mirrored"] = "; ".join(f"{a} and {b} {mirror_name(image)}" for a, b, image in pairs) or "none"
+            router.images = {net: images[net] for pair in mirrored.items() for net in pair}
             return router
         if failed == 0:
             break
@@ -698,16 +699,30 @@ def pin_window(d: CellDrawing, net: str) -> db.Region:
     return via_landings(d, metal1) & free_points(d, net)
 
 
+def add_image(d: CellDrawing, router: routing.Router, shapes: list, net: str) -> bool:
+    """Lay the image of shapes added to a net whose route was mirrored onto its complement, where the image
+    keeps the rules."""
+    if net not in getattr(router, "images", {}):
+        return False
+    other, image = router.images[net]
+    copied = router.mirror(shapes, other, image)
+    if copied is None:
+        return False
+    router.commit(copied)
+    for rect in copied:
+        d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
+    return True
+
+
 def patch_small_areas(d: CellDrawing, router: routing.Router):
     """Stretch each routed Metal1 or Metal2 piece under the layer's least area along one axis, where the
-    stretch keeps the router's rules; what cannot be stretched is left for the self-check to report."""
+    stretch keeps the router's rules; what cannot be stretched is left for the self-check to report. The
+    stretch of a mirrored net is mirrored onto its complement."""
     grid = d.r("grid")
     for layer in ("Metal1", "Metal2"):
         least = round(d.rules[AREA_RULES[layer]] * 1e6)
-        for net, region in sorted(d.net_regions(layer).items()):
-            if not net:
-                continue
-            for polygon in region.each():
+        for net in sorted(n for n in d.net_regions(layer) if n):
+            for polygon in d.net_regions(layer)[net].each():
                 if polygon.area() >= least:
                     continue
                 box = polygon.bbox()
@@ -730,6 +745,7 @@ def patch_small_areas(d: CellDrawing, router: routing.Router):
                     if found:
                         router.commit([found])
                         d.add(layer, found.x0, found.y0, found.x1, found.y1, net)
+                        add_image(d, router, [found], net)
                         break
 
 
@@ -742,7 +758,8 @@ def require_window(d: CellDrawing, net: str) -> db.Region:
 
 
 def add_pin_spur(d: CellDrawing, router: routing.Router, net: str) -> bool:
-    """Extend a pin's net on poly and Metal1 to a point with a Via1 window; False where none is reachable."""
+    """Extend a pin's net on poly and Metal1 to a point with a Via1 window; False where none is reachable. The
+    spur of a mirrored net is mirrored onto its complement where the image keeps the rules."""
     windows = free_points(d, net)
     landing = d.r("V1.a") // 2 + d.r("V1.c1")
     targets = set()
@@ -775,6 +792,7 @@ def add_pin_spur(d: CellDrawing, router: routing.Router, net: str) -> bool:
     router.commit(shapes)
     for rect in shapes:
         d.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1, rect.net)
+    add_image(d, router, shapes, net)
     return True
 
 

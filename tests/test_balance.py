@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from isotail import balance
@@ -87,21 +88,24 @@ def test_magic_without_the_kit_or_the_program_is_refused(tmp_path, monkeypatch):
 
 # the balance loop, with an extraction that counts 1 aF per 1000 nm2 of a net's poly and Metal1
 
-def wire_model(drawing):
+def wire_model(drawing, per_nm2=1e-21):
     couplings = {}
     for layer in ("GatPoly", "Metal1"):
         for net, region in drawing.net_regions(layer).items():
             if net and net not in ("VSS", "VDD", "VBN", "VBP"):
                 key = tuple(sorted((net, "VSS")))
-                couplings[key] = couplings.get(key, 0.0) + 1e-21 * region.area()
+                couplings[key] = couplings.get(key, 0.0) + per_nm2 * region.area()
     return couplings
 
 
-def test_the_lighter_net_of_each_pair_gets_wire_until_the_pair_is_balanced():
+# the second scale makes the first stub overshoot twentyfold, so that it is taken back and laid again shorter
+@pytest.mark.parametrize("per_nm2", [1e-21, 2e-20])
+def test_the_lighter_net_of_each_pair_gets_wire_until_the_pair_is_balanced(per_nm2):
     stick, pitch, frame, placement = buffer_plan()
-    d = drawing.draw(stick, placement, RULES, TEMPLATE, frame, pitch, extract=wire_model)
+    model = lambda d: wire_model(d, per_nm2)
+    d = drawing.draw(stick, placement, RULES, TEMPLATE, frame, pitch, extract=model)
     for pair in (("A", "A_N"), ("Y", "Y_N")):
-        values = balance.mismatches(wire_model(d), [pair], {})[pair]
+        values = balance.mismatches(model(d), [pair], {})[pair]
         assert balance.within(values), (pair, values)
         assert d.report[f"balance_{pair[0]}"].startswith("balanced:")
     assert "on A_N" in d.report["balance_A"]
@@ -180,3 +184,13 @@ def test_withdrawn_shapes_no_longer_block():
     assert not r.legal(probe)
     r.withdraw([wall])
     assert r.legal(probe) and wall not in r.added
+
+
+def test_mirrored_loads_are_drawn_as_images_and_need_no_stub():
+    stick, pitch, frame, placement = plan("mirror_loads", netlist_of(ROOT / "tests" / "cases" / "mirror_loads.spice"))
+    d = drawing.draw(stick, placement, RULES, TEMPLATE, frame, pitch, extract=balance.Magic())
+    assert d.report["mirrored"] == "Y and Y_N about the VDD rail"
+    regions = d.net_regions("Metal1")
+    flipped = regions["Y"].transformed(db.Trans(db.Trans.M0, db.Vector(0, d.height)))
+    assert (flipped ^ regions["Y_N"]).is_empty()
+    assert d.report["balance_Y"].startswith("balanced:") and "added" not in d.report["balance_Y"]

@@ -140,8 +140,9 @@ checks its routed layers for spacing, width and minimum area before any view is 
 A gate is only as symmetric as its wiring, so the two nets of every complementary pair (X and X_N) must
 load their drivers alike. Where the terminals of X_N are the mirror image of those of X, about the VDD rail,
 about an upright axis or about both, the router routes X and then lays the image of that route for X_N,
-provided that every shape of the image keeps the rules. Otherwise each net is routed on its own and the pair
-is balanced afterwards.
+provided that every shape of the image keeps the rules. The pin spur and the area patches of such a net are
+mirrored onto its complement in the same way. Otherwise each net is routed on its own and the pair is
+balanced afterwards.
 
 For the balance, `isotail synth` extracts the drawn cell with Magic and the kit's own Magic setup and adds
 up, for each net, its coupling to every other net. A coupling counts twice where the other net moves against
