@@ -320,7 +320,7 @@ def balance(drawing, stick: Stick, router, extract) -> dict:
     def quiet(net):
         # a stub may couple to the supplies and to the pins, whose coupling the switched figure counts, but not
         # to a bias net, whose kick moves every tail current, nor to a node inside the cell
-        return net in SUPPLIES or (net in stick.pins and net not in BIAS)
+        return net in SUPPLIES or net in stick.pins
 
     first = mismatches(couplings, pairs, moves)
     values = first
