@@ -35,14 +35,14 @@ def test_buffer_inputs_move_against_their_own_drains_and_with_the_others():
 def test_a_coupling_counts_by_how_the_other_net_moves(sign, weight):
     couplings = {("A", "B"): 3e-16, ("A", "VSS"): 1e-16, ("B", "VSS"): 5e-16}
     moves = {("A", "B"): sign, ("B", "A"): sign} if sign else {}
-    assert balance.switched(couplings, "A", moves) == pytest.approx(1e-16 + weight * 3e-16)
-    assert balance.switched(couplings, "B", moves) == pytest.approx(5e-16 + weight * 3e-16)
+    assert balance.switched(couplings, "A", moves) == pytest.approx(1e-16 + weight * 3e-16, abs=0)
+    assert balance.switched(couplings, "B", moves) == pytest.approx(5e-16 + weight * 3e-16, abs=0)
 
 
 def test_buffer_as_drawn_loads_a_harder_than_a_n():
     stick, *_ = buffer_plan()
     couplings = balance.read_couplings(DRAWN)
-    assert couplings[("A", "A_N")] == pytest.approx(0.15611e-15)
+    assert couplings[("A", "A_N")] == pytest.approx(0.15611e-15, abs=0)
     values = balance.mismatches(couplings, [("A", "A_N")], balance.motions(stick))[("A", "A_N")]
     assert values[0] * 1e15 == pytest.approx(1.311, abs=1e-3)
     assert values[1] * 1e15 == pytest.approx(0.740, abs=1e-3)
@@ -57,7 +57,8 @@ def test_a_pair_is_balanced_within_one_percent_of_its_heavier_net(heavier, balan
 
 def test_magic_output_sums_repeated_pairs_and_reads_its_units():
     text = "* SPICE3 file\nC0 A B 0.5f\nC1 B A 2a\nC2 A VSS 0.001p **FLOATING\n"
-    assert balance.read_couplings(text) == {("A", "B"): pytest.approx(0.502e-15), ("A", "VSS"): pytest.approx(1e-15)}
+    assert balance.read_couplings(text) == {("A", "B"): pytest.approx(0.502e-15, rel=1e-9, abs=0),
+                                            ("A", "VSS"): pytest.approx(1e-15, rel=1e-9, abs=0)}
 
 
 @pytest.mark.parametrize("text, message", [

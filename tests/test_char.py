@@ -39,7 +39,7 @@ def test_transition_of_a_straight_ramp_by_hand():
 
 def test_charge_of_a_constant_current():
     t = np.linspace(0, 1e-6, 101)
-    assert measure.charge(t, np.full(t.size, 2e-9), 0.25e-6, 0.75e-6) == pytest.approx(1e-15)
+    assert measure.charge(t, np.full(t.size, 2e-9), 0.25e-6, 0.75e-6) == pytest.approx(1e-15, abs=0)
     with pytest.raises(measure.MeasureError, match="not inside"):
         measure.charge(t, np.full(t.size, 2e-9), 0.0, 2e-6)
 
@@ -137,42 +137,65 @@ def test_delay_at_fanout_one_against_the_load_time_constant():
     assert rise > fall
 
 
-def test_input_capacitance_mismatch_against_the_extracted_coupling_capacitors():
+def wiring_capacitance(capacitors, pin, gain):
+    """The wiring capacitance that an input edge charges: a capacitor to a quiet net takes C VSW, one to the
+    output that follows the pin about nothing, and one to the output that moves against it or to the other
+    input of the pair about twice that, since the outputs swing by gain times VSW."""
+    partner = "A_N" if pin == "A" else "A"
+    follows = {"A": "Y", "A_N": "Y_N"}[pin]
+    total = 0.0
+    for _, a, b, value in capacitors:
+        if pin not in (a, b) or a == b:
+            continue
+        other = b if a == pin else a
+        if other == partner:
+            weight = 2.0
+        elif other in ("Y", "Y_N"):
+            weight = 1 - gain if other == follows else 1 + gain
+        else:
+            weight = 1.0
+        total += weight * float(value)
+    return total
+
+
+def test_input_capacitance_against_the_extracted_capacitors_and_a_run_without_them(tmp_path):
     data = result("typ")
+    corner = sim.corners()["typ"]
     netlist = (ROOT / "build" / "wells" / "stscl_buf.spice").read_text()
     capacitors = re.findall(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", netlist, re.M)
-    assert capacitors
-    # An input edge moves the pin by VSW. Over the whole edge a capacitor to a quiet net takes C VSW, one to the
-    # output that follows the pin about nothing, and one to the output that moves against it or to the other
-    # input of the pair about twice that, since the outputs swing by g VSW.
+    wiring = [c for c in capacitors if not c[0].lower().startswith("cwell")]
+    assert wiring
     f = data["figures"]
-    g = abs(f["level A Y"] - f["level !A Y"]) / 0.3
-    follows = {"A": "Y", "A_N": "Y_N"}
+    gain = abs(f["level A Y"] - f["level !A Y"]) / corner.vsw
 
-    def wiring(pin):
-        partner = "A_N" if pin == "A" else "A"
-        total = 0.0
-        for _, a, b, value in capacitors:
-            if pin not in (a, b) or a == b:
-                continue
-            other = b if a == pin else a
-            if other == partner:
-                weight = 2.0
-            elif other in ("Y", "Y_N"):
-                weight = 1 - g if other == follows[pin] else 1 + g
-            else:
-                weight = 1.0
-            total += weight * float(value)
-        return total
+    # second run: the same cell without its wiring capacitors, one rising edge at the characterised slew
+    bare = tmp_path / "stscl_buf_bare.spice"
+    bare.write_text("".join(line + "\n" for line in netlist.splitlines()
+                            if not (line[:1] in "Cc" and not line.lower().startswith("cwell"))))
+    low, high = corner.vdd - corner.vsw, corner.vdd
+    ramp = data["figures"]["fanout_slew_s"] / 0.6
+    fixture = sim.cell_config("stscl_buf")["fixture"]
+    lines = sim.header(corner, ["stscl_rbias"], "input charge without wiring")
+    lines += [f'.include "{bare}"', *fixture.strip().splitlines(), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
+              f"va a 0 pwl(0 {low:g} 100n {low:g} {100e-9 + ramp:.6g} {high:g})",
+              f"van an 0 pwl(0 {high:g} 100n {high:g} {100e-9 + ramp:.6g} {low:g})",
+              "xdut a an y yn VBN VBP vdd VSS stscl_buf", "cy y 0 2f", "cyn yn 0 2f", sim.OPTIONS,
+              ".control", "tran 10n 40u 0 50n", "meas tran qa integ i(va) from=0 to=40u",
+              "meas tran qn integ i(van) from=0 to=40u", "print qa", "print qn", "quit", ".endc", ".end"]
+    log = sim.run_deck(tmp_path, "bare", "\n".join(lines) + "\n")
+    intrinsic = {"A": abs(sim.printed(log, "qa")) / corner.vsw, "A_N": abs(sim.printed(log, "qn")) / corner.vsw}
 
-    # the pair devices are alike, so their gate charge cancels in the difference
-    by_netlist = wiring("A") - wiring("A_N")
+    # each pin is its devices' own charge plus its wiring, within 5 %
+    for pin in ("A", "A_N"):
+        by_hand = intrinsic[pin] + wiring_capacitance(wiring, pin, gain)
+        assert data["capacitance"][pin] == pytest.approx(by_hand, rel=0.05, abs=0), (pin, data["capacitance"][pin],
+                                                                                        by_hand)
+
+    # the pair devices are alike, so the mismatch is the wiring's, within 0.03 fF of the measured difference
+    by_netlist = wiring_capacitance(wiring, "A", gain) - wiring_capacitance(wiring, "A_N", gain)
     by_simulation = data["capacitance"]["A"] - data["capacitance"]["A_N"]
-    assert by_netlist * by_simulation > 0
-    assert by_netlist == pytest.approx(by_simulation, rel=0.15), (by_netlist, by_simulation)
-    smaller = min(data["capacitance"]["A"], data["capacitance"]["A_N"])
-    assert symmetry.mismatch_pct(data["capacitance"]["A"], data["capacitance"]["A_N"]) == pytest.approx(
-        100 * abs(by_netlist) / smaller, rel=0.15)
+    assert abs(by_netlist - by_simulation) < 0.03e-15, (by_netlist, by_simulation)
+    assert intrinsic["A"] == pytest.approx(intrinsic["A_N"], rel=0.02, abs=0)
 
 
 def test_liberty_refuses_an_empty_table_point():

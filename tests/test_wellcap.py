@@ -113,7 +113,7 @@ def test_islands_against_the_kit_diode_in_ngspice():
     assert len(runner.commands) == 1
     for i, (island, volts) in enumerate(rows):
         simulated = table[f"c{i}"]
-        assert simulated[0] == pytest.approx(simulated[-1], rel=1e-6)
+        assert simulated[0] == pytest.approx(simulated[-1], rel=1e-6, abs=0)
         assert within(island_capacitance(island, volts), simulated[-1]), (island, volts, simulated[-1])
         if island == BUFFER_ISLAND and volts == OUTPUT_V:
             assert within(hand_capacitance(), simulated[-1])
@@ -131,7 +131,7 @@ def test_buffer_netlist_gets_one_capacitor_per_island(tmp_path, capsys):
     added = [line.split() for line in lines if line.startswith("Cwell_")]
     assert [words[:3] for words in added] == [["Cwell_MLN", "Y_N", "VSS"], ["Cwell_MLP", "Y", "VSS"]]
     expected = island_capacitance(BUFFER_ISLAND, OUTPUT_V)
-    assert all(float(words[3]) == pytest.approx(expected, rel=1e-3) for words in added)
+    assert all(float(words[3]) == pytest.approx(expected, rel=1e-3, abs=0) for words in added)
     assert lines[-1] == ".ends stscl_buf"
     assert [line for line in lines if not line.startswith(("*", "Cwell_"))] == \
         [line for line in source if not line.startswith("*")]
@@ -147,7 +147,7 @@ def test_replica_wells_take_the_netlist_spelling_and_vdd(tmp_path):
     assert added["Cwell_LR"][:2] == ["outr", "VSS"]
     assert added["Cwell_P2"][:2] == ["VDD", "VSS"]
     long_vdd_island = Island("P2", "VDD", 2090, 4680, 18350, 5600)
-    assert float(added["Cwell_P2"][2]) == pytest.approx(island_capacitance(long_vdd_island, 1.2), rel=1e-3)
+    assert float(added["Cwell_P2"][2]) == pytest.approx(island_capacitance(long_vdd_island, 1.2), rel=1e-3, abs=0)
 
 
 # refused inputs
