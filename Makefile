@@ -63,6 +63,17 @@ $(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
 	    --out build/block --lef build/lef/isotail_sites.lef $(CELLS:%=--lef build/lef/%.lef) \
 	    $(CELLS:%=--gds build/gds/%.gds) --ring-log build/block/sim/ring.log --report build/reports/block.md
 
+# the kit's DRC with antennas on the block's GDS, and the block's density on a framed copy, each in its own folder
+BLOCK_DRC := build/block/drc
+block: $(BLOCK_DRC)/rules.md $(BLOCK_DRC)/density.md
+
+$(BLOCK_DRC)/rules.md: $(BLOCK).gds isotail/blockdrc.py
+	$(PYTHON) -m isotail.blockdrc rules --gds $< --top stscl_ring --out $(BLOCK_DRC)/rules --part $@
+
+$(BLOCK_DRC)/density.md: $(BLOCK).gds isotail/blockdrc.py signoff/pending
+	$(PYTHON) -m isotail.blockdrc density --gds $< --top stscl_ring --out $(BLOCK_DRC)/density --part $@ \
+	    --pending signoff/pending
+
 # phase margin of the replica bias's loops at slow against their step overshoot
 rbias-loop: build/reports/rbias_loop.md
 
