@@ -217,11 +217,22 @@ def fake_kit(tmp_path, monkeypatch, run):
     return gds
 
 
-def test_finished_clean_run_passes(tmp_path, monkeypatch):
+def test_finished_clean_run_passes_and_writes_its_part(tmp_path, monkeypatch):
     gds = fake_kit(tmp_path, monkeypatch, "clean")
     rules, faults, _ = blockdrc.check_rules(gds, "nokit_block", tmp_path / "run")
     assert faults == []
     assert len(rules.counts) == 10
+    part = tmp_path / "rules.md"
+    assert blockdrc.main(["rules", "--gds", str(gds), "--top", "nokit_block", "--out", str(tmp_path / "run"),
+                          "--part", str(part)]) == 0
+    assert "| rules run | 10 |\n| violations | 0 |\n" in part.read_text()
+
+
+def test_main_deck_that_did_not_finish_fails(tmp_path, monkeypatch):
+    gds = fake_kit(tmp_path, monkeypatch, "clean")
+    monkeypatch.setenv("NOKIT_RUN", "unfinished")
+    _, faults, _ = blockdrc.check_rules(gds, "nokit_block", tmp_path / "run")
+    assert len(faults) == 1 and faults[0].startswith("the main deck did not finish")
 
 
 def test_crashed_run_fails_with_each_reason(tmp_path, monkeypatch, capsys):

@@ -1,4 +1,4 @@
-"""Stands in for the kit's run_drc.py: NOKIT_RUN=clean writes the clean report and finished deck logs, crash stops."""
+"""Stands in for the kit's run_drc.py. NOKIT_RUN chooses a clean run, a crash or a main deck that stops early."""
 import os
 import shutil
 import sys
@@ -11,5 +11,7 @@ if os.environ["NOKIT_RUN"] == "crash":
     print("subprocess.CalledProcessError: Command 'klayout -b -r main.drc' returned non-zero exit status 1.")
     sys.exit(1)
 shutil.copy(Path(__file__).with_name("blockdrc_clean.lyrdb"), folder / f"{stem}_full.lyrdb")
-(folder / f"{stem}_main.log").write_text("KLayout DRC run for tables 'main' completed in 1.0 seconds\n")
+finished = "KLayout DRC run for tables 'main' completed"
+stopped = os.environ["NOKIT_RUN"] == "unfinished"
+(folder / f"{stem}_main.log").write_text("Executing rule M1.b\n" if stopped else finished)
 (folder / f"{stem}_sg13g2_maximal.log").write_text("KLayout DRC run for maximum ruleSet completed in 1.0 seconds\n")
