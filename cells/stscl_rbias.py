@@ -21,13 +21,17 @@ MIRROR = IhpMosParams(w=0.15, l=0.5)
 CAPACITOR = IhpMosParams(w=0.8, l=1.5, ng=2)
 THICK_CAPACITOR = IhpMosHvParams(w=0.6, l=6.0, ng=2)
 
+# tie devices
+TIE_PULLUP = IhpMosParams(w=0.15, l=0.13)
+TIE_DIODE = IhpMosParams(w=0.3, l=0.13)
+
 
 @h.module
 class stscl_rbias:
     IREF, VREF = h.Inputs(2)
     VBN, VBP = h.Outputs(2)
     VDD, VSS = h.Inouts(2)
-    S1, VBA, OUTR, TR, S3, X5 = h.Signals(6)
+    S1, VBA, OUTR, TR, S3, X5, HI, LO = h.Signals(8)
 
     # loop 1: the copy load carries IREF, amplifier A1 drives VBP until IREF sits at VREF
     LC = LV_PMOS(LOAD)(d=IREF, g=VBP, s=VDD, b=IREF)
@@ -45,7 +49,7 @@ class stscl_rbias:
 
     # loop 2: the replica gate, amplifier A2 drives VBN until OUTR sits at the copy load's drain
     LR = LV_PMOS(LOAD)(d=OUTR, g=VBP, s=VDD, b=OUTR)
-    MR = LV_NMOS(PAIR)(d=OUTR, g=VDD, s=TR, b=VSS)
+    MR = LV_NMOS(PAIR)(d=OUTR, g=HI, s=TR, b=VSS)
     TRT = HV_NMOS(TAIL)(d=TR, g=VBN, s=VSS, b=VSS)
     M3 = HV_NMOS(UNIT)(d=VDD, g=IREF, s=S3, b=VSS)
     M4 = HV_NMOS(UNIT)(d=X5, g=OUTR, s=S3, b=VSS)
@@ -55,3 +59,8 @@ class stscl_rbias:
     P6 = LV_PMOS(MIRROR)(d=VBN, g=X5, s=VDD, b=VDD)
     NS = HV_NMOS(HALF)(d=VBN, g=VBA, s=VSS, b=VSS)
     C2 = LV_NMOS(CAPACITOR)(d=VSS, g=VBN, s=VSS, b=VSS)
+
+    # MR's gate is held at VDD by the tie PT, whose gate sits on the diode NT. Wired straight to VDD, the gate
+    # would collect a block's whole supply grid and break the kit's antenna rule.
+    PT = LV_PMOS(TIE_PULLUP)(d=HI, g=LO, s=VDD, b=VDD)
+    NT = LV_NMOS(TIE_DIODE)(d=LO, g=LO, s=VSS, b=VSS)

@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This is the one table of review findings. It holds the findings DR-1 to DR-21 of the design review of the
-architecture, the case of the second reading of the plan, and the cases found by probes while the cells were
-drawn. For each it gives the failing case, its severity, the fix or the reason for none, and the test or run
+This is the one table of review findings. It holds the findings DR-1 to DR-21 and DR-24 of the design review
+of the architecture, the case of the second reading of the plan, and the cases found by probes while the cells
+were drawn. For each it gives the failing case, its severity, the fix or the reason for none, and the test or run
 that shows the fix holds, or the row of ``signoff/pending`` that waits for it. A run named here is ``make
 test`` as CI runs it, unless another command is named. Severity is high where a signed-off view would be
 wrong or a cell would not work, medium where a check or a budget would be missed, and low for the rest.
@@ -63,8 +63,9 @@ Findings of the design review
      - No device class for a PMOS whose source and bulk are on VDD.
      - medium
      - The stick diagram classes such a PMOS as a VDD island with its ntap beside the source.
-     - ``tests/test_stick.py::test_pmos_on_vdd_gets_its_ntap_beside_the_source``; ``stscl_rbias`` draws four
-       such devices (P2, PB, P5, P6) and passes ``drc``, ``lvs`` and ``abutment`` in ``make test``
+     - ``tests/test_stick.py::test_pmos_on_vdd_gets_its_ntap_beside_the_source``; ``stscl_rbias`` draws five
+       such devices (P2, PB, P5, P6 and the tie PT) and passes ``drc``, ``lvs`` and ``abutment`` (a local run
+       of the ``drawn`` group)
    * - DR-7
      - A test that elaborates each cell both ways cannot run where Hdl21 is missing.
      - medium
@@ -164,6 +165,16 @@ Findings of the design review
      - medium
      - The pulsed form is dropped and the master-slave form is budgeted.
      - ``reports/placement.md`` places the master-slave form
+   * - DR-24
+     - The replica pair device MR of ``stscl_rbias`` had its gate wired straight to VDD, and the kit's
+       ``run_drc.py --antenna_only`` on the routed block flagged both of its fingers with Ant.e on TopMetal2
+       (a ratio of 31,288 against 20,000).
+     - medium
+     - MR's gate is driven by a tie-high inside the cell, a PMOS (PT) whose gate sits on a diode-connected
+       NMOS (NT). The cell grows from 62 to 70 sites, so the placer's site limit was raised from 64 to 80.
+     - The same antenna run on the rebuilt block finds no violation; an ngspice operating point of the
+       schematic holds MR's gate within 4 nV of VDD at typ and slow; ``drawn`` and the ``rbias_*`` rows of
+       ``spec`` pass (local runs)
 
 Case of the second reading
 --------------------------

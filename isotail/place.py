@@ -17,7 +17,7 @@ from ortools.sat.python import cp_model
 from .frame import Frame
 from .stick import BIAS, SUPPLIES, Pitch, Stick
 
-MAX_SITES = 64
+MAX_SITES = 80
 SEED = 7
 WIDTH_LIMIT = 30.0  # deterministic time of the width solve
 TRACK_LIMIT = 2.0

@@ -196,10 +196,13 @@ whose gate is on VREF, so it carries current as soon as the supply is up and the
 circuit. Each loop is compensated at its bias net: a thick-oxide MOS capacitor on `VBP` (thick so that its
 gate leaks nothing into a node driven by nanoamperes) and a thin-oxide one on `VBN`. Loop 2's amplifier runs
 at half the current of loop 1's, so loop 2 is the slower of the two and does not chase a `VBP` that is still
-moving. The cell has 19 devices, among them four PMOS on VDD in VDD wells (the third device class) and two
-loads. The capacitors and the amplifier currents were set again once the well capacitance of the islands
-(below) entered the extracted netlist: with it, the first sizing overshot by 11.9 % after the IREF step at
-typ with 10 fF, against the limit of 10 %.
+moving. The replica pair device's gate is held at VDD by a tie-high inside the cell, a small PMOS whose gate
+sits on a diode-connected NMOS. A gate wired straight to VDD would collect the whole supply grid of a routed
+block, and the kit's antenna check flagged it (Ant.e on TopMetal2, a ratio of 31,288 against 20,000). The cell
+has 21 devices, among them five PMOS on VDD in VDD wells (the third device class) and two loads. The
+capacitors and the amplifier currents were set again once the well capacitance of the islands (below) entered
+the extracted netlist: with it, the first sizing overshot by 11.9 % after the IREF step at typ with 10 fF,
+against the limit of 10 %.
 
 `benches/rbias.sp` drives a real `stscl_buf` from `stscl_rbias` on the extracted netlists at both corners,
 with IREF, VREF and the replica's own VDD pin on a bias supply of their own. It prints the buffer's swing

@@ -8,7 +8,7 @@ The predicted overshoot is that of a second-order loop, 100 exp(-pi zeta / sqrt(
 
 | loop | opened at | net | bias net | gain at 1 Hz | unity gain | phase margin | predicted overshoot | measured overshoot | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | XM1 gate | IREF | VBP | 30.7 dB | 1.18 kHz | 91.6 deg | 0.0778 % | 3.9e-06 % | agrees |
+| 1 | XM1 gate | IREF | VBP | 30.7 dB | 1.18 kHz | 91.6 deg | 0.0778 % | 4.7e-06 % | agrees |
 | 2 | XM4 gate | OUTR | VBN | 42.7 dB | 0.63 kHz | 90.3 deg | 0.138 % | 0 % | agrees |
 
 A measured overshoot agrees when it exceeds the prediction by at most 2 points and falls below it by at most half the prediction plus 2 points.
