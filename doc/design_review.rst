@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-This is the one table of review findings. It holds the findings DR-1 to DR-21 and DR-24 of the design review
-of the architecture, the case of the second reading of the plan, and the cases found by probes while the cells
+This is the one table of review findings. It holds the findings DR-1 to DR-25 of the design review of the
+architecture, the case of the second reading of the plan, and the cases found by probes while the cells
 were drawn. For each it gives the failing case, its severity, the fix or the reason for none, and the test or run
 that shows the fix holds, or the row of ``signoff/pending`` that waits for it. A run named here is ``make
 test`` as CI runs it, unless another command is named. Severity is high where a signed-off view would be
@@ -165,6 +165,27 @@ Findings of the design review
      - medium
      - The pulsed form is dropped and the master-slave form is budgeted.
      - ``reports/placement.md`` places the master-slave form
+   * - DR-22
+     - Global density cannot reach its minima on a block alone. The kit's filler fills only inside a seal
+       ring, and on a framed copy of the routed block Activ and Metal1 to Metal5 stayed under their 35 %
+       minimum.
+     - medium
+     - The block's own DRC run (``python -m isotail.blockdrc rules`` in ``make block``) is the kit's
+       ``run_drc.py`` with its antenna option and without density, and it requires zero violations. Density is
+       measured on a framed copy with the kit's seal ring and filler (``python -m isotail.blockdrc density``),
+       and the minima it misses stand as one row of ``signoff/pending``, which the run compares with its
+       figures.
+     - ``make block``; ``tests/test_blockdrc.py`` (a report with one violation, none, a missing and a
+       truncated report, a layer just under and just over its minimum, a missed layer absent from the row);
+       ``signoff/pending`` row ``stscl_ring:density``
+   * - DR-23
+     - A figure taken from a flip-flop's clock pairs falls to 0.5 for any flip-flop whose latches run at
+       ISS/2, so it would reward a slower cell.
+     - medium
+     - The figure is to be the whole supply current per bit with every latch at the library ISS, and a
+       variant at ISS/k ships only under a name of its own.
+     - Not settled yet: ``stscl_dff4`` and its clock bench are not built, and no issue for them is filed;
+       ``signoff/pending`` rows ``isotail:spec:dff4_clock_current`` and ``plan:cell:stscl_dff4``
    * - DR-24
      - The replica pair device MR of ``stscl_rbias`` had its gate wired straight to VDD, and the kit's
        ``run_drc.py --antenna_only`` on the routed block flagged both of its fingers with Ant.e on TopMetal2
@@ -172,9 +193,23 @@ Findings of the design review
      - medium
      - MR's gate is driven by a tie-high inside the cell, a PMOS (PT) whose gate sits on a diode-connected
        NMOS (NT). The cell grows from 62 to 70 sites, so the placer's site limit was raised from 64 to 80.
-     - The same antenna run on the rebuilt block finds no violation; an ngspice operating point of the
-       schematic holds MR's gate within 4 nV of VDD at typ and slow; ``drawn`` and the ``rbias_*`` rows of
-       ``spec`` pass (local runs)
+     - The block's antenna run in ``make block`` (``python -m isotail.blockdrc rules``) finds no violation; an
+       ngspice operating point of the schematic holds MR's gate within 4 nV of VDD at typ and slow (local
+       run); ``drawn`` and the ``rbias_*`` rows of ``spec`` pass, and ``make rbias-loop`` gives the same phase
+       margins as before (``make test``)
+   * - DR-25
+     - The ring check compared unlike loads: the ring was simulated on the schematic without wells, while
+       the routed ``Y`` and ``Y_N`` carry about 13 and 12 fF of wire and the inner pair ``n3`` and ``n3_n``
+       about 2.6 and 0.4 fF. Symmetry also stopped at the cell edge.
+     - high
+     - The block is simulated from the extraction of its routed GDS with the well capacitors added, at typ
+       and slow, biased by its own ``stscl_rbias``. Its ring has the combinational cells as stages, the period
+       is compared with the sum of the Liberty delays at the routed loads, and the block report gives each
+       complementary pair's routed capacitance and imbalance. The cell's own symmetry is held by the rows
+       ``pin_cap_symmetry`` and ``delay_symmetry``.
+     - ``make block`` (``reports/block.md``); ``tests/test_blocksim.py``; ``spec:pin_cap_symmetry`` and
+       ``spec:delay_symmetry`` at both corners; ``tests/test_symmetry.py`` and the second calculation in
+       ``tests/test_char.py``
 
 Case of the second reading
 --------------------------

@@ -38,30 +38,30 @@ library (isotail_stscl_slow_1p08V_125C) {
   }
   cell (stscl_buf) {
     area : 54.432;
-    cell_leakage_power : 1119.18;
+    cell_leakage_power : 1119.2;
     leakage_power () {
       when : "!A";
-      value : 1119.19;
+      value : 1119.21;
     }
     leakage_power () {
       when : "A";
-      value : 1119.16;
+      value : 1119.18;
     }
     pin (A) {
       direction : input;
-      capacitance : 2.50843;
+      capacitance : 2.50842;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 2.51407;
+      capacitance : 2.51409;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 4.51873;
+      capacitance : 4.51872;
     }
     pin (VBP) {
       direction : input;
-      capacitance : 5.0727;
+      capacitance : 5.07277;
     }
     pin (Y) {
       direction : output;
@@ -73,38 +73,38 @@ library (isotail_stscl_slow_1p08V_125C) {
         cell_rise (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("2782.61, 3372.91, 4519.08, 6878.58, 11601.2", \
-            "2792.73, 3349.89, 4517.18, 6832.42, 11473.6", \
-            "2893.88, 3438.51, 4521.14, 6786.08, 11476.8", \
-            "3190.79, 3705.24, 4735.01, 6915.6, 11437.4", \
-            "3923.93, 4405.43, 5427.79, 7491.1, 11764.4");
+          values ("2784.68, 3374.44, 4520.57, 6879.16, 11599.6", \
+            "2793.8, 3351.01, 4517.79, 6832.41, 11499.7", \
+            "2893.82, 3438.31, 4520.9, 6785.79, 11486.6", \
+            "3190.26, 3704.56, 4734.25, 6915.04, 11437.9", \
+            "3929.16, 4405.24, 5427.2, 7490.83, 11765.4");
         }
         rise_transition (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("5580.19, 6722.7, 9040.22, 13679.4, 22970.8", \
-            "5679.32, 6786.22, 9085.56, 13733.9, 23064.9", \
-            "5951.91, 7061.06, 9250.16, 13840.8, 23143.6", \
-            "6968.31, 7905.5, 9939, 14304.7, 23421.4", \
-            "9780.71, 10545.2, 12179, 15936.2, 24344.4");
+          values ("5578.35, 6719.43, 9033.9, 13674.8, 22967.4", \
+            "5677.17, 6781.56, 9080.71, 13727.3, 23077.1", \
+            "5949.15, 7057.71, 9246.75, 13838.5, 23146.4", \
+            "6964.99, 7902.6, 9935.84, 14303.3, 23426.6", \
+            "9800.22, 10543, 12177.7, 15935.4, 24363.6");
         }
         cell_fall (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("1955.41, 2409.47, 3350.8, 5167.31, 8859.67", \
-            "1905.97, 2331.68, 3242.9, 5085.21, 8688.98", \
-            "2076.12, 2474.15, 3278.02, 4981.27, 8607.24", \
-            "2127.29, 2570.69, 3409.15, 5064.61, 8430.51", \
-            "1940.85, 2435.8, 3398.78, 5149.42, 8586.47");
+          values ("1955.74, 2409.78, 3350.93, 5171.97, 8861.79", \
+            "1906.21, 2331.84, 3242.74, 5083.39, 8698.23", \
+            "2076.18, 2473.99, 3277.65, 4980.52, 8601.19", \
+            "2126.98, 2570.01, 3408.33, 5063.59, 8430.71", \
+            "1941.72, 2424.02, 3397.82, 5148.47, 8586.23");
         }
         fall_transition (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("3616.11, 4454.39, 5965.94, 9036, 15008.5", \
-            "3564.91, 4267.91, 5807.97, 9001.7, 15066.6", \
-            "3651.36, 4357.16, 5772.38, 8759.27, 14890.6", \
-            "4670.21, 5250.93, 6367.6, 8932.31, 14818.5", \
-            "7125.69, 7480.98, 8479.36, 10700.8, 15521");
+          values ("3615.45, 4454.18, 5965.71, 9025.65, 15009.7", \
+            "3564.31, 4268.41, 5807.51, 9002.42, 15077.4", \
+            "3650.55, 4355.29, 5770.71, 8758.89, 14859.3", \
+            "4668.89, 5248.98, 6364.92, 8932.04, 14846.6", \
+            "7141.43, 7557.01, 8472.75, 10700.8, 15524.4");
         }
       }
       internal_power () {
@@ -112,20 +112,20 @@ library (isotail_stscl_slow_1p08V_125C) {
         rise_power (energy_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("-2.86746, -5.77699, -11.5919, -23.2287, -46.4848", \
-            "-2.87862, -5.7846, -11.6069, -23.2293, -46.4964", \
-            "-2.92377, -5.82458, -11.63, -23.2541, -46.4901", \
-            "-2.98995, -5.90289, -11.7123, -23.3116, -46.5318", \
-            "-3.05584, -5.96999, -11.8212, -23.4826, -46.6875");
+          values ("-2.86828, -5.77722, -11.5918, -23.2252, -46.4853", \
+            "-2.87933, -5.78475, -11.607, -23.2287, -46.4911", \
+            "-2.92451, -5.82456, -11.6299, -23.2523, -46.4916", \
+            "-2.99033, -5.90275, -11.7124, -23.311, -46.532", \
+            "-3.05346, -5.96901, -11.8206, -23.482, -46.6836");
         }
         fall_power (energy_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("-2.8971, -5.80545, -11.6263, -23.2609, -46.5154", \
-            "-2.90487, -5.81179, -11.6312, -23.263, -46.5259", \
-            "-2.94715, -5.84928, -11.6537, -23.2781, -46.5258", \
-            "-3.01647, -5.92963, -11.738, -23.334, -46.5556", \
-            "-3.08075, -6.00123, -11.8476, -23.508, -46.7105");
+          values ("-2.89816, -5.8056, -11.6264, -23.2607, -46.5153", \
+            "-2.90575, -5.81186, -11.6315, -23.2629, -46.5226", \
+            "-2.94774, -5.84911, -11.6537, -23.277, -46.5264", \
+            "-3.01664, -5.92966, -11.7377, -23.3336, -46.5547", \
+            "-3.08113, -5.99863, -11.8454, -23.5076, -46.7101");
         }
       }
     }
@@ -139,38 +139,38 @@ library (isotail_stscl_slow_1p08V_125C) {
         cell_rise (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("2936.47, 3501.61, 4699.74, 7052.78, 11821", \
-            "2897.65, 3478.34, 4667.03, 6990.5, 11714.2", \
-            "2988.38, 3530.16, 4651.96, 6964.43, 11667.2", \
-            "3262.66, 3789.45, 4842.55, 7022.33, 11626.6", \
-            "3991.39, 4495.95, 5519.16, 7559.3, 11906");
+          values ("2935.86, 3501.64, 4699.99, 7063.52, 11824.7", \
+            "2896.83, 3477.9, 4667.45, 6992.3, 11704.2", \
+            "2987.61, 3529.49, 4651.83, 6965.94, 11674.5", \
+            "3262.46, 3789.33, 4842.42, 7023.42, 11630.1", \
+            "3994.19, 4483.96, 5519.05, 7560.4, 11907.9");
         }
         rise_transition (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("5793.31, 6964.53, 9263.22, 13930.2, 23214.4", \
-            "5889.7, 7013.59, 9317.49, 13955.6, 23247.9", \
-            "6175.12, 7257.41, 9519.61, 14064.3, 23342.1", \
-            "7105.44, 8077.4, 10134.6, 14518.8, 23614.7", \
-            "9800.2, 10622.3, 12314.1, 16127.2, 24646");
+          values ("5795.36, 6966.45, 9264.75, 13923.2, 23212.3", \
+            "5891.13, 7015.66, 9319.38, 13959.6, 23264.4", \
+            "6176.33, 7259.35, 9522.6, 14066.7, 23333.3", \
+            "7105.61, 8078.93, 10138.8, 14521.8, 23628", \
+            "9809.52, 10668.9, 12307.7, 16128.6, 24645.3");
         }
         cell_fall (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("1941.33, 2399.15, 3300.17, 5081.55, 8690.33", \
-            "1912.81, 2327.01, 3209.91, 5018.72, 8551.15", \
-            "2073.51, 2472.58, 3249.4, 4901.74, 8487.26", \
-            "2131.19, 2561.44, 3391.68, 5051.89, 8340.62", \
-            "1968.46, 2436.18, 3400.56, 5165.81, 8566.02");
+          values ("1940.96, 2398.69, 3299.32, 5080.69, 8690.29", \
+            "1912.52, 2326.56, 3208.78, 5017.21, 8562.8", \
+            "2072.9, 2471.75, 3248.24, 4899.53, 8479.19", \
+            "2130.14, 2560.01, 3389.97, 5049.48, 8338.12", \
+            "1975.47, 2434.34, 3398.57, 5163.88, 8564.67");
         }
         fall_transition (delay_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("3581.83, 4350.72, 5918.54, 8808.95, 14778.1", \
-            "3474.07, 4233.96, 5745.06, 8796.06, 14962.4", \
-            "3650.69, 4347.5, 5760.55, 8714.58, 14800.3", \
-            "4735.34, 5241.87, 6405.09, 8930.65, 14760.9", \
-            "7217.55, 7625.41, 8524.93, 10734.8, 15514.3");
+          values ("3579.91, 4350.12, 5917.51, 8810.17, 14782.1", \
+            "3470.95, 4229.39, 5742.93, 8795.94, 14947.1", \
+            "3647.94, 4343.44, 5756.4, 8711.88, 14766.2", \
+            "4732.5, 5238.69, 6401.09, 8926.99, 14776.6", \
+            "7191.57, 7622.4, 8521.4, 10732.3, 15515.4");
         }
       }
       internal_power () {
@@ -178,26 +178,26 @@ library (isotail_stscl_slow_1p08V_125C) {
         rise_power (energy_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("-2.8971, -5.80545, -11.6263, -23.2609, -46.5154", \
-            "-2.90487, -5.81179, -11.6312, -23.263, -46.5259", \
-            "-2.94715, -5.84928, -11.6537, -23.2781, -46.5258", \
-            "-3.01647, -5.92963, -11.738, -23.334, -46.5556", \
-            "-3.08075, -6.00123, -11.8476, -23.508, -46.7105");
+          values ("-2.89816, -5.8056, -11.6264, -23.2607, -46.5153", \
+            "-2.90575, -5.81186, -11.6315, -23.2629, -46.5226", \
+            "-2.94774, -5.84911, -11.6537, -23.277, -46.5264", \
+            "-3.01664, -5.92966, -11.7377, -23.3336, -46.5547", \
+            "-3.08113, -5.99863, -11.8454, -23.5076, -46.7101");
         }
         fall_power (energy_template) {
           index_1 ("1100, 2300, 4500, 9000, 18000");
           index_2 ("2.5, 5, 10, 20, 40");
-          values ("-2.86746, -5.77699, -11.5919, -23.2287, -46.4848", \
-            "-2.87862, -5.7846, -11.6069, -23.2293, -46.4964", \
-            "-2.92377, -5.82458, -11.63, -23.2541, -46.4901", \
-            "-2.98995, -5.90289, -11.7123, -23.3116, -46.5318", \
-            "-3.05584, -5.96999, -11.8212, -23.4826, -46.6875");
+          values ("-2.86828, -5.77722, -11.5918, -23.2252, -46.4853", \
+            "-2.87933, -5.78475, -11.607, -23.2287, -46.4911", \
+            "-2.92451, -5.82456, -11.6299, -23.2523, -46.4916", \
+            "-2.99033, -5.90275, -11.7124, -23.311, -46.532", \
+            "-3.05346, -5.96901, -11.8206, -23.482, -46.6836");
         }
       }
     }
   }
   cell (stscl_rbias) {
-    area : 224.9856;
+    area : 254.016;
     dont_use : true;
     /* its inputs carry analog references; their capacitance is not characterised and is written as 0 */
     pin (IREF) {

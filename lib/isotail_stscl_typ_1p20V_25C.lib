@@ -49,11 +49,11 @@ library (isotail_stscl_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.53878;
+      capacitance : 2.53885;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 2.54729;
+      capacitance : 2.54732;
     }
     pin (VBN) {
       direction : input;
@@ -73,38 +73,38 @@ library (isotail_stscl_typ_1p20V_25C) {
         cell_rise (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("2874.95, 3519.04, 4692.41, 7182.73, 12451.1", \
-            "2863.09, 3482.83, 4677.75, 7109.93, 12372.3", \
-            "2953.78, 3538.07, 4689.91, 7086.45, 12259.1", \
-            "3181.66, 3750.09, 4890.59, 7175.44, 12226.9", \
-            "3755.42, 4312.59, 5374.23, 7598.15, 12581.1");
+          values ("2875.8, 3519.25, 4691.6, 7179.82, 12457.3", \
+            "2862.85, 3482.15, 4676.08, 7126.27, 12397.7", \
+            "2952.06, 3535.89, 4687.53, 7084.26, 12285.7", \
+            "3180.82, 3748.96, 4888.39, 7174.65, 12230.1", \
+            "3755.76, 4312.93, 5374.87, 7600.85, 12585.1");
         }
         rise_transition (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("5837.91, 7093.75, 9461.36, 14419.8, 24710", \
-            "5934.07, 7144.46, 9522.43, 14423.1, 24810.1", \
-            "6183.14, 7405.22, 9718.11, 14505.7, 24914.6", \
-            "6984.06, 8053.9, 10319.5, 14929.9, 25056.8", \
-            "9259.42, 10178.7, 12024.5, 16126.1, 25967.3");
+          values ("5832.04, 7085.49, 9450.91, 14436.3, 24699.7", \
+            "5927.46, 7136.34, 9512.75, 14359.7, 24864.6", \
+            "6176.64, 7398.36, 9710.73, 14555.2, 24978", \
+            "6978.69, 8050.42, 10314.6, 14930.6, 25047.2", \
+            "9254.54, 10174, 12021.6, 16128.6, 25969.6");
         }
         cell_fall (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("2150.4, 2684.22, 3691.7, 5668.4, 9846.35", \
-            "2097.52, 2612.48, 3585.52, 5580.16, 9716.96", \
-            "2307.69, 2754.92, 3618.89, 5454.28, 9577.63", \
-            "2402.4, 2898.85, 3804.87, 5596.75, 9393.34", \
-            "2324.01, 2865.62, 3851.36, 5723.77, 9684.8");
+          values ("2151.01, 2684.09, 3691.16, 5667.12, 9839.03", \
+            "2097.89, 2611.95, 3584.03, 5577.04, 9705.08", \
+            "2306.99, 2753.31, 3616.52, 5450.05, 9566.66", \
+            "2400.16, 2895.94, 3801.72, 5593.08, 9393.5", \
+            "2321.85, 2863.17, 3848.72, 5724.4, 9687.38");
         }
         fall_transition (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("3929.64, 4830.7, 6579.38, 9784.02, 16591.3", \
-            "3826.38, 4714.15, 6338.96, 9770.95, 16599.7", \
-            "3832.96, 4649.37, 6200.76, 9493.57, 16300.7", \
-            "4701.99, 5371.22, 6593.7, 9441.5, 16136.2", \
-            "6635.23, 7211.38, 8331.6, 10858.3, 16740.8");
+          values ("3927.49, 4827.99, 6578.6, 9797.66, 16631.6", \
+            "3824.15, 4708.67, 6338.68, 9777.85, 16673.1", \
+            "3828.4, 4640.05, 6196.4, 9474.12, 16424.9", \
+            "4698.19, 5365.63, 6594.54, 9449.14, 16108.6", \
+            "6633.41, 7210.84, 8334.9, 10862.3, 16754.9");
         }
       }
       internal_power () {
@@ -112,20 +112,20 @@ library (isotail_stscl_typ_1p20V_25C) {
         rise_power (energy_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("-3.56278, -7.30617, -14.3546, -28.7336, -58.923", \
-            "-3.58374, -7.32273, -14.3708, -28.749, -58.928", \
-            "-3.65813, -7.38387, -14.417, -28.7816, -58.9477", \
-            "-3.78585, -7.52708, -14.5607, -28.8916, -59.0217", \
-            "-3.94382, -7.69784, -14.7765, -29.1752, -59.2792");
+          values ("-3.5628, -7.30622, -14.3546, -28.7296, -58.9208", \
+            "-3.58346, -7.32234, -14.3702, -28.7456, -58.9082", \
+            "-3.65722, -7.38354, -14.4166, -28.7801, -58.934", \
+            "-3.7841, -7.52662, -14.5596, -28.8915, -59.0203", \
+            "-3.94081, -7.6959, -14.7736, -29.1737, -59.2784");
         }
         fall_power (energy_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("-3.60725, -7.34676, -14.394, -28.7797, -58.9661", \
-            "-3.62377, -7.36363, -14.4126, -28.7925, -58.977", \
-            "-3.69398, -7.42273, -14.4571, -28.8211, -58.9968", \
-            "-3.82838, -7.5678, -14.601, -28.9335, -59.0703", \
-            "-3.98956, -7.74161, -14.8121, -29.2175, -59.3194");
+          values ("-3.60766, -7.34676, -14.3943, -28.7786, -58.9629", \
+            "-3.62493, -7.36388, -14.4127, -28.7916, -58.9709", \
+            "-3.69328, -7.42257, -14.4562, -28.8242, -58.9907", \
+            "-3.82673, -7.56764, -14.6009, -28.9324, -59.0672", \
+            "-3.98663, -7.74017, -14.8087, -29.2165, -59.3174");
         }
       }
     }
@@ -139,38 +139,38 @@ library (isotail_stscl_typ_1p20V_25C) {
         cell_rise (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("3042.01, 3690.74, 4899.26, 7436.88, 12708.8", \
-            "3008.71, 3644.27, 4861.35, 7364.67, 12647.3", \
-            "3067.17, 3667.27, 4836.12, 7272.17, 12520.1", \
-            "3256.03, 3838.18, 4972.96, 7294.81, 12419.7", \
-            "3828.17, 4392.32, 5465.86, 7663.1, 12638.3");
+          values ("3041.44, 3690.51, 4900.64, 7441.05, 12724.5", \
+            "3007.87, 3644.13, 4862.86, 7364.96, 12634", \
+            "3066.37, 3666.75, 4836.98, 7275.07, 12521.6", \
+            "3256.83, 3839.36, 4974.76, 7297.56, 12424.7", \
+            "3829.75, 4393.92, 5466.09, 7667.64, 12644.1");
         }
         rise_transition (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("6092.18, 7356.7, 9735.83, 14617.5, 24866", \
-            "6144.9, 7399.9, 9754.54, 14615, 24919.3", \
-            "6407.12, 7635.09, 9931.89, 14768.5, 25050.9", \
-            "7154.7, 8243.44, 10488.9, 15112.8, 25252.1", \
-            "9376.88, 10312.5, 12156.5, 16288.8, 26087.5");
+          values ("6095.49, 7361.38, 9741.97, 14621.2, 24870.8", \
+            "6154.43, 7406.85, 9762.53, 14612.8, 24893.1", \
+            "6410.11, 7639.12, 9939.82, 14789.1, 25021.8", \
+            "7154.66, 8246.91, 10495.8, 15118, 25242.1", \
+            "9374.73, 10311.6, 12142.7, 16289.6, 26093.7");
         }
         cell_fall (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("2115.66, 2623.32, 3578.93, 5528.14, 9632.83", \
-            "2081.34, 2571.03, 3516.62, 5454.75, 9537.99", \
-            "2283.81, 2740.99, 3581.87, 5364.16, 9368.5", \
-            "2396.86, 2875.73, 3788.68, 5549.7, 9273.77", \
-            "2336.94, 2872.13, 3843, 5738.48, 9735.64");
+          values ("2115.57, 2622.6, 3577.18, 5525.44, 9620.51", \
+            "2081.09, 2569.63, 3513.8, 5455.49, 9533.01", \
+            "2282.53, 2738.27, 3578.17, 5357.03, 9362.94", \
+            "2393.92, 2871.7, 3783.32, 5543.27, 9270.27", \
+            "2333.79, 2869.13, 3840.2, 5737.62, 9736.49");
         }
         fall_transition (delay_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("3836.91, 4686.56, 6414.12, 9569.18, 16576.3", \
-            "3757.38, 4605.02, 6201, 9598.38, 16528.5", \
-            "3819.21, 4601.47, 6123.4, 9332.5, 16389.8", \
-            "4750.72, 5376.91, 6629.56, 9412.03, 16142.9", \
-            "6710.19, 7264.23, 8360.58, 10889.6, 16746.8");
+          values ("3834.94, 4680.14, 6409.78, 9567.5, 16623.5", \
+            "3753.86, 4597.86, 6192.91, 9619.21, 16423.2", \
+            "3813.13, 4589.29, 6113.22, 9351.63, 16303.2", \
+            "4744.45, 5368.81, 6622.33, 9411.68, 16186.3", \
+            "6706.62, 7260.27, 8358.16, 10892.8, 16758");
         }
       }
       internal_power () {
@@ -178,26 +178,26 @@ library (isotail_stscl_typ_1p20V_25C) {
         rise_power (energy_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("-3.60725, -7.34676, -14.394, -28.7797, -58.9661", \
-            "-3.62377, -7.36363, -14.4126, -28.7925, -58.977", \
-            "-3.69398, -7.42273, -14.4571, -28.8211, -58.9968", \
-            "-3.82838, -7.5678, -14.601, -28.9335, -59.0703", \
-            "-3.98956, -7.74161, -14.8121, -29.2175, -59.3194");
+          values ("-3.60766, -7.34676, -14.3943, -28.7786, -58.9629", \
+            "-3.62493, -7.36388, -14.4127, -28.7916, -58.9709", \
+            "-3.69328, -7.42257, -14.4562, -28.8242, -58.9907", \
+            "-3.82673, -7.56764, -14.6009, -28.9324, -59.0672", \
+            "-3.98663, -7.74017, -14.8087, -29.2165, -59.3174");
         }
         fall_power (energy_template) {
           index_1 ("1200, 2400, 4800, 9600, 19000");
           index_2 ("2.5, 5.1, 10, 20, 41");
-          values ("-3.56278, -7.30617, -14.3546, -28.7336, -58.923", \
-            "-3.58374, -7.32273, -14.3708, -28.749, -58.928", \
-            "-3.65813, -7.38387, -14.417, -28.7816, -58.9477", \
-            "-3.78585, -7.52708, -14.5607, -28.8916, -59.0217", \
-            "-3.94382, -7.69784, -14.7765, -29.1752, -59.2792");
+          values ("-3.5628, -7.30622, -14.3546, -28.7296, -58.9208", \
+            "-3.58346, -7.32234, -14.3702, -28.7456, -58.9082", \
+            "-3.65722, -7.38354, -14.4166, -28.7801, -58.934", \
+            "-3.7841, -7.52662, -14.5596, -28.8915, -59.0203", \
+            "-3.94081, -7.6959, -14.7736, -29.1737, -59.2784");
         }
       }
     }
   }
   cell (stscl_rbias) {
-    area : 224.9856;
+    area : 254.016;
     dont_use : true;
     /* its inputs carry analog references; their capacitance is not characterised and is written as 0 */
     pin (IREF) {
