@@ -52,16 +52,19 @@ build/reports/placement.md: $(BUDGET) $(SOURCES)
 	@mkdir -p build/reports
 	$(ISOTAIL) place spice/stscl_buf.spice $(BUDGET) --max-sites 400 --report $@
 
-# the OpenROAD block with every row cell, its GDS and its report, with the ring's oscillation at typ
+# the OpenROAD block with every row cell, its GDS and its report, then its extraction simulated at both corners
 BLOCK := build/block/stscl_ring
-BLOCK_INPUTS := block/stscl_ring.v block/stscl_ring.tcl block/ring_sim.sh block/stscl_ring_tt.sp
-block: $(BLOCK).gds
+BLOCK_INPUTS := block/stscl_ring.v block/stscl_ring.tcl
+BLOCKSIM := build/blocksim/part.md
+block: $(BLOCK).gds $(BLOCKSIM)
 
 $(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
-	bash block/ring_sim.sh
 	$(PYTHON) -m isotail.block --netlist block/stscl_ring.v --top stscl_ring --script block/stscl_ring.tcl \
 	    --out build/block --lef build/lef/isotail_sites.lef $(CELLS:%=--lef build/lef/%.lef) \
-	    $(CELLS:%=--gds build/gds/%.gds) --ring-log build/block/sim/ring.log --report build/reports/block.md
+	    $(CELLS:%=--gds build/gds/%.gds) --report build/reports/block.md
+
+$(BLOCKSIM): $(BLOCK).gds block/stscl_ring.toml $(CELLS:%=build/extracted/%.spice) lib/*.lib $(SOURCES)
+	$(PYTHON) -m isotail.blocksim $(CELLS:%=--cell %) $(CELLS:%=--lef build/lef/%.lef) --report build/reports/block.md
 
 # phase margin of the replica bias's loops at slow against their step overshoot
 rbias-loop: build/reports/rbias_loop.md
@@ -70,7 +73,7 @@ build/reports/rbias_loop.md: spice/stscl_rbias.spice isotail/loop.py
 	$(PYTHON) -m isotail.loop
 
 # copy the generated reports over the committed ones
-reports: build/reports/placement.md $(BLOCK).gds build/reports/rbias_loop.md char
+reports: build/reports/placement.md $(BLOCKSIM) build/reports/rbias_loop.md char
 	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/datasheet.md \
 	    reports/
 

@@ -153,65 +153,6 @@ def stream_gds(def_path: Path, lefs: list, gds_files: list, layer_map: Path, top
     return faults
 
 
-RING_FIGURES = ("period_us", "stage_delay_us", "swing_v", "slope_v_per_us")
-RING_STAGES = 5
-RING_TOLERANCE = 0.05  # period against 2 N stage delays
-ISS = 1e-9
-VSW = 0.3
-
-
-def ring_figures(log: str) -> dict:
-    """The four figures that block/ring_sim.sh prints, each exactly once."""
-    figures = {}
-    for name in RING_FIGURES:
-        found = re.findall(rf"^{name} = (.*?)\s*$", log, re.M)
-        if len(found) != 1:
-            raise BlockError(f"the ring simulation log has {len(found)} lines of {name}, not one")
-        try:
-            value = float(found[0])
-        except ValueError:
-            value = None
-        if value is None or value != value or value in (float("inf"), float("-inf")):
-            raise BlockError(f"the ring simulation log gives {name} as {found[0]!r}")
-        if not value > 0:
-            raise BlockError(f"the ring simulation gives {name} = {found[0]}, so the ring did not oscillate")
-        figures[name] = value
-    return figures
-
-
-def ring_part(log: str) -> tuple:
-    """A Markdown part on the ring's oscillation, and its faults."""
-    f = ring_figures(log)
-    expected = 2 * RING_STAGES * f["stage_delay_us"]
-    ratio = f["period_us"] / expected
-    faults = []
-    if abs(ratio - 1) > RING_TOLERANCE:
-        faults.append(f"ring: the period of {f['period_us']} us is not 2 x {RING_STAGES} stage delays "
-                      f"({expected:.4g} us) within {RING_TOLERANCE:.0%}")
-    rl = VSW / ISS
-    # at the crossing the pair is balanced, so an output moves with about half the tail current
-    single = f["slope_v_per_us"] / 2 * 1e6
-    cl = (ISS / 2) / single
-    estimate = 0.6931 * rl * cl * 1e6
-    lines = [
-        "## Ring oscillation at the typical corner", "",
-        f"Made by `block/ring_sim.sh`: ngspice on the schematic netlist of the {RING_STAGES} `stscl_buf` stages of "
-        "the block, tt at 25 C, biased by the schematic of `stscl_rbias` with 1 nA of IREF and VREF 0.3 V below "
-        "VDD.", "",
-        "| figure | value |", "|---|---|",
-        f"| period | {f['period_us']:.4g} us |",
-        f"| stage delay, u0 to u1 | {f['stage_delay_us']:.4g} us |",
-        f"| 2 N stage delays (N = {RING_STAGES}) | {expected:.4g} us, {ratio:.3f} of the period |",
-        f"| single-ended swing | {f['swing_v']:.3g} V |",
-        f"| slope of the differential output at its crossing | {f['slope_v_per_us']:.3g} V/us |", "",
-        f"By hand, RL = VSW / ISS = {VSW} V / 1 nA = {rl / 1e6:.0f} MOhm. At the crossing the pair is balanced and "
-        f"an output moves with about ISS / 2 of net current, so CL = 0.5 nA / {single / 1e6:.4g} V/us = "
-        f"{cl * 1e15:.3g} fF and ln2 RL CL = {estimate:.3g} us, {estimate / f['stage_delay_us']:.2f} of the "
-        "simulated stage delay.",
-    ]
-    return "\n".join(lines) + "\n", faults
-
-
 def run(netlist: Path, top: str, out: Path, lefs: list, gds_files: list, script: Path) -> Outcome:
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -260,7 +201,7 @@ def run(netlist: Path, top: str, out: Path, lefs: list, gds_files: list, script:
     return outcome
 
 
-def report(outcome: Outcome, top: str, command: str, simulation: str | None) -> str:
+def report(outcome: Outcome, top: str, command: str) -> str:
     f = outcome.figures
     lines = [f"<!-- written by {command}; edits are overwritten -->", "", f"# Routed block {top}", "",
              "| item | value |", "|---|---|",
@@ -274,8 +215,6 @@ def report(outcome: Outcome, top: str, command: str, simulation: str | None) -> 
              f"| OpenROAD CPU time | {f['openroad_cpu_min']:.2f} min ({f['openroad_wall_min']:.2f} min wall) |",
              "", "| master | instances |", "|---|---|"]
     lines += [f"| {master} | {count} |" for master, count in f["masters"].items()]
-    if simulation:
-        lines += ["", simulation.rstrip()]
     return "\n".join(lines) + "\n"
 
 
@@ -288,27 +227,19 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", type=Path, action="append", default=[])
     parser.add_argument("--gds", type=Path, action="append", default=[])
     parser.add_argument("--report", type=Path)
-    parser.add_argument("--ring-log", type=Path, help="the log of block/ring_sim.sh")
     args = parser.parse_args(argv)
     try:
         outcome = run(args.netlist, args.top, args.out, args.lef, args.gds, args.script)
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
-    simulation = None
-    if args.ring_log:
-        try:
-            simulation, faults = ring_part(args.ring_log.read_text())
-        except (BlockError, OSError) as error:
-            simulation, faults = None, [str(error)]
-        outcome.faults += faults
     for fault in outcome.faults:
         print(f"block: {fault}", file=sys.stderr)
     if outcome.faults:
         return 1
     if args.report:
         args.report.parent.mkdir(parents=True, exist_ok=True)
-        args.report.write_text(report(outcome, args.top, "make block", simulation))
+        args.report.write_text(report(outcome, args.top, "make block"))
     print(" ".join(f"{key}={value}" for key, value in outcome.figures.items() if key != "masters"))
     return 0
 

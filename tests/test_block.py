@@ -8,9 +8,8 @@ from isotail.block import BlockError
 
 HERE = Path(__file__).parent
 CASES = HERE / "cases"
-# the log of an OpenROAD run of block/stscl_ring.tcl and of block/ring_sim.sh, copied as they were written
+# the log of an OpenROAD run of block/stscl_ring.tcl, copied as it was written
 ROUTE_LOG = (HERE / "fixtures" / "openroad_stscl_ring.log").read_text()
-RING_LOG = (HERE / "fixtures" / "ring_sim.log").read_text()
 ROOT = HERE.parent
 
 
@@ -70,34 +69,6 @@ def test_wire_length_and_masters_of_a_def():
     assert block.components(text) == {"sg13g2_fill_1": 1, "stscl_buf": 2}
     with pytest.raises(BlockError, match="no COMPONENTS"):
         block.components("DESIGN probe ;\n")
-
-
-def test_ring_figures_and_report():
-    figures = block.ring_figures(RING_LOG)
-    assert figures["period_us"] == pytest.approx(4.03761)
-    part, faults = block.ring_part(RING_LOG)
-    assert faults == []
-    assert "| period | 4.038 us |" in part
-
-
-@pytest.mark.parametrize("period, fails", [(4.2, False), (4.25, True), (3.84, False), (3.83, True)])
-def test_ring_period_against_stage_delays(period, fails):
-    # 2 x 5 x 0.40376 us = 4.0376 us; 5 % either side is 3.836 to 4.239 us
-    log = RING_LOG.replace("period_us = 4.03761", f"period_us = {period}")
-    assert bool(block.ring_part(log)[1]) is fails
-
-
-@pytest.mark.parametrize("edit, message", [
-    (("swing_v = ", "swing = "), "0 lines of swing_v"),
-    (("period_us = 4.03761", "period_us = 4.03761\nperiod_us = 4.1"), "2 lines of period_us"),
-    (("stage_delay_us = 0.40376", "stage_delay_us = nan s"), "stage_delay_us as 'nan s'"),
-    (("slope_v_per_us = 0.47593", "slope_v_per_us = 0"), "did not oscillate"),
-])
-def test_missing_or_garbled_ring_log_fails(edit, message):
-    log = RING_LOG.replace(*edit)
-    assert log != RING_LOG
-    with pytest.raises(BlockError, match=message):
-        block.ring_figures(log)
 
 
 def flow(tmp_path, netlist, script):

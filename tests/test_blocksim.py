@@ -1,0 +1,441 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from isotail import blocksim, wellcap
+from isotail.blocksim import BlockSimError, Design, Instance, Link
+from isotail.char import sim
+
+HERE = Path(__file__).parent
+CASES = HERE / "cases"
+LIBERTY = CASES / "blocksim_buf.lib"
+RING = (CASES / "blocksim_ring.v").read_text()
+NOKIT = sim.Corner("nokit", "tt", 1.2, 25.0, {"iss": 1e-9, "vsw": 0.3}, "nokit.lib")
+NS, FF = 1e-9, 1e-15
+
+
+def ring3():
+    return blocksim.ring(blocksim.read_verilog(RING, "ring3"), blocksim.read_liberty(LIBERTY))
+
+
+# Liberty
+
+def test_interpolation_against_hand_points():
+    table = blocksim.read_liberty(LIBERTY).arcs[("stscl_buf", "Y", "A")].tables["cell_rise"]
+    # between 100 and 200 ns and between 2 and 4 fF: rows 20 to 40 and 40 to 60 at their middles, 30 and 50,
+    # then halfway between those
+    assert table.at(150 * NS, 3 * FF) == pytest.approx(40 * NS)
+    # beyond both axes the outer segments go on: 40 + 1.5 x 20 = 70, 80 + 1.5 x 20 = 110, 70 + 1.5 x 40 = 130
+    assert table.at(500 * NS, 5 * FF) == pytest.approx(130 * NS)
+    assert table.inside(150 * NS, 3 * FF) and not table.inside(500 * NS, 3 * FF)
+    # below both axes: 10 - 0.5 x 10 = 5 and 30 - 0.5 x 10 = 25, then 5 - 0.5 x 20 = -5
+    assert table.at(50 * NS, 0.5 * FF) == pytest.approx(-5 * NS)
+
+
+def test_pin_capacitance_and_units():
+    liberty = blocksim.read_liberty(LIBERTY)
+    assert liberty.capacitance[("stscl_buf", "A")] == pytest.approx(2 * FF)
+    assert liberty.capacitance[("stscl_buf", "A_N")] == pytest.approx(1.5 * FF)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (('values ("10, 20, 40"', 'values ("10, 2O, 40"'), "not a number"),
+    (('values ("5, 10, 20", "15, 20, 30", "35, 40, 50");', 'values ("5, 10, 20", "15, 20, 30");'), "not 3 by 3"),
+    (('index_1 ("100, 200, 400");\n          index_2 ("1, 2, 4");\n          values ("100, 200, 400", '
+      '"100, 200, 400", "100, 200, 400");', 'index_1 ("100, 200, 400");\n          index_2 ("1, 4, 2");\n'
+      '          values ("100, 200, 400", "100, 200, 400", "100, 200, 400");'), "does not rise"),
+    (("cell_fall (delay_template)", "cell_fell (delay_template)"), "0 cell_fall tables"),
+    (('time_unit : "1ns";', 'time_unit : "1 nanosecond";'), "no time unit"),
+    (("related_pin : \"A\";", ""), "without a related pin"),
+])
+def test_garbled_liberty_fails(tmp_path, edit, message):
+    text = LIBERTY.read_text()
+    assert edit[0] in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(*edit, 1))
+    with pytest.raises(BlockSimError, match=message):
+        blocksim.read_liberty(path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(BlockSimError, match="cannot read the Liberty"):
+        blocksim.read_liberty(tmp_path / "none.lib")
+
+
+# ring and Liberty sum
+
+def test_ring_follows_the_related_pins():
+    links = ring3()
+    assert [(link.instance, link.pin, link.sense) for link in links] == [
+        ("u0", "Y", "positive_unate"), ("u1", "Y", "positive_unate"), ("u2", "Y_N", "negative_unate")]
+    assert links[2].outputs == ("Y", "Y_N")
+    assert links[0].inputs == ("Y", "Y_N")
+
+
+def test_ring_without_an_inversion_fails():
+    text = RING.replace(".Y(Y_N), .Y_N(Y)", ".Y(Y), .Y_N(Y_N)")
+    with pytest.raises(BlockSimError, match="even number of inverting stages"):
+        blocksim.ring(blocksim.read_verilog(text, "ring3"), blocksim.read_liberty(LIBERTY))
+
+
+def test_ring_with_a_stage_driving_two_fails():
+    text = RING.replace("stscl_buf u2 (.A(n2), .A_N(n2_n)", "stscl_buf u2 (.A(n1), .A_N(n1_n)")
+    with pytest.raises(BlockSimError, match="drives 2 ring inputs"):
+        blocksim.ring(blocksim.read_verilog(text, "ring3"), blocksim.read_liberty(LIBERTY))
+
+
+def test_liberty_sum_by_hand():
+    # At 2 fF every rise leaves 200 ns and every fall 100 ns whatever its input. The first trip rises through u0
+    # and u1 and falls out of u2, each input 200 ns: 40 + 40 + 20. The second falls through u0 and u1 with 100 ns
+    # inputs, 10 + 10, and rises out of u2 with a 100 ns input, 20. The period is 140 ns.
+    links = ring3()
+    loads = {net: 2 * FF for link in links for net in link.outputs}
+    steps = blocksim.liberty_trips(links, blocksim.read_liberty(LIBERTY), loads)
+    assert [step.edge for step in steps] == ["rise", "rise", "fall", "fall", "fall", "rise"]
+    assert [step.slew / NS for step in steps] == pytest.approx([200, 200, 200, 100, 100, 100])
+    assert [step.delay / NS for step in steps] == pytest.approx([40, 40, 20, 10, 10, 20])
+    assert sum(step.delay for step in steps) == pytest.approx(140 * NS)
+
+
+def test_loads_add_the_driven_pins():
+    design = blocksim.read_verilog(RING, "ring3")
+    liberty = blocksim.read_liberty(LIBERTY)
+    links = blocksim.ring(design, liberty)
+    wires = {net: 1 * FF for link in links for net in link.outputs}
+    loads = blocksim.ring_loads(links, design, liberty, wires)
+    assert loads["n1"] == pytest.approx(3 * FF)
+    assert loads["n1_n"] == pytest.approx(2.5 * FF)
+    # Y is on u2's Y_N and u0's A; the driver's own pins are not its load
+    assert loads["Y"] == pytest.approx(3 * FF)
+
+
+# ratio against the Liberty sum
+
+def corner_run(ratio):
+    link = Link("u0", "stscl_buf", "A", "Y", "positive_unate", ("a", "a_n"), ("y", "y_n"))
+    step = blocksim.Step(link, "rise", 1 * FF, 1 * NS, 10e-6, 1 * NS, True)
+    run = blocksim.Corners(NOKIT, [step])
+    run.oscillation = blocksim.Oscillation(ratio * 10e-6, [], 0.3, [])
+    return run
+
+
+@pytest.mark.parametrize("ratio, missed", [(0.801, False), (0.799, True), (1.249, False), (1.251, True)])
+def test_ratio_bounds(ratio, missed):
+    misses = blocksim.ratio_misses([corner_run(ratio)])
+    assert bool(misses) is missed
+    if missed:
+        assert f"{ratio:.3f} times the Liberty sum" in misses[0]
+
+
+def test_imbalance_with_the_larger_net_on_either_side():
+    assert blocksim.imbalance(3 * FF, 1 * FF) == pytest.approx(200)
+    assert blocksim.imbalance(1 * FF, 3 * FF) == pytest.approx(200)
+    with pytest.raises(BlockSimError, match="wire capacitance of 0 fF"):
+        blocksim.imbalance(0.0, 1 * FF)
+
+
+def test_pairs_are_found_by_name():
+    design = blocksim.read_verilog(RING, "ring3")
+    assert blocksim.complementary_pairs(design) == [("Y", "Y_N"), ("n1", "n1_n"), ("n2", "n2_n")]
+
+
+# oscillation from waves
+
+def ring_waves(links, period=30e-6, cycles=8, swings=None, points=20000, decay=0.0):
+    """Differential pairs of a steady ring: stage k's output lags the ring's input by (k + 1) / 2N of a period."""
+    times = np.linspace(0, cycles * period, points)
+    count = len(links)
+    waves = {"time": times}
+    envelope = np.exp(-decay * times / period)
+    for k, link in enumerate(links):
+        phase = (k + 1) / (2 * count)
+        sign = 1.0
+        for other in links[:k + 1]:
+            sign *= 1 if other.sense == "positive_unate" else -1
+        # an inverting stage turns its lagging sine over, so the last stage's output is the ring's input again
+        d = sign * np.sin(2 * np.pi * (times / period - phase)) * envelope
+        swing = (swings or {}).get(link.outputs[0], 0.3)
+        waves[link.outputs[0]] = 1.05 + swing / 2 * d
+        waves[link.outputs[1]] = 1.05 - swing / 2 * d
+    return waves
+
+
+def test_steady_ring_gives_its_period_and_stage_delays():
+    links = ring3()
+    found = blocksim.oscillation(ring_waves(links), links, 0.3)
+    assert found.period == pytest.approx(30e-6, rel=1e-3)
+    assert found.delays == pytest.approx([5e-6] * 6, rel=1e-2)
+    assert found.swing == pytest.approx(0.3, rel=1e-2)
+
+
+def test_flat_ring_did_not_oscillate():
+    links = ring3()
+    waves = ring_waves(links)
+    for link in links:
+        waves[link.outputs[0]] = np.full_like(waves["time"], 1.05)
+        waves[link.outputs[1]] = np.full_like(waves["time"], 0.9)
+    with pytest.raises(BlockSimError, match="did not oscillate: Y crosses its complement rising 0 times"):
+        blocksim.oscillation(waves, links, 0.3)
+
+
+def test_too_few_periods_fail():
+    links = ring3()
+    with pytest.raises(BlockSimError, match="fewer than 6"):
+        blocksim.oscillation(ring_waves(links, cycles=5), links, 0.3)
+
+
+def test_dying_ring_fails():
+    links = ring3()
+    with pytest.raises(BlockSimError, match="did not oscillate: a ring net swings"):
+        blocksim.oscillation(ring_waves(links, decay=0.5), links, 0.3)
+
+
+@pytest.mark.parametrize("net", ["n1", "Y"])
+def test_one_small_swing_fails_wherever_it_is(net):
+    links = ring3()
+    with pytest.raises(BlockSimError, match="swings 120 mV"):
+        blocksim.oscillation(ring_waves(links, swings={net: 0.12}), links, 0.3)
+
+
+def test_missing_wave_fails():
+    links = ring3()
+    waves = ring_waves(links)
+    del waves["n2_n"]
+    with pytest.raises(BlockSimError, match="no wave of n2_n"):
+        blocksim.oscillation(waves, links, 0.3)
+
+
+@pytest.mark.parametrize("case, message", [("blocksim_waves_garbled.txt", "not a number"),
+                                           ("blocksim_waves_short_row.txt", "2 fields, not 3"),
+                                           ("blocksim_none.txt", "wrote no")])
+def test_garbled_or_missing_waves_fail(case, message):
+    with pytest.raises(sim.SimError, match=message):
+        blocksim.read_waves(CASES / case, ["Y", "Y_N"])
+
+
+# stage delay by hand
+
+def hand_inputs(first, second):
+    """Two stages whose output pairs carry first and second farads of extraction each, with no wells or gates."""
+    links = [Link("u0", "stscl_buf", "A", "Y", "positive_unate", ("a", "a_n"), ("b", "b_n")),
+             Link("u1", "stscl_buf", "A", "Y_N", "negative_unate", ("b", "b_n"), ("a_n", "a"))]
+    design = Design("probe", [], [])
+    caps = {"b": first, "b_n": first, "a": second, "a_n": second}
+    return links, design, caps
+
+
+@pytest.mark.parametrize("first, second, heavy", [(20 * FF, 10 * FF, "u0"), (10 * FF, 20 * FF, "u1")])
+def test_hand_check_takes_the_heavier_stage_in_either_order(first, second, heavy):
+    links, design, caps = hand_inputs(first, second)
+    hand = math.log(2) * 300e6 * 20 * FF
+    delays = [hand, hand, hand, hand]
+    found = blocksim.hand_check(links, delays, design, caps, [], {}, NOKIT)
+    assert found.link.instance == heavy
+    assert found.hand == pytest.approx(hand)
+    assert found.ratio == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ratio, fails", [(0.671, False), (0.669, True), (1.499, False), (1.501, True)])
+def test_hand_check_bounds(ratio, fails):
+    links, design, caps = hand_inputs(20 * FF, 10 * FF)
+    hand = math.log(2) * 300e6 * 20 * FF
+    # the mean of the heavy stage's rise and fall is the ratio times ln2 RL CL
+    delays = [ratio * hand * 0.8, 1e-6, ratio * hand * 1.2, 1e-6]
+    if fails:
+        with pytest.raises(BlockSimError, match="outside 0.67 to 1.5"):
+            blocksim.hand_check(links, delays, design, caps, [], {}, NOKIT)
+    else:
+        assert blocksim.hand_check(links, delays, design, caps, [], {}, NOKIT).ratio == pytest.approx(ratio)
+
+
+def test_hand_check_adds_wells_and_gates():
+    links, _, caps = hand_inputs(20 * FF, 10 * FF)
+    design = Design("probe", [], [Instance("u1", "stscl_buf", {"A": "b", "A_N": "b_n"})])
+    island = wellcap.Island("MLP", "Y", 0, 0, 1000, 1000)
+    wells = [blocksim.Well("u0", island, "b", 1.05, 6 * FF)]
+    gates = {("stscl_buf", "A"): 1 * FF, ("stscl_buf", "A_N"): 2 * FF}
+    delays = [1e-6] * 4
+    with pytest.raises(BlockSimError, match=r"CL = 24.5 fF"):
+        # b: 20 + 6 + 1, b_n: 20 + 0 + 2, so CL = 24.5 fF, and 1 us is far below ln2 RL CL
+        blocksim.hand_check(links, delays, design, caps, wells, gates, NOKIT)
+
+
+# netlists
+
+def test_schematic_leaves_out_fill_cells_and_joins_supplies(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt stscl_buf A A_N Y Y_N VBN VBP VDD VSS\nX0 Y A t VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+                     ".subckt sg13g2_fill_2 VDD VSS\n.ends\n")
+    text, used = blocksim.schematic(blocksim.read_verilog(RING, "ring3"), [cells])
+    assert text.splitlines()[0] == ".subckt ring3 Y Y_N VDD VSS"
+    assert "Xu2 n2 n2_n Y_N Y VBN VBP VDD VSS stscl_buf" in text
+    assert "FILLER" not in text
+    assert used == [cells]
+
+
+def test_schematic_without_a_cell_netlist_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sg13g2_fill_2 VDD VSS\n.ends\n")
+    with pytest.raises(BlockSimError, match="no netlist of stscl_buf"):
+        blocksim.schematic(blocksim.read_verilog(RING, "ring3"), [cells])
+
+
+def test_schematic_with_an_open_port_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt stscl_buf A A_N Y Y_N VBN VBP VDD VSS\nX0 Y A t VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+                     ".subckt sg13g2_fill_2 VDD VSS\n.ends\n")
+    text = RING.replace(", .VBN(VBN), .VBP(VBP));\n  stscl_buf u1", ", .VBP(VBP));\n  stscl_buf u1")
+    with pytest.raises(BlockSimError, match="u0 leaves the port VBN of stscl_buf open"):
+        blocksim.schematic(blocksim.read_verilog(text, "ring3"), [cells])
+
+
+def test_verilog_with_an_assign_fails():
+    with pytest.raises(BlockSimError, match="assign"):
+        blocksim.read_verilog(RING.replace("  wire n1,", "  assign n1 = Y;\n  wire n1,"), "ring3")
+
+
+def test_node_capacitance_counts_both_ends():
+    caps = blocksim.node_capacitance((CASES / "blocksim_block.spice").read_text(), "case")
+    assert caps["y"] == pytest.approx(2.5 * FF)
+    assert caps["y_n"] == pytest.approx(2.0 * FF)
+    with pytest.raises(BlockSimError, match="cannot read the capacitor"):
+        blocksim.node_capacitance("Cw0 Y VSS 2e-15x\n", "case")
+
+
+def test_wire_capacitance_takes_off_the_cells_own():
+    design = blocksim.read_verilog(RING, "ring3")
+    caps = {"n1": 5 * FF}
+    cells = {"stscl_buf": {"y": 1 * FF, "a": 1.5 * FF}}
+    # n1 is u0's Y and u1's A
+    assert blocksim.wire_capacitance(caps, design, cells, "n1") == pytest.approx(2.5 * FF)
+    with pytest.raises(BlockSimError, match="no capacitance on n2"):
+        blocksim.wire_capacitance(caps, design, cells, "n2")
+
+
+def test_island_nodes_of_ports_and_inner_nets():
+    netlist = wellcap.read_extracted(CASES / "blocksim_block.spice", "stscl_ring")
+    instance = Instance("u0", "stscl_buf", {"Y": "Y_N"})
+    port = wellcap.Island("MLN", "Y", 0, 0, 10, 10)
+    inner = wellcap.Island("LR", "OUTR", 0, 0, 10, 10)
+    assert blocksim.island_node(instance, port, ["Y", "VSS"], netlist.nodes) == "Y_N"
+    assert blocksim.island_node(instance, inner, ["Y", "VSS"], netlist.nodes) == "xu0_outr"
+    with pytest.raises(BlockSimError, match="on Q, so on xu0_Q, which is not a node"):
+        blocksim.island_node(instance, wellcap.Island("MQ", "Q", 0, 0, 10, 10), ["Y"], netlist.nodes)
+
+
+def test_placed_boxes_turn_with_their_orientation():
+    text = ("UNITS DISTANCE MICRONS 1000 ;\nCOMPONENTS 2 ;\n    - u0 stscl_buf + PLACED ( 1000 2000 ) FS ;\n"
+            "    - u1 stscl_buf + PLACED ( 5000 6000 ) E ;\nEND COMPONENTS\n")
+    boxes = blocksim.placed_boxes(text, {"stscl_buf": (7.2, 7.56)})
+    assert boxes["u0"] == ("stscl_buf", (1000, 2000, 8200, 9560))
+    assert boxes["u1"] == ("stscl_buf", (5000, 6000, 12560, 13200))
+
+
+def test_report_part_replaces_its_own_section_only():
+    report = "# Routed block\n\n| a | b |\n\n" + blocksim.HEADING + "\n\nold\n\n## Antenna check\n\nkept\n"
+    updated = blocksim.with_part(report, blocksim.HEADING + "\n\nnew\n")
+    assert "old" not in updated and "new" in updated and updated.endswith("## Antenna check\n\nkept\n")
+    assert blocksim.with_part("# Routed block\n", blocksim.HEADING + "\n") == \
+        "# Routed block\n\n" + blocksim.HEADING + "\n"
+
+
+def test_drifting_ring_is_not_steady():
+    links = ring3()
+    waves = ring_waves(links)
+    # the waves are stretched more and more, so each of the last three periods is about 6 % longer than the one
+    # before
+    times = waves["time"]
+    warped = times * (1 + 0.3 * times / times[-1])
+    drifting = ring_waves(links, points=len(times))
+    for name in drifting:
+        if name != "time":
+            drifting[name] = np.interp(times, warped, drifting[name])
+    with pytest.raises(BlockSimError, match="differ by more than 5 %"):
+        blocksim.oscillation(drifting, links, 0.3)
+
+
+# tools
+
+def test_a_tool_that_fails_or_hangs_fails(tmp_path):
+    with pytest.raises(BlockSimError, match="exited with status 3"):
+        blocksim.run_timed(["sh", "-c", "exit 3"], tmp_path, tmp_path / "log", {}, 10)
+    with pytest.raises(BlockSimError, match="ran longer than 0 s"):
+        blocksim.run_timed(["sleep", "5"], tmp_path, tmp_path / "log", {}, 0.3)
+    with pytest.raises(BlockSimError, match="is not on PATH"):
+        blocksim.run_timed(["nokit-tool"], tmp_path, tmp_path / "log", {"PATH": str(tmp_path)}, 10)
+    assert blocksim.run_timed(["true"], tmp_path, tmp_path / "log", {"PATH": "/usr/bin:/bin"}, 10) >= 0
+
+
+# wells in the block geometry
+
+def island_block(tmp_path, second_x):
+    """A block of two 7.2 um by 7.56 um cells, one placed as is and one flipped, each with one 3 um island, and a
+    stray NWell of the block that reaches the second cell's island when it starts left of x = 11.05 um."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    nwell = layout.layer(*blocksim.NWELL)
+    cell = layout.create_cell("stscl_buf")
+    cell.shapes(nwell).insert(db.Box(2050, 1960, 5050, 2880))
+    top = layout.create_cell("probe")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(0, 0))))
+    # FS at (8000, 0): mirrored about the x axis, so its box runs from y = 0 to 7560 again
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, db.Point(8000, 7560))))
+    top.shapes(nwell).insert(db.Box(second_x, 4000, 20000, 6000))
+    path = tmp_path / "probe.gds"
+    layout.write(str(path))
+    def_text = ("UNITS DISTANCE MICRONS 1000 ;\nCOMPONENTS 2 ;\n    - u0 stscl_buf + PLACED ( 0 0 ) N ;\n"
+                "    - u1 stscl_buf + PLACED ( 8000 0 ) FS ;\nEND COMPONENTS\n")
+    islands = {"stscl_buf": [wellcap.Island("MLP", "Y", 2050, 1960, 5050, 2880)]}
+    return path, def_text, islands
+
+
+def test_islands_of_their_own_pass(tmp_path):
+    path, def_text, islands = island_block(tmp_path, 14000)
+    assert blocksim.check_islands(path, "probe", def_text, {"stscl_buf": (7.2, 7.56)}, islands) == 2
+
+
+def test_island_joined_to_another_well_fails(tmp_path):
+    # the flipped cell's island lies at y = 4680 to 5600 and x = 10050 to 13050
+    path, def_text, islands = island_block(tmp_path, 12000)
+    with pytest.raises(BlockSimError, match="the well of u1 MLP is not an NWell of its own"):
+        blocksim.check_islands(path, "probe", def_text, {"stscl_buf": (7.2, 7.56)}, islands)
+
+
+def test_instance_missing_from_the_gds_fails(tmp_path):
+    path, def_text, islands = island_block(tmp_path, 14000)
+    def_text = def_text.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;\n    - u2 stscl_buf + PLACED ( 30000 0 ) N ;")
+    with pytest.raises(BlockSimError, match="holds no layout of u2"):
+        blocksim.check_islands(path, "probe", def_text, {"stscl_buf": (7.2, 7.56)}, islands)
+
+
+def test_report_part_lists_a_miss_and_every_pair():
+    links = ring3()
+    loads = {net: 2 * FF for link in links for net in link.outputs}
+    steps = blocksim.liberty_trips(links, blocksim.read_liberty(LIBERTY), loads)
+    run = blocksim.Corners(NOKIT, steps)
+    run.oscillation = blocksim.Oscillation(280 * NS, [280 * NS] * 3, 0.29, [step.delay * 2 for step in steps])
+    run.hand = blocksim.HandCheck(links[2], {"Y": (10 * FF, 6 * FF, 1 * FF), "Y_N": (8 * FF, 6 * FF, 2 * FF)},
+                                  5e-6, 5.2e-6)
+    wires = {"Y": 3 * FF, "Y_N": 1 * FF, "n1": 1 * FF, "n1_n": 1 * FF, "n2": 2 * FF, "n2_n": 1.5 * FF}
+    pairs = [("Y", "Y_N"), ("n1", "n1_n"), ("n2", "n2_n")]
+    outcome = blocksim.Outcome("ring3", [run], links, wires, pairs, 6, 6.0, blocksim.ratio_misses([run]),
+                               {"nokit": loads}, {"nokit": "nokit.lib"})
+    part = blocksim.report_part(outcome)
+    assert part.startswith(blocksim.HEADING)
+    assert "| 0.28 us | 0.14 us | 2.000 |" in part
+    assert "- nokit: the simulated period of 0.28 us is 2.000 times the Liberty sum" in part
+    assert "| Y / Y_N | 3 fF | 1 fF | 200 % |" in part
+    assert "| n2 / n2_n | 2 fF | 1.5 fF | 33 % |" in part
+    assert "CL | ln2 RL CL" in part and "| 16.5 fF |" in part
+
+
+def test_clocked_arcs_are_left_out(tmp_path):
+    text = LIBERTY.read_text().replace("timing_sense : negative_unate;",
+                                       "timing_sense : negative_unate;\n        timing_type : rising_edge;")
+    path = tmp_path / "clocked.lib"
+    path.write_text(text)
+    assert set(blocksim.read_liberty(path).arcs) == {("stscl_buf", "Y", "A")}

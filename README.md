@@ -282,11 +282,30 @@ The GDS is streamed with KLayout from the routed DEF, the kit's cell GDS and our
 check runs the kit's DRC and LVS on it.
 
 The flow fails with OpenROAD's own message on any error, on a pin without an access point, on a
-detailed-route violation after the last iteration and on a missing output. Before routing, `block/ring_sim.sh`
-runs the ring on the schematic netlist at typ in ngspice, with `VBN` and `VBP` from ideal sources until
-`stscl_rbias` exists. `reports/block.md` gives the cell count by master, the core area and utilisation, the
-router's violations, the pin access summary, the wire length of `VBN` and `VBP`, the run's CPU time and the
-ring's period against ten stage delays.
+detailed-route violation after the last iteration and on a missing output. `reports/block.md` gives the cell
+count by master, the core area and utilisation, the router's violations, the pin access summary, the wire
+length of `VBN` and `VBP` and the run's CPU time.
+
+After routing, `python -m isotail.blocksim` simulates the whole block from its layout. It writes a schematic of
+the block from OpenROAD's routed Verilog over the cells' netlists and extracts the routed GDS with `signoff
+extract` and the block's own configuration (`block/stscl_ring.toml`), so Magic's flat netlist keeps the
+block's net names and is matched against the schematic. We chose this over a Magic script of our own because
+it is the extraction that the cells are characterised from, and its net names let the module find each ring
+net without a map. Magic leaves out the NWell junctions, so every island of every instance gets the capacitor
+that `isotail/wellcap.py` computes, on the block net that its well is tied to, after a check that the island
+is an NWell of its own in the block's GDS. ngspice then runs the block at typ and slow, each in its own
+folder under `build/blocksim/` with one thread, biased by the block's own `stscl_rbias` from an ideal IREF of
+ISS and VREF VSW below VDD.
+
+One period of the ring is two trips round it, a rising and a falling delay of every stage. The module follows
+the Liberty arcs from the related pins round the ring twice and takes each at its output net's routed load
+(the extracted wire less the cells' own wiring, plus the Liberty capacitance of the driven pins) and at the
+transition that the arc before it gives. The block report gives the simulated period, the Liberty sum and
+their ratio at each corner, the delay of every stage both ways, the routed capacitance of each complementary
+pair of nets with its imbalance, and the most heavily loaded stage's delay against ln2 RL CL with CL from
+the extraction. `make block` fails when the ring does not oscillate steadily, when a figure is missing, when
+a tool fails and when that stage delay lies outside 0.67 to 1.5 times ln2 RL CL. A ratio of period to
+Liberty sum outside 0.8 to 1.25 is printed and reported as a miss, which `signoff/pending` lists.
 
 In LEF the bias pins are their Metal2 bars alone, and the Metal1 of their joins is an obstruction. When the
 Metal1 pad of the VBN join was part of the pin, the router dropped a Via1 on it near the side edge, whose
@@ -296,12 +315,12 @@ Metal2 came 80 nm from the bar end of the abutted neighbour, and that violation 
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `block.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `synth.py`, `block.py`, `blocksim.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |
 | `benches/` | ngspice benches that sign-off runs: the replica bias and the swing margin |
-| `block/` | the routed block: netlist, OpenROAD script and the ring's ngspice bench |
+| `block/` | the routed block: netlist, OpenROAD script and the block's configuration for `signoff extract` |
 | `reports/` | the placement budget, the block report, the replica loops' check and the datasheet, copied from the build by `make reports` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | the design review table |
