@@ -10,7 +10,7 @@
 | cell pins without an access point | 0 of 38 |
 | VBN wire length | 51.1 um |
 | VBP wire length | 75.7 um |
-| OpenROAD CPU time | 6.88 min (6.66 min wall) |
+| OpenROAD CPU time | 7.56 min (7.36 min wall) |
 
 | master | instances |
 |---|---|
@@ -21,16 +21,74 @@
 | stscl_buf | 5 |
 | stscl_rbias | 1 |
 
-## Ring oscillation at the typical corner
+## Ring oscillation after extraction
 
-Made by `block/ring_sim.sh`: ngspice on the schematic netlist of the 5 `stscl_buf` stages of the block, tt at 25 C, biased by the schematic of `stscl_rbias` with 1 nA of IREF and VREF 0.3 V below VDD.
+The ring of stscl_ring (u0, u1, u2, u3, u4) is simulated in ngspice on the extraction of the routed GDS. Magic extracts it through `signoff extract` with the block's own configuration, against a schematic written from OpenROAD's routed Verilog over the cells' netlists, so the netlist keeps the block's net names. Each of the 16 NWell islands of our cells gets its junction capacitor to VSS on the block net that its well is tied to, taken from the kit's NWell-substrate diode at the corner's VDD (VDD - VSW/2 on a load's drain), and each island was checked to be an NWell of its own in the block's GDS. The block is biased by its own `stscl_rbias` from an ideal IREF of ISS and VREF VSW below VDD, and every corner runs in its own folder with one thread.
 
-| figure | value |
+A rising edge at Y passes every stage once and comes back as a falling edge, because u4 inverts by its swapped outputs. The falling edge then goes round once more, so one period is two trips round the ring, and it holds one rising and one falling delay of each of the 5 stages. The Liberty arcs are single-ended from the related pin, so we follow the nets on the related pins: u0 A to Y, u1 A to Y, u2 A to Y, u3 A to Y, u4 A to Y_N. Each arc is taken at its output net's routed load (the wire capacitance below plus the Liberty capacitance of the pins it drives) and at the transition that the arc before it gives. The simulated stage delays are measured between the zero crossings of the differential pairs, so they add up to the period, while each one may differ from the single-ended Liberty arc.
+
+| corner | Liberty | simulated period | Liberty sum | ratio | least swing of a ring net |
+|---|---|---|---|---|---|
+| typ (tt, 1.2 V, 25 C) | `lib/isotail_stscl_typ_1p20V_25C.lib` | 34.57 us | 38.65 us | 0.894 | 0.205 V |
+| slow (ss, 1.08 V, 125 C) | `lib/isotail_stscl_slow_1p08V_125C.lib` | 32.68 us | 36.62 us | 0.892 | 0.209 V |
+
+A ratio outside 0.8 to 1.25 would be a listed miss, and every corner is inside.
+
+### Stage delays at typ
+
+| stage | arc | output net | load | edge | input transition | Liberty delay | simulated delay |
+|---|---|---|---|---|---|---|---|
+| u0 | A to Y | n1 | 5.95 fF | rise | 14.5 us | 4.193 us | 4.241 us |
+| u1 | A to Y | n2 | 4.48 fF | rise | 9.4 us | 3.571 us | 3.374 us |
+| u2 | A to Y | n3 | 4.66 fF | rise | 7.64 us | 3.534 us | 2.792 us |
+| u3 | A to Y | n4 | 5.61 fF | rise | 7.48 us | 3.744 us | 2.837 us |
+| u4 | A to Y_N | Y | 19.4 fF | fall | 7.88 us | 5.394 us | 4.384 us |
+| u0 | A to Y | n1 | 5.95 fF | fall | 9.17 us | 3.008 us | 3.395 us |
+| u1 | A to Y | n2 | 4.48 fF | fall | 5.48 us | 2.634 us | 2.924 us |
+| u2 | A to Y | n3 | 4.66 fF | fall | 4.54 us | 2.635 us | 2.712 us |
+| u3 | A to Y | n4 | 5.61 fF | fall | 4.49 us | 2.801 us | 2.851 us |
+| u4 | A to Y_N | Y | 19.4 fF | rise | 4.8 us | 7.137 us | 5.056 us |
+
+### Stage delays at slow
+
+| stage | arc | output net | load | edge | input transition | Liberty delay | simulated delay |
+|---|---|---|---|---|---|---|---|
+| u0 | A to Y | n1 | 5.92 fF | rise | 13.8 us | 4.227 us | 3.933 us |
+| u1 | A to Y | n2 | 4.45 fF | rise | 9.51 us | 3.591 us | 3.184 us |
+| u2 | A to Y | n3 | 4.63 fF | rise | 7.75 us | 3.513 us | 2.687 us |
+| u3 | A to Y | n4 | 5.58 fF | rise | 7.42 us | 3.695 us | 2.735 us |
+| u4 | A to Y_N | Y | 19.4 fF | fall | 7.75 us | 4.881 us | 4.212 us |
+| u0 | A to Y | n1 | 5.92 fF | fall | 8.63 us | 2.685 us | 3.276 us |
+| u1 | A to Y | n2 | 4.45 fF | fall | 5.35 us | 2.367 us | 2.785 us |
+| u2 | A to Y | n3 | 4.63 fF | fall | 4.36 us | 2.375 us | 2.558 us |
+| u3 | A to Y | n4 | 5.58 fF | fall | 4.22 us | 2.521 us | 2.683 us |
+| u4 | A to Y_N | Y | 19.4 fF | rise | 4.5 us | 6.763 us | 4.625 us |
+
+### Routed capacitance of the complementary pairs
+
+The wire capacitance of a net is its total capacitance in the block's extraction, coupling included, less the capacitance that each cell on it has on that port in the cell's own extraction. The cells' Liberty arcs and pin capacitances already hold that part.
+
+| pair | wire capacitance | of the complement | imbalance, in % of the smaller |
+|---|---|---|---|
+| Y / Y_N | 17 fF | 11.4 fF | 49 % |
+| n1 / n1_n | 3.46 fF | 3.63 fF | 5 % |
+| n2 / n2_n | 1.99 fF | 3.58 fF | 80 % |
+| n3 / n3_n | 2.17 fF | 0.695 fF | 213 % |
+| n4 / n4_n | 3.12 fF | 0.997 fF | 213 % |
+
+### Stage delay by hand
+
+An STSCL stage charges its outputs through loads of RL = VSW / ISS, so its delay is about ln2 RL CL. We take the stage with the heaviest extracted output pair and, for each net of the pair, add its extracted capacitance (wiring inside and outside the cells, coupling included), its well capacitors and the gate capacitance of the pins it drives (a pin's Liberty capacitance less its wiring in the cell's own extraction). CL is the mean of the two nets, and it leaves out the junctions of the stage's own drains. The simulated delay is the mean of the stage's rise and fall. The block fails outside 0.67 to 1.5.
+
+| corner | stage | net: extracted + wells + gates | CL | ln2 RL CL | simulated | ratio |
+|---|---|---|---|---|---|---|
+| typ | u4 | Y: 19.4 + 6.91 + 1.43 fF, Y_N: 13.2 + 6.91 + 1.28 fF | 24.6 fF | 0.693 x 300 MOhm x 24.6 fF = 5.11 us | 4.72 us | 0.92 |
+| slow | u4 | Y: 19.4 + 7.08 + 1.4 fF, Y_N: 13.2 + 7.08 + 1.25 fF | 24.7 fF | 0.693 x 300 MOhm x 24.7 fF = 5.14 us | 4.42 us | 0.86 |
+
+### CPU time
+
+| run | CPU time |
 |---|---|
-| period | 4.496 us |
-| stage delay, u0 to u1 | 0.4496 us |
-| 2 N stage delays (N = 5) | 4.496 us, 1.000 of the period |
-| single-ended swing | 0.258 V |
-| slope of the differential output at its crossing | 0.402 V/us |
-
-By hand, RL = VSW / ISS = 0.3 V / 1 nA = 300 MOhm. At the crossing the pair is balanced and an output moves with about ISS / 2 of net current, so CL = 0.5 nA / 0.2012 V/us = 2.49 fF and ln2 RL CL = 0.517 us, 1.15 of the simulated stage delay.
+| signoff extract of the block | 0.10 min |
+| ngspice at typ | 3.04 min |
+| ngspice at slow | 3.09 min |
