@@ -828,12 +828,17 @@ def extract(config: Path, top: str, gds: Path, out: Path) -> tuple:
     target = out / "extracted"
     command = ["signoff", "extract", shown(config), top, "--to", shown(target), "--out", shown(folder), "-j", "1",
                "-D", f"out={shown(out)}", "-D", f"gds={shown(gds)}"]
-    cpu = run_timed(command, ROOT, out / "extract.log", dict(os.environ), EXTRACT_TIME_LIMIT_S)
-    text = (out / "extract.log").read_text(errors="replace")
     netlist = target / f"{top}.spice"
-    if f"wrote {shown(netlist)}" not in text or not netlist.is_file():
+    netlist.unlink(missing_ok=True)
+    try:
+        cpu = run_timed(command, ROOT, out / "extract.log", dict(os.environ), EXTRACT_TIME_LIMIT_S)
+        failure = None
+    except BlockSimError as error:
+        failure = str(error)
+    text = (out / "extract.log").read_text(errors="replace")
+    if failure or f"wrote {shown(netlist)}" not in text or not netlist.is_file():
         lines = [line for line in text.splitlines() if line.startswith("FAIL")] or text.splitlines()[-3:]
-        raise BlockSimError("signoff extract did not write the block: " + " ".join(lines))
+        raise BlockSimError("signoff extract did not write the block: " + " ".join(lines + [failure or ""]).strip())
     return netlist, cpu
 
 

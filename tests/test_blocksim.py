@@ -439,3 +439,24 @@ def test_clocked_arcs_are_left_out(tmp_path):
     path = tmp_path / "clocked.lib"
     path.write_text(text)
     assert set(blocksim.read_liberty(path).arcs) == {("stscl_buf", "Y", "A")}
+
+
+def test_extraction_without_a_layout_fails(tmp_path):
+    out = tmp_path / "blocksim"
+    out.mkdir()
+    (out / "stscl_ring.spice").write_text(".subckt stscl_ring Y VDD VSS\n.ends\n")
+    config = tmp_path / "no_layout.toml"
+    config.write_text((CASES / "blocksim_no_layout.toml").read_text().replace("build/blocksim-test", str(out)))
+    with pytest.raises(BlockSimError, match="did not write the block: FAIL  stscl_ring: layout of stscl_ring"):
+        blocksim.extract(config, "stscl_ring", out / "none.gds", out)
+
+
+def test_wells_go_inside_the_block_before_its_end(tmp_path):
+    netlist = wellcap.read_extracted(CASES / "blocksim_block.spice", "stscl_ring")
+    well = blocksim.Well("u0", wellcap.Island("MLP", "Y", 0, 0, 1000, 1000), "Y", 1.05, 6.9 * FF)
+    text = blocksim.with_wells(netlist, [well], "VSS")
+    assert text.splitlines()[-2:] == ["Cwell_u0_MLP Y VSS 6.9e-15", ".ends stscl_ring"]
+    again = tmp_path / "again.spice"
+    again.write_text(text)
+    with pytest.raises(BlockSimError, match="already has Cwell_u0_MLP"):
+        blocksim.with_wells(wellcap.read_extracted(again, "stscl_ring"), [well], "VSS")
