@@ -93,6 +93,11 @@ def components(def_text: str) -> dict:
 
 def wire_length(def_text: str, net: str) -> float:
     """Routed length of a net in um, from the wires of its DEF entry; vias and patches add nothing."""
+    return sum(wire_lengths(def_text, net).values())
+
+
+def wire_lengths(def_text: str, net: str) -> dict:
+    """Routed length of a net in um on each layer, from the wires of its DEF entry."""
     section = re.search(r"^NETS \d+ ;(.*?)^END NETS", def_text, re.M | re.S)
     if section is None:
         raise BlockError("the DEF has no NETS section")
@@ -102,8 +107,11 @@ def wire_length(def_text: str, net: str) -> float:
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", def_text, re.M)
     if units is None:
         raise BlockError("the DEF has no UNITS DISTANCE MICRONS")
-    total = 0
+    totals = {}
     for statement in re.split(r"\+ ROUTED|\bNEW\b", entry.group(1))[1:]:
+        if not statement.split():
+            raise BlockError(f"net {net}: a wire without a layer")
+        layer = statement.split()[0]
         statement = re.sub(r"RECT\s*\([^)]*\)", "", statement)
         points = re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", statement)
         previous = None
@@ -111,13 +119,13 @@ def wire_length(def_text: str, net: str) -> float:
             if previous is not None:
                 x = previous[0] if x == "*" else int(x)
                 y = previous[1] if y == "*" else int(y)
-                total += abs(x - previous[0]) + abs(y - previous[1])
+                totals[layer] = totals.get(layer, 0) + abs(x - previous[0]) + abs(y - previous[1])
             else:
                 if "*" in (x, y):
                     raise BlockError(f"net {net}: a wire starts at a point with '*'")
                 x, y = int(x), int(y)
             previous = (x, y)
-    return total / int(units.group(1))
+    return {layer: length / int(units.group(1)) for layer, length in totals.items()}
 
 
 def stream_gds(def_path: Path, lefs: list, gds_files: list, layer_map: Path, top: str, out: Path) -> list:

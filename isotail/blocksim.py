@@ -23,10 +23,12 @@ from pathlib import Path
 import numpy as np
 
 from . import wellcap
+from .block import BlockError, wire_lengths
 from .char import sim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FLOW_RC = "platforms/ihp-sg13g2/setRC.tcl"
 NWELL = (31, 0)
 COMMAND = "python -m isotail.blocksim"
 HEADING = "## Ring oscillation after extraction"
@@ -35,6 +37,8 @@ HEADING = "## Ring oscillation after extraction"
 RATIO_BOUNDS = (0.8, 1.25)
 # the simulated delay of the most heavily loaded stage against ln2 RL CL
 HAND_BOUNDS = (0.67, 1.5)
+# the pairs' extracted wire capacitance against their DEF lengths at the flow's capacitance per um of each layer
+WIRE_BOUNDS = (0.67, 1.5)
 # the simulation lasts this many Liberty periods, and the ring's first periods are left to settle
 WINDOW_PERIODS = 12
 SETTLE_PERIODS = 2
@@ -624,7 +628,7 @@ def deck(corner: sim.Corner, netlist: Path, ports: list, held: list, top: str, p
         lines += ["", "* other inputs held low", *[f"vin_{port} {port} 0 0" for port in grounded]]
     true, other = kick
     lines += ["", "* start", f".ic v({true})={{vdd}} v({other})={{vdd - vsw}}", "", sim.OPTIONS, "",
-              ".control", "set wr_singlescale", f"save {' '.join(probes)}",
+              ".control", "set num_threads=1", "set wr_singlescale", f"save {' '.join(probes)}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata ring.txt {' '.join(probes)}", "quit", ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -711,6 +715,67 @@ def oscillation(waves: dict, links: list, vsw: float) -> Oscillation:
 def read_waves(path: Path, names: list) -> dict:
     table = sim.read_table(path, len(names))
     return {"time": table[:, 0]} | {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+# wire capacitance by hand
+
+def flow_wire_capacitance(text: str) -> dict:
+    """Capacitance per um of each routing layer from the flow's set_layer_rc lines, in F; its unit is the kit
+    Liberty's pF."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] != ["set_layer_rc", "-layer"] or "-capacitance" not in words:
+            continue
+        value = words[words.index("-capacitance") + 1] if words.index("-capacitance") + 1 < len(words) else ""
+        try:
+            found[words[2]] = float(value) * 1e-12
+        except ValueError:
+            raise BlockSimError(f"cannot read the capacitance in {line.strip()!r}") from None
+    if not found:
+        raise BlockSimError("the flow's RC file sets no layer capacitance")
+    return found
+
+
+@dataclass(frozen=True)
+class WireCheck:
+    rows: list  # (net, {layer: um}, estimate F, extracted F)
+
+    @property
+    def estimate(self) -> float:
+        return sum(row[2] for row in self.rows)
+
+    @property
+    def extracted(self) -> float:
+        return sum(row[3] for row in self.rows)
+
+    @property
+    def ratio(self) -> float:
+        return self.extracted / self.estimate
+
+
+def wire_check(nets: list, def_text: str, per_um: dict, wires: dict) -> WireCheck:
+    """The extracted wire capacitance of the nets against their DEF lengths at the flow's capacitance per um, each
+    net shown and their sum judged."""
+    rows = []
+    for net in nets:
+        try:
+            lengths = wire_lengths(def_text, net)
+        except BlockError as error:
+            raise BlockSimError(str(error)) from None
+        estimate = 0.0
+        for layer, um in lengths.items():
+            if per_um.get(layer, 0) < 1e-18:
+                raise BlockSimError(f"{net} is routed on {layer}, which the flow gives no capacitance per um")
+            estimate += um * per_um[layer]
+        rows.append((net, lengths, estimate, wires[net]))
+    found = WireCheck(rows)
+    low, high = WIRE_BOUNDS
+    if not found.estimate > 0 or not low <= found.ratio <= high:
+        raise BlockSimError(f"the pairs' extracted wire capacitance, {found.extracted * 1e15:.3g} fF, is not "
+                            f"{low:g} to {high:g} times their DEF length at the flow's capacitance per um, "
+                            f"{found.estimate * 1e15:.3g} fF")
+    return found
 
 
 # wells in the block geometry
@@ -883,6 +948,7 @@ class Outcome:
     misses: list
     loads: dict
     liberty_paths: dict
+    wires_by_hand: WireCheck
 
 
 def complementary_pairs(design: Design) -> list:
@@ -1030,6 +1096,12 @@ def run(args) -> Outcome:
     wires = {}
     for net in {net for link in links for net in link.outputs} | {net for pair in pairs for net in pair}:
         wires[net] = wire_capacitance(block_caps, design, cell_caps, net)
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    try:
+        per_um = flow_wire_capacitance((flow_home / FLOW_RC).read_text())
+    except OSError as error:
+        raise BlockSimError(f"cannot read the flow's RC file: {error}") from None
+    by_hand = wire_check([net for pair in pairs for net in pair], def_text, per_um, wires)
 
     runs, loads = [], {}
     for corner in chosen:
@@ -1047,7 +1119,8 @@ def run(args) -> Outcome:
 
     with ThreadPoolExecutor(THREADS) as pool:
         runs = list(pool.map(one, runs))
-    return Outcome(top, runs, links, wires, pairs, islands, extract_cpu, ratio_misses(runs), loads, liberty_paths)
+    return Outcome(top, runs, links, wires, pairs, islands, extract_cpu, ratio_misses(runs), loads, liberty_paths,
+                   by_hand)
 
 
 # report
@@ -1117,6 +1190,19 @@ def report_part(outcome: Outcome) -> str:
         a, b = outcome.wires[true], outcome.wires[other]
         lines.append(f"| {true} / {other} | {a * 1e15:.3g} fF | {b * 1e15:.3g} fF | {imbalance(a, b):.0f} % |")
 
+    check = outcome.wires_by_hand
+    lines += ["", "### Wire capacitance by hand", "",
+              "The installed flow's RC settings for the kit give a capacitance per um of wire on each layer, "
+              "correlated against extraction. Each net's DEF length on each layer at those values is a second "
+              "calculation of its wire capacitance. It counts no via and no neighbour, so a net that runs beside "
+              "another for long reads higher in the extraction. The extracted sum over the pairs' nets must lie "
+              f"within {WIRE_BOUNDS[0]:g} to {WIRE_BOUNDS[1]:g} times this sum, or the block fails.", "",
+              "| net | DEF length | by the flow's capacitance per um | extracted | ratio |", "|---|---|---|---|---|"]
+    for net, lengths, estimate, extracted in check.rows:
+        lines.append(f"| {net} | {sum(lengths.values()):.1f} um | {estimate * 1e15:.3g} fF | "
+                     f"{extracted * 1e15:.3g} fF | {extracted / estimate:.2f} |")
+    lines.append(f"| all | | {check.estimate * 1e15:.3g} fF | {check.extracted * 1e15:.3g} fF | "
+                 f"{check.ratio:.2f} |")
     lines += ["", "### Stage delay by hand", "",
               "An STSCL stage charges its outputs through loads of RL = VSW / ISS, so its delay is about ln2 RL CL. "
               "We take the stage with the heaviest extracted output pair and, for each net of the pair, add its "

@@ -92,3 +92,8 @@ def test_missing_output_file_fails(tmp_path):
     outcome = flow(tmp_path, ROOT / "block" / "stscl_ring.v", CASES / "block_no_output.tcl")
     assert any(fault.startswith("missing output") for fault in outcome.faults)
     assert "no finished detailed route in the log" in outcome.faults
+
+
+def test_wire_length_by_layer():
+    text = (CASES / "block_wires.def").read_text()
+    assert block.wire_lengths(text, "VBN") == pytest.approx({"Metal2": 1.3, "Metal3": 0.5})

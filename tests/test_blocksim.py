@@ -422,8 +422,9 @@ def test_report_part_lists_a_miss_and_every_pair():
                                   5e-6, 5.2e-6)
     wires = {"Y": 3 * FF, "Y_N": 1 * FF, "n1": 1 * FF, "n1_n": 1 * FF, "n2": 2 * FF, "n2_n": 1.5 * FF}
     pairs = [("Y", "Y_N"), ("n1", "n1_n"), ("n2", "n2_n")]
+    by_hand = blocksim.WireCheck([("Y", {"Metal2": 10.0}, 2 * FF, 3 * FF), ("Y_N", {"Metal3": 5.0}, 2 * FF, 1 * FF)])
     outcome = blocksim.Outcome("ring3", [run], links, wires, pairs, 6, 6.0, blocksim.ratio_misses([run]),
-                               {"nokit": loads}, {"nokit": "nokit.lib"})
+                               {"nokit": loads}, {"nokit": "nokit.lib"}, by_hand)
     part = blocksim.report_part(outcome)
     assert part.startswith(blocksim.HEADING)
     assert "| 0.28 us | 0.14 us | 2.000 |" in part
@@ -431,6 +432,7 @@ def test_report_part_lists_a_miss_and_every_pair():
     assert "| Y / Y_N | 3 fF | 1 fF | 200 % |" in part
     assert "| n2 / n2_n | 2 fF | 1.5 fF | 33 % |" in part
     assert "CL | ln2 RL CL" in part and "| 16.5 fF |" in part
+    assert "| Y | 10.0 um | 2 fF | 3 fF | 1.50 |" in part and "| all | | 4 fF | 4 fF | 1.00 |" in part
 
 
 def test_clocked_arcs_are_left_out(tmp_path):
@@ -460,3 +462,58 @@ def test_wells_go_inside_the_block_before_its_end(tmp_path):
     again.write_text(text)
     with pytest.raises(BlockSimError, match="already has Cwell_u0_MLP"):
         blocksim.with_wells(wellcap.read_extracted(again, "stscl_ring"), [well], "VSS")
+
+
+# wire capacitance by hand
+
+RC = ("set_layer_rc -layer Metal1 -resistance 8.5E-03 -capacitance 1e-10\n"
+      "set_layer_rc -layer Metal2 -resistance 2.5E-03 -capacitance 2E-04\n"
+      "set_layer_rc -layer Metal3 -resistance 1.5E-03 -capacitance 1E-04\n"
+      "set_layer_rc -via Via1 -resistance 2.0E-3\n")
+
+
+def test_flow_capacitance_per_um():
+    per_um = blocksim.flow_wire_capacitance(RC)
+    assert per_um["Metal2"] == pytest.approx(0.2 * FF)
+    assert "Via1" not in per_um
+    with pytest.raises(BlockSimError, match="cannot read the capacitance"):
+        blocksim.flow_wire_capacitance(RC.replace("2E-04", "2E-O4"))
+    with pytest.raises(BlockSimError, match="sets no layer capacitance"):
+        blocksim.flow_wire_capacitance("set_wire_rc -signal -resistance 2E-03 -capacitance 1.7E-04\n")
+
+
+@pytest.mark.parametrize("ratio, fails", [(0.671, False), (0.669, True), (1.499, False), (1.501, True)])
+def test_wire_check_bounds(ratio, fails):
+    text = (CASES / "block_wires.def").read_text()
+    # VBN: 1.3 um on Metal2 at 0.2 fF/um and 0.5 um on Metal3 at 0.1 fF/um, 0.31 fF
+    per_um = blocksim.flow_wire_capacitance(RC)
+    wires = {"VBN": ratio * 0.31 * FF}
+    if fails:
+        with pytest.raises(BlockSimError, match="is not 0.67 to 1.5 times their DEF length"):
+            blocksim.wire_check(["VBN"], text, per_um, wires)
+    else:
+        found = blocksim.wire_check(["VBN"], text, per_um, wires)
+        assert found.estimate == pytest.approx(0.31 * FF)
+        assert found.ratio == pytest.approx(ratio)
+
+
+def test_wire_check_needs_every_layer_and_net():
+    text = (CASES / "block_wires.def").read_text()
+    with pytest.raises(BlockSimError, match="routed on Metal3, which the flow gives no capacitance"):
+        blocksim.wire_check(["VBN"], text, {"Metal2": 0.2 * FF}, {"VBN": 0.3 * FF})
+    with pytest.raises(BlockSimError, match="routed on Metal3, which the flow gives no capacitance"):
+        blocksim.wire_check(["VBN"], text, {"Metal2": 0.2 * FF, "Metal3": 1e-22}, {"VBN": 0.3 * FF})
+    with pytest.raises(BlockSimError, match="no net VXX"):
+        blocksim.wire_check(["VXX"], text, blocksim.flow_wire_capacitance(RC), {"VXX": 0.3 * FF})
+
+
+def test_deck_runs_one_thread_and_holds_the_other_inputs():
+    text = blocksim.deck(NOKIT, "block.spice", ["IN", "IREF", "VREF", "Y", "Y_N", "VDD", "VSS"], ["IN", "IREF"],
+                         "probe", ["v(y)", "v(xblock.n1)"], ("xblock.n1", "xblock.n1_n"), 1e-8, 1e-5)
+    lines = text.splitlines()
+    assert lines[0] == "probe after extraction with its wells, nokit corner"
+    assert "set num_threads=1" in lines[lines.index(".control"):]
+    assert "vin_in in 0 0" in lines and not any(line.startswith("vin_iref") for line in lines)
+    assert "xblock in iref vref y y_n vdd vss probe" in lines
+    assert ".ic v(xblock.n1)={vdd} v(xblock.n1_n)={vdd - vsw}" in lines
+    assert "tran 1e-08 1e-05 0 1e-08" in lines

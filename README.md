@@ -302,10 +302,12 @@ the Liberty arcs from the related pins round the ring twice and takes each at it
 (the extracted wire less the cells' own wiring, plus the Liberty capacitance of the driven pins) and at the
 transition that the arc before it gives. The block report gives the simulated period, the Liberty sum and
 their ratio at each corner, the delay of every stage both ways, the routed capacitance of each complementary
-pair of nets with its imbalance, and the most heavily loaded stage's delay against ln2 RL CL with CL from
-the extraction. `make block` fails when the ring does not oscillate steadily, when a figure is missing, when
-a tool fails and when that stage delay lies outside 0.67 to 1.5 times ln2 RL CL. A ratio of period to
-Liberty sum outside 0.8 to 1.25 is printed and reported as a miss, which `signoff/pending` lists.
+pair of nets with its imbalance, and two figures by hand. The pairs' wire capacitance is set against their DEF
+length at the flow's capacitance per um of each layer, and the most heavily loaded stage's delay against ln2
+RL CL with CL from the extraction. `make block` fails when the ring does not oscillate steadily, when a figure
+is missing, when a tool fails and when either figure lies outside 0.67 to 1.5 times its hand calculation. A
+ratio of period to Liberty sum outside 0.8 to 1.25 is printed and reported as a miss, which `signoff/pending`
+lists.
 
 In LEF the bias pins are their Metal2 bars alone, and the Metal1 of their joins is an obstruction. When the
 Metal1 pad of the VBN join was part of the pin, the router dropped a Via1 on it near the side edge, whose

@@ -10,7 +10,7 @@
 | cell pins without an access point | 0 of 38 |
 | VBN wire length | 51.1 um |
 | VBP wire length | 75.7 um |
-| OpenROAD CPU time | 7.56 min (7.36 min wall) |
+| OpenROAD CPU time | 5.32 min (5.09 min wall) |
 
 | master | instances |
 |---|---|
@@ -76,6 +76,24 @@ The wire capacitance of a net is its total capacitance in the block's extraction
 | n3 / n3_n | 2.17 fF | 0.695 fF | 213 % |
 | n4 / n4_n | 3.12 fF | 0.997 fF | 213 % |
 
+### Wire capacitance by hand
+
+The installed flow's RC settings for the kit give a capacitance per um of wire on each layer, correlated against extraction. Each net's DEF length on each layer at those values is a second calculation of its wire capacitance. It counts no via and no neighbour, so a net that runs beside another for long reads higher in the extraction. The extracted sum over the pairs' nets must lie within 0.67 to 1.5 times this sum, or the block fails.
+
+| net | DEF length | by the flow's capacitance per um | extracted | ratio |
+|---|---|---|---|---|
+| Y | 74.2 um | 12.5 fF | 17 fF | 1.35 |
+| Y_N | 69.2 um | 11.7 fF | 11.4 fF | 0.97 |
+| n1 | 14.7 um | 2.54 fF | 3.46 fF | 1.36 |
+| n1_n | 14.8 um | 2.53 fF | 3.63 fF | 1.44 |
+| n2 | 10.3 um | 1.74 fF | 1.99 fF | 1.14 |
+| n2_n | 13.5 um | 2.26 fF | 3.58 fF | 1.59 |
+| n3 | 14.8 um | 2.63 fF | 2.17 fF | 0.83 |
+| n3_n | 2.1 um | 0.386 fF | 0.695 fF | 1.80 |
+| n4 | 10.5 um | 1.81 fF | 3.12 fF | 1.73 |
+| n4_n | 7.5 um | 1.33 fF | 0.997 fF | 0.75 |
+| all | | 39.4 fF | 48 fF | 1.22 |
+
 ### Stage delay by hand
 
 An STSCL stage charges its outputs through loads of RL = VSW / ISS, so its delay is about ln2 RL CL. We take the stage with the heaviest extracted output pair and, for each net of the pair, add its extracted capacitance (wiring inside and outside the cells, coupling included), its well capacitors and the gate capacitance of the pins it drives (a pin's Liberty capacitance less its wiring in the cell's own extraction). CL is the mean of the two nets, and it leaves out the junctions of the stage's own drains. The simulated delay is the mean of the stage's rise and fall. The block fails outside 0.67 to 1.5.
@@ -89,6 +107,6 @@ An STSCL stage charges its outputs through loads of RL = VSW / ISS, so its delay
 
 | run | CPU time |
 |---|---|
-| signoff extract of the block | 0.10 min |
-| ngspice at typ | 3.04 min |
-| ngspice at slow | 3.09 min |
+| signoff extract of the block | 0.07 min |
+| ngspice at typ | 1.31 min |
+| ngspice at slow | 1.17 min |
