@@ -52,23 +52,21 @@ build/reports/placement.md: $(BUDGET) $(SOURCES)
 	@mkdir -p build/reports
 	$(ISOTAIL) place spice/stscl_buf.spice $(BUDGET) --max-sites 400 --report $@
 
-# the OpenROAD block with every row cell, its GDS and its report, then its extraction simulated at both corners
+# the OpenROAD block with every row cell, its GDS and its report, then its extraction simulated at both corners,
+# the kit's DRC with antennas on its GDS and its density on a framed copy, each in a folder of its own
 BLOCK := build/block/stscl_ring
 BLOCK_INPUTS := block/stscl_ring.v block/stscl_ring.tcl
 BLOCKSIM := build/blocksim/part.md
-block: $(BLOCK).gds $(BLOCKSIM)
+BLOCK_DRC := build/block/drc
+block: build/reports/block.md
 
 $(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
 	$(PYTHON) -m isotail.block --netlist block/stscl_ring.v --top stscl_ring --script block/stscl_ring.tcl \
 	    --out build/block --lef build/lef/isotail_sites.lef $(CELLS:%=--lef build/lef/%.lef) \
-	    $(CELLS:%=--gds build/gds/%.gds) --report build/reports/block.md
+	    $(CELLS:%=--gds build/gds/%.gds) --report build/block/report.md
 
 $(BLOCKSIM): $(BLOCK).gds block/stscl_ring.toml $(CELLS:%=build/extracted/%.spice) lib/*.lib $(SOURCES)
-	$(PYTHON) -m isotail.blocksim $(CELLS:%=--cell %) $(CELLS:%=--lef build/lef/%.lef) --report build/reports/block.md
-
-# the kit's DRC with antennas on the block's GDS, and the block's density on a framed copy, each in its own folder
-BLOCK_DRC := build/block/drc
-block: $(BLOCK_DRC)/rules.md $(BLOCK_DRC)/density.md
+	$(PYTHON) -m isotail.blocksim $(CELLS:%=--cell %) $(CELLS:%=--lef build/lef/%.lef)
 
 $(BLOCK_DRC)/rules.md: $(BLOCK).gds isotail/blockdrc.py
 	$(PYTHON) -m isotail.blockdrc rules --gds $< --top stscl_ring --out $(BLOCK_DRC)/rules --part $@
@@ -77,6 +75,11 @@ $(BLOCK_DRC)/density.md: $(BLOCK).gds isotail/blockdrc.py signoff/pending
 	$(PYTHON) -m isotail.blockdrc density --gds $< --top stscl_ring --out $(BLOCK_DRC)/density --part $@ \
 	    --pending signoff/pending
 
+build/reports/block.md: $(BLOCK).gds $(BLOCKSIM) $(BLOCK_DRC)/rules.md $(BLOCK_DRC)/density.md
+	@mkdir -p build/reports
+	for part in build/block/report.md $(BLOCKSIM) $(BLOCK_DRC)/rules.md $(BLOCK_DRC)/density.md; do \
+	    cat $$part; echo; done | sed '$$d' > $@
+
 # phase margin of the replica bias's loops at slow against their step overshoot
 rbias-loop: build/reports/rbias_loop.md
 
@@ -84,7 +87,7 @@ build/reports/rbias_loop.md: spice/stscl_rbias.spice isotail/loop.py
 	$(PYTHON) -m isotail.loop
 
 # copy the generated reports over the committed ones
-reports: build/reports/placement.md $(BLOCKSIM) build/reports/rbias_loop.md char
+reports: build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md char
 	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/datasheet.md \
 	    reports/
 

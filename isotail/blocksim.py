@@ -1227,16 +1227,6 @@ def report_part(outcome: Outcome) -> str:
     return "\n".join(lines) + "\n"
 
 
-def with_part(report: str, part: str) -> str:
-    """The report with this module's part put in place of an earlier one, or added at its end."""
-    start = report.find(HEADING)
-    if start < 0:
-        return report.rstrip("\n") + "\n\n" + part
-    end = report.find("\n## ", start + len(HEADING))
-    rest = report[end + 1:] if end >= 0 else ""
-    return report[:start] + part + ("\n" + rest if rest else "")
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description="Extract the routed block, add its wells and "
                                      "simulate its ring at each corner against the Liberty delays.")
@@ -1256,7 +1246,6 @@ def main(argv=None) -> int:
     parser.add_argument("--lib-dir", type=Path, help="folder of the Liberty files (default: the corners' own)")
     parser.add_argument("--corner", dest="corners", action="append", default=[])
     parser.add_argument("--out", type=Path, default=ROOT / "build/blocksim")
-    parser.add_argument("--report", type=Path, help="the block report to put the part into")
     args = parser.parse_args(argv)
     args.corners = args.corners or ["typ", "slow"]
     if not args.cells:
@@ -1269,11 +1258,6 @@ def main(argv=None) -> int:
         print(f"blocksim: {error}", file=sys.stderr)
         return 1
     (args.out / "part.md").write_text(part)
-    if args.report:
-        if not args.report.is_file():
-            print(f"blocksim: no block report {args.report} to put the part into", file=sys.stderr)
-            return 1
-        args.report.write_text(with_part(args.report.read_text(), part))
     for run_ in outcome.corners:
         print(f"{run_.corner.name}: period {run_.oscillation.period * 1e6:.4g} us, Liberty sum "
               f"{run_.liberty_period * 1e6:.4g} us, ratio {run_.ratio:.3f}, ngspice {run_.cpu_s / 60:.2f} CPU min")

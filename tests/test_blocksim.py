@@ -333,14 +333,6 @@ def test_placed_boxes_turn_with_their_orientation():
     assert boxes["u1"] == ("stscl_buf", (5000, 6000, 12560, 13200))
 
 
-def test_report_part_replaces_its_own_section_only():
-    report = "# Routed block\n\n| a | b |\n\n" + blocksim.HEADING + "\n\nold\n\n## Antenna check\n\nkept\n"
-    updated = blocksim.with_part(report, blocksim.HEADING + "\n\nnew\n")
-    assert "old" not in updated and "new" in updated and updated.endswith("## Antenna check\n\nkept\n")
-    assert blocksim.with_part("# Routed block\n", blocksim.HEADING + "\n") == \
-        "# Routed block\n\n" + blocksim.HEADING + "\n"
-
-
 def test_drifting_ring_is_not_steady():
     links = ring3()
     waves = ring_waves(links)

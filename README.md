@@ -368,6 +368,17 @@ is missing, when a tool fails and when either figure lies outside 0.67 to 1.5 ti
 ratio of period to Liberty sum outside 0.8 to 1.25 is printed and reported as a miss, which `signoff/pending`
 lists.
 
+`python -m isotail.blockdrc rules` then runs the kit's `run_drc.py` on the block's GDS with its antenna option
+and without density (`--antenna --no_density`, one deck after another with two threads), in
+`build/block/drc/rules/`, and fails on any violation, on a report that is missing, unreadable or truncated, on
+a deck that did not finish and on a crash. Global density is a figure of a whole chip, and the kit's filler
+fills only inside a seal ring, so `python -m isotail.blockdrc density` puts a copy of the block inside the
+kit's seal ring, fills it with the kit's filler and runs the kit's density deck on it. The block report gives
+each layer's density after fill. The minima that the copy misses are listed in the `stscl_ring:density` row of
+`signoff/pending`, and the run fails when a missed layer is not in that row or a layer in it now meets its
+minimum. `reports/block.md` is the block's own report followed by the parts of the simulation and both DRC
+runs.
+
 In LEF the bias pins are their Metal2 bars alone, and the Metal1 of their joins is an obstruction. When the
 Metal1 pad of the VBN join was part of the pin, the router dropped a Via1 on it near the side edge, whose
 Metal2 came 80 nm from the bar end of the abutted neighbour, and that violation outlived every iteration.
