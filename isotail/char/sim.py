@@ -122,6 +122,9 @@ def run_deck(folder: Path, name: str, text: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     shutil.copy(pdk_root / SPICEINIT, folder / ".spiceinit")
+    # ngspice's OpenMP device loop ignores OMP_NUM_THREADS, so each run is held to one thread here
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
     (folder / f"{name}.sp").write_text(text)
     env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
     log = folder / f"{name}.log"
