@@ -33,7 +33,7 @@ RULE_NAMES = (
 TEMPLATE_SCHEMA = {
     "cell": {"height": "num", "row_height": "num", "site": "str", "site_width": "num"},
     "rails": {"height": "num", "vss_y": "nums", "vdd_y": "nums"},
-    "bars": {"width": "num", "vbn_y": "nums", "vbp_y": "nums", "end_gap": "num"},
+    "bars": {"width": "num", "vbn_y": "nums", "vbp_y": "nums", "end_gap": "num", "pin_length": "num"},
     "wells": {"edge_keepout": "num", "kit_overhang": "num", "kit_row_pair_span": "nums"},
     "grid_stack": {"metal2_half": "num"},
 }

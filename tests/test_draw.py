@@ -50,6 +50,49 @@ def test_buffer_tail_is_thick_oxide_and_every_pin_has_a_window():
     assert set(stick.ports) <= labels
 
 
+def lef_metal2(text: str) -> dict:
+    """Metal2 of each PIN and of the OBS of a LEF macro, in nm."""
+    import klayout.db as db
+
+    regions, section, layer = {}, None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            section = words[1]
+        elif words[0] == "OBS":
+            section = "OBS"
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] in ("RECT", "POLYGON") and layer == "Metal2":
+            values = [round(float(v) * 1000) for v in words[1:-1]]
+            points = [db.Point(values[i], values[i + 1]) for i in range(0, len(values), 2)]
+            if words[0] == "RECT":
+                shape = db.Polygon(db.Box(points[0], points[1]))
+            else:
+                shape = db.Polygon(points)
+            regions.setdefault(section, db.Region()).insert(shape)
+    return {name: region.merged() for name, region in regions.items()}
+
+
+def test_bias_pins_are_a_stretch_of_each_bar_and_the_rest_is_an_obstruction():
+    from isotail.synth import outputs_of, port_directions
+    from isotail.views.lef import cell_lef
+
+    stick, _, _, _, d = buffer()
+    ports = port_directions(list(stick.ports), outputs_of(ROOT / "cells" / "stscl_buf.py", list(stick.ports)))
+    metal2 = lef_metal2(cell_lef(d, ports, "test"))
+    half = TEMPLATE.nm("bars.pin_length") // 2
+    for net, key in (("VBN", "bars.vbn_y"), ("VBP", "bars.vbp_y")):
+        pin = metal2[net]
+        assert pin.count() == len(TEMPLATE.nm(key))
+        assert pin.bbox().left >= d.width // 2 - half and pin.bbox().right <= d.width // 2 + half
+        drawn = d.net_regions("Metal2")[net]
+        assert (drawn - pin - metal2["OBS"]).is_empty()
+        assert (pin & metal2["OBS"]).is_empty()
+
+
 def test_island_inside_keepout_is_refused():
     stick, pitch, frame, placement, _ = buffer()
     spot = placement.islands["MLN"]

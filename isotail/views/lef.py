@@ -36,9 +36,20 @@ def shapes(region: db.Region, indent: str) -> list[str]:
     return lines
 
 
-# bias pins are their Metal2 bars alone; a router that took their Metal1 near a side edge would drop a Via1
+# bias pins are on Metal2 alone; a router that took their Metal1 near a side edge would drop a Via1
 # whose Metal2 comes within M2.b of the abutted neighbour's bar
 PIN_LAYERS = {"VBN": ("Metal2",), "VBP": ("Metal2",)}
+
+
+def pin_part(drawing: CellDrawing, port: str, region: db.Region) -> db.Region:
+    """The part of a port's metal that the LEF gives as its pin; the rest becomes an obstruction."""
+    if port not in PIN_LAYERS:
+        return region
+    # OpenROAD's pin access puts a point on every track along a pin and checks each pair of points of neighbouring
+    # pins, so whole bars kept it busy for 20 CPU minutes on the 70-site bias cell. Only a stretch is the pin.
+    half = drawing.template.nm("bars.pin_length") // 2
+    middle = drawing.width // 2
+    return region & db.Region(db.Box(middle - half, 0, middle + half, drawing.height))
 
 
 def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
@@ -57,9 +68,12 @@ def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
         found = False
         for layer, regions in layers.items():
             if port in regions and layer in PIN_LAYERS.get(port, (layer,)):
+                part = pin_part(drawing, port, regions[port])
+                if part.is_empty():
+                    raise ValueError(f"port {port} of {name} has no metal in its pin stretch on {layer}")
                 found = True
                 lines.append(f"      LAYER {layer} ;")
-                lines += shapes(regions[port], "        ")
+                lines += shapes(part, "        ")
         if not found:
             raise ValueError(f"port {port} of {name} has no metal")
         lines += ["    END", f"  END {port}"]
@@ -69,6 +83,8 @@ def cell_lef(drawing: CellDrawing, ports: dict, generator: str) -> str:
         for net, region in regions.items():
             if net not in ports or layer not in PIN_LAYERS.get(net, (layer,)):
                 inner += region
+            else:
+                inner += region - pin_part(drawing, net, region)
         if not inner.is_empty():
             obstruction.append(f"    LAYER {layer} ;")
             obstruction += shapes(inner, "      ")
