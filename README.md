@@ -103,11 +103,11 @@ value that the drawing code uses is in `rules/sg13g2.toml` under the kit's rule 
 | pins | signal pins on Metal1, bias pins on Metal2, each labelled in the top cell |
 
 The bias bars sit at mirror positions about the VDD rail, so a cell flipped about X meets its neighbours bar
-to bar. Two abutted cells leave 0.21 um (M2.b) between their bars, which the block's router closes; abutment
-never joins them. The two VBN bars are joined inside the cell by a poly line at the left edge with a contact
-and a Via1 onto each bar, and the two VBP bars by a poly jumper under the VDD rail at the right edge. Metal2
-keeps one Metal2 spacing (M2.b) clear of the 0.145 um band on either side of each rail centre that a
-power-grid via stack covers, and the cell's own Metal2 stays in the bands between the bars.
+to bar. Two abutted cells leave 0.21 um (M2.b) between their bars, so abutment never joins them. The two VBN
+bars are joined inside the cell by a poly line at the left edge with a contact and a Via1 onto each bar, and
+the two VBP bars by a poly jumper under the VDD rail at the right edge. Metal2 keeps one Metal2 spacing (M2.b)
+clear of the 0.145 um band on either side of each rail centre that a power-grid via stack covers, and the
+cell's own Metal2 stays in the bands between the bars.
 
 Every signal pin has at least one Via1 window: a point of its Metal1 where a Via1 landing in either
 orientation fits, with a Metal2 piece of the least area (M2.d, 0.2 um by 0.72 um upright or lying) that keeps
@@ -336,7 +336,7 @@ kit's own rows. The floorplan has the kit's `CoreSite` rows with `StsclSite` as 
 double-height cells land on row pairs whose lower row has VSS at the bottom. The installed flow's IHP
 `pdn.tcl` builds the power grid as it is. Cells are placed globally and in detail without padding, empty rows
 get the kit's plain fill cells (`sg13g2_fill_1`, `sg13g2_fill_2`), and nets are routed on Metal2 to Metal5.
-`VBN` and `VBP` are ordinary nets, so the router also makes the short joins between the bars of abutted cells.
+`VBN` and `VBP` are ordinary nets, which the router joins at the pin stretch of each cell's bars.
 The GDS is streamed with KLayout from the routed DEF, the kit's cell GDS and ours, and sign-off's `routed`
 check runs the kit's DRC and LVS on it.
 
@@ -347,9 +347,18 @@ runs the ring on the schematic netlist at typ in ngspice, with `VBN` and `VBP` f
 router's violations, the pin access summary, the wire length of `VBN` and `VBP`, the run's CPU time and the
 ring's period against ten stage delays.
 
-In LEF the bias pins are their Metal2 bars alone, and the Metal1 of their joins is an obstruction. When the
+In LEF the bias pins are on Metal2 alone, and the Metal1 of their joins is an obstruction. When the
 Metal1 pad of the VBN join was part of the pin, the router dropped a Via1 on it near the side edge, whose
 Metal2 came 80 nm from the bar end of the abutted neighbour, and that violation outlived every iteration.
+
+Only a stretch of each bias bar about the cell's middle is the LEF pin (`bars.pin_length` in the template,
+2.4 um), and the rest of the bar is an obstruction. OpenROAD's pin access puts an access point on every
+Metal2 track that crosses a pin, and then runs a design-rule check for each pair of points of two pins that
+are neighbours in its order. The VBN and VBP bars of a wide cell are such neighbours. On the 70-site
+`stscl_rbias` placed alone, one of them had 158 points, and each check covers both points and 3 um around
+them, so with whole bars as pins the pin access of the block took 19.7 CPU minutes. With the stretches the
+whole OpenROAD run takes a quarter of a CPU minute. The router's wires are somewhat longer, 70.9 um rather
+than 54.6 um for VBN and 83.2 um rather than 73.5 um for VBP.
 
 ## Repository
 

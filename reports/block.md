@@ -5,18 +5,18 @@
 | item | value |
 |---|---|
 | core area | 9434.9 um2 |
-| utilisation (cells without fill) | 6.44 % |
-| detailed-route violations after the last of 4 iterations | 0 |
+| utilisation (cells without fill) | 6.72 % |
+| detailed-route violations after the last of 2 iterations | 0 |
 | cell pins without an access point | 0 of 38 |
-| VBN wire length | 51.1 um |
-| VBP wire length | 75.7 um |
-| OpenROAD CPU time | 6.88 min (6.66 min wall) |
+| VBN wire length | 70.9 um |
+| VBP wire length | 83.2 um |
+| OpenROAD CPU time | 0.25 min (0.25 min wall) |
 
 | master | instances |
 |---|---|
 | sg13g2_buf_1 | 1 |
-| sg13g2_fill_1 | 5 |
-| sg13g2_fill_2 | 2457 |
+| sg13g2_fill_1 | 9 |
+| sg13g2_fill_2 | 2447 |
 | sg13g2_inv_1 | 1 |
 | stscl_buf | 5 |
 | stscl_rbias | 1 |
