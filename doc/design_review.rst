@@ -277,10 +277,15 @@ Cases found by probes and runs
      - ``spec:rbias_powerup`` and ``spec:rbias_start`` pass at both corners (``make test``); ``reports/rbias_loop.md``
    * - pin access time
      - With ``stscl_rbias`` in the block, the detailed router's pin access took 6.5 CPU minutes of the
-       block's 6.6.
-     - low
-     - None yet; the time is within the CI budget and printed by ``.ci/run`` beside the block stage.
-     - ``build/ci-stages.txt`` of each CI run
+       block's 6.6, and 19.7 once the tie device made the cell 70 sites wide. Pin access puts a point on every
+       Metal2 track across a pin and checks each pair of points of neighbouring pins, and the VBN and VBP bars
+       span the whole cell.
+     - medium
+     - Only a stretch of 2.4 um of each bias bar about the cell's middle is the LEF pin, and the rest of the
+       bar is an obstruction, so OpenROAD's run takes about a quarter of a CPU minute, at the cost of somewhat
+       longer VBN and VBP wires.
+     - ``tests/test_draw.py`` on the LEF's pin stretch; the OpenROAD CPU time in ``reports/block.md`` and the
+       block stage in ``build/ci-stages.txt`` of each CI run
    * - router cut over a cell's cut
      - In a CI run of the routed block with ``stscl_rbias``, the detailed router dropped a Via1 partly over a
        Via1 of the cell on the same net, which the LEF did not show; the kit's DRC found V1.a and M2.c1 on the
