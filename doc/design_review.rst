@@ -323,3 +323,14 @@ Cases found by probes and runs
      - A balancing stub is placed where no net other than the supplies and the cell's pins comes within 0.3 um
        of it. The fall mismatch is then 1.0 % at typ and 0.1 % at slow.
      - ``make char`` figures in the README's section on the buffer; ``tests/test_balance.py``
+   * - complementary nets routed apart in the block
+     - OpenROAD routes each net on its own, so the two nets of a pair between cells differ in length and in
+       neighbours. In the CI run of issue 13 the routed wire of ``n3`` came to 2.35 fF against 0.61 fF on
+       ``n3_n`` (286 %), ``n4`` to 4.6 against 2.21 fF and ``Y`` to 6.43 against 8.71 fF. In an earlier run
+       of the same block ``Y`` coupled 12.1 fF to the kit chain's ``OUT``, whose pin the placer had put beside
+       it.
+     - medium
+     - None yet. The cells hold their own pairs within the symmetry rows, the block report gives every
+       pair's imbalance, and the ring's period still agrees with the Liberty sum at the routed loads (0.998
+       at both corners).
+     - ``reports/block.md``, part on the routed capacitance of the complementary pairs

@@ -316,7 +316,10 @@ each cell alone to them: `pin_cap_symmetry` (at most 10 %) and `delay_symmetry` 
 edge at 100 ns and 2 fF sets the input slew, the input capacitance is charge over swing at that slew, and the
 delays are taken with both outputs loaded by the larger input capacitance. As a second calculation,
 `tests/test_char.py` rebuilds the difference between the two input capacitances from the extracted coupling
-capacitors, with each capacitor weighted by how far its other net moves against the pin.
+capacitors, with each capacitor weighted by how far its other net moves against the pin, and adds them to a
+run of the same netlist without its wiring capacitors. In the CI run of issue 13 the bench gave an input
+mismatch of 0.28 % at typ and 0.17 % at slow and a delay mismatch of 3.65 % and 3.15 %, both on the rising
+edge, where `Y_N` is the later output.
 
 ## Placement budget of the flip-flops
 
