@@ -25,13 +25,21 @@ build/gds/%.gds: cells/%.py $(SOURCES)
 	$(ISOTAIL) synth $< --out build/
 
 # Magic's extraction of every cell, then the well capacitance that it leaves out
-extracted: cells
+EXTRACTED := build/wells/extracted.done
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(CELLS:%=build/gds/%.gds)
 	signoff extract signoff/isotail.toml $(CELLS) -D extracted=
 	$(PYTHON) -m isotail.wellcap $(CELLS)
+	touch $@
 
 # Liberty of both corners into build/lib, then the Verilog models into build/verilog
-char: extracted
+CHARACTERISED := build/char/char.done
+char: $(CHARACTERISED)
+
+$(CHARACTERISED): $(EXTRACTED) $(wildcard isotail/char/*.py) signoff/isotail.toml
 	for cell in $(LOGIC); do $(ISOTAIL) char $$cell --corner typ,slow || exit 1; done
+	touch $@
 
 signoff: cells extracted char block
 	@mkdir -p build
@@ -65,7 +73,7 @@ $(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
 	    --out build/block --lef build/lef/isotail_sites.lef $(CELLS:%=--lef build/lef/%.lef) \
 	    $(CELLS:%=--gds build/gds/%.gds) --report build/block/report.md
 
-$(BLOCKSIM): $(BLOCK).gds block/stscl_ring.toml $(CELLS:%=build/extracted/%.spice) lib/*.lib $(SOURCES)
+$(BLOCKSIM): $(BLOCK).gds block/stscl_ring.toml $(EXTRACTED) lib/*.lib $(SOURCES)
 	$(PYTHON) -m isotail.blocksim $(CELLS:%=--cell %) $(CELLS:%=--lef build/lef/%.lef)
 
 $(BLOCK_DRC)/rules.md: $(BLOCK).gds isotail/blockdrc.py
