@@ -20,6 +20,7 @@ import klayout.db as db
 
 from . import route as routing
 from .stick import BIAS, SUPPLIES, Stick, complement
+from .wellcap import spice_number, spice_value
 
 # a pair is balanced within this fraction of its heavier net's switched capacitance, or within FLOOR
 TOLERANCE = 0.01
@@ -108,8 +109,8 @@ def within(values: tuple) -> bool:
 
 # extraction
 
-VALUE = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpn]?)$")
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+# Magic writes capacitors as a plain number with an atto to nano suffix
+MAGIC_VALUE = re.compile(r"[0-9.]+(?:[eE][-+]?[0-9]+)?[afpn]?")
 
 
 def read_couplings(text: str) -> dict:
@@ -121,11 +122,10 @@ def read_couplings(text: str) -> dict:
             continue
         if len(fields) < 4 or (len(fields) > 4 and fields[4] != "**FLOATING"):
             raise BalanceError(f"Magic output line {number} is not a capacitor of two nets: {line.strip()!r}")
-        match = VALUE.match(fields[3])
-        if match is None:
+        if not spice_number(fields[3]) or not MAGIC_VALUE.fullmatch(fields[3]):
             raise BalanceError(f"Magic output line {number} has no capacitance value: {line.strip()!r}")
         key = tuple(sorted(fields[1:3]))
-        found[key] = found.get(key, 0.0) + float(match.group(1)) * SCALE[match.group(2)]
+        found[key] = found.get(key, 0.0) + spice_value(fields[3], {})
     if not found:
         raise BalanceError("Magic's output has no capacitors")
     return found

@@ -12,6 +12,7 @@ import argparse
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -40,6 +41,29 @@ class BlockError(RuntimeError):
 class Outcome:
     faults: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
+
+
+def run_tool(argv: list, log: Path, limit: float, env: dict | None = None, cwd: Path | None = None) -> tuple:
+    """Run a command with its output in a log: (exit status, CPU seconds of it and of the children it waited for).
+    Raises OSError where it cannot start and subprocess.TimeoutExpired past limit seconds, once its whole session
+    is killed."""
+    with open(log, "w") as out:
+        process = subprocess.Popen([str(word) for word in argv], stdout=out, stderr=subprocess.STDOUT, env=env,
+                                   cwd=cwd, start_new_session=True)
+        # os.wait4 reaps the child itself, so that its own CPU time is known even with two runs at once
+        start = time.monotonic()
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > limit:
+                os.killpg(process.pid, signal.SIGKILL)
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise subprocess.TimeoutExpired(argv, limit)
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def judge_log(text: str) -> Outcome:

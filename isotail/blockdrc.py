@@ -11,9 +11,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import resource
 import shutil
-import signal
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -21,6 +19,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from . import block
 
 KIT = "ihp-sg13g2/libs.tech/klayout"
 RUN_DRC = f"{KIT}/tech/drc/run_drc.py"
@@ -245,22 +245,13 @@ def judge_density(table: dict, rules: Rules, row: dict | None, key: str) -> tupl
 
 def run_tool(name: str, argv: list, log: Path, limit: float, env: dict | None = None, cwd: Path | None = None) -> tuple:
     """Run a command into log within limit seconds: (exit status, CPU seconds of it and its children)."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        try:
-            process = subprocess.Popen([str(word) for word in argv], stdout=out, stderr=subprocess.STDOUT, env=env,
-                                       cwd=cwd, start_new_session=True)
-        except OSError as error:
-            raise DrcError(f"cannot start {name}: {error}") from None
-        try:
-            returncode = process.wait(timeout=limit)
-        except subprocess.TimeoutExpired:
-            # run_drc.py starts KLayout in a shell, so the whole session goes
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise DrcError(f"{name} ran longer than {limit:g} s; see {log}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return returncode, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    try:
+        return block.run_tool(argv, log, limit, env=env, cwd=cwd)
+    except OSError as error:
+        raise DrcError(f"cannot start {name}: {error}") from None
+    except subprocess.TimeoutExpired:
+        # run_drc.py starts KLayout in a shell, so the whole session has gone
+        raise DrcError(f"{name} ran longer than {limit:g} s; see {log}") from None
 
 
 def kit_root() -> Path:

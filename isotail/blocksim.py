@@ -15,7 +15,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,8 +22,10 @@ from pathlib import Path
 import numpy as np
 
 from . import wellcap
-from .block import BlockError, wire_lengths
+from .block import BlockError, run_tool, wire_lengths
 from .char import sim
+from .char.symmetry import SymmetryError, mismatch_pct
+from .stick import complement
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -450,10 +451,6 @@ def with_wells(netlist: wellcap.Netlist, wells: list, substrate: str) -> str:
 
 # ring and Liberty sum
 
-def complement(pin: str) -> str:
-    return pin[:-2] if pin.endswith("_N") else pin + "_N"
-
-
 @dataclass(frozen=True)
 class Link:
     """One arc of a ring stage: from the related pin's pair of nets to the output pin's pair."""
@@ -589,27 +586,15 @@ def ring_loads(links: list, design: Design, liberty: Liberty, wires: dict) -> di
 
 def run_timed(command: list, folder: Path, log: Path, env: dict, limit: float) -> float:
     """Run a tool in a folder with its output in a log; returns its CPU seconds, children included."""
-    with open(log, "w") as handle:
-        try:
-            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=env)
-        except FileNotFoundError:
-            raise BlockSimError(f"{command[0]} is not on PATH") from None
-        # os.wait4 reaps the child itself, so that its own CPU time is known even with two runs at once
-        start = time.monotonic()
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > limit:
-                process.kill()
-                os.wait4(process.pid, 0)
-                process.returncode = -9
-                raise BlockSimError(f"{command[0]} ran longer than {limit:.0f} s; see {log}")
-            time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode:
-        raise BlockSimError(f"{command[0]} exited with status {process.returncode}; see {log}")
-    return usage.ru_utime + usage.ru_stime
+    try:
+        returncode, cpu = run_tool(command, log, limit, env=env, cwd=folder)
+    except FileNotFoundError:
+        raise BlockSimError(f"{command[0]} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BlockSimError(f"{command[0]} ran longer than {limit:.0f} s; see {log}") from None
+    if returncode:
+        raise BlockSimError(f"{command[0]} exited with status {returncode}; see {log}")
+    return cpu
 
 
 def deck(corner: sim.Corner, netlist: Path, ports: list, held: list, top: str, probes: list, kick: tuple,
@@ -959,10 +944,10 @@ def complementary_pairs(design: Design) -> list:
 
 def imbalance(first: float, second: float) -> float:
     """The difference of two capacitances in % of the smaller."""
-    smaller = min(first, second)
-    if not smaller > 0:
-        raise BlockSimError(f"a net of a pair has a wire capacitance of {smaller * 1e15:.3g} fF")
-    return abs(first - second) / smaller * 100
+    try:
+        return mismatch_pct(first, second)
+    except SymmetryError:
+        raise BlockSimError(f"a net of a pair has a wire capacitance of {min(first, second) * 1e15:.3g} fF") from None
 
 
 def ratio_misses(corners: list) -> list:

@@ -702,7 +702,7 @@ def pin_window(d: CellDrawing, net: str) -> db.Region:
 def add_image(d: CellDrawing, router: routing.Router, shapes: list, net: str) -> bool:
     """Lay the image of shapes added to a net whose route was mirrored onto its complement, where the image
     keeps the rules."""
-    if net not in getattr(router, "images", {}):
+    if net not in router.images:
         return False
     other, image = router.images[net]
     copied = router.mirror(shapes, other, image)

@@ -111,6 +111,7 @@ class Router:
         r = rules.nm
         self.width = width
         self.grid = r("grid")
+        self.images = {}  # net -> (complement, Mirror) of routes laid as mirror images
         self.columns = sorted(set(columns))
         self.levels = sorted(set(levels))
         self.spacing = {POLY: r("Gat.b"), M1: r("M1.b"), M2: r("M2.b")}
