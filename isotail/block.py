@@ -11,7 +11,6 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import resource
 import signal
 import subprocess
 import sys
@@ -197,23 +196,19 @@ def run(netlist: Path, top: str, out: Path, lefs: list, gds_files: list, script:
            "ISOTAIL_LEFS": " ".join(str(p) for p in lefs), "ISOTAIL_NETLIST": str(netlist),
            "ISOTAIL_TOP": top, "ISOTAIL_OUT": str(out)}
     log_path = out / "openroad.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["openroad", "-threads", str(THREADS), "-no_init", "-exit", str(script)],
-                                    stdout=log, stderr=subprocess.STDOUT, env=env, timeout=TIME_LIMIT_S)
-        except FileNotFoundError:
-            raise BlockError("openroad is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise BlockError(f"openroad ran longer than {TIME_LIMIT_S} s; see {log_path}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        returncode, cpu = run_tool(["openroad", "-threads", str(THREADS), "-no_init", "-exit", str(script)], log_path,
+                                   TIME_LIMIT_S, env=env)
+    except FileNotFoundError:
+        raise BlockError("openroad is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"openroad ran longer than {TIME_LIMIT_S} s; see {log_path}") from None
     text = log_path.read_text()
     outcome = judge_log(text)
-    if result.returncode:
-        outcome.faults.insert(0, f"openroad exited with status {result.returncode}; see {log_path}")
-    outcome.figures["openroad_cpu_min"] = round((after.ru_utime + after.ru_stime - before.ru_utime
-                                                 - before.ru_stime) / 60, 2)
+    if returncode:
+        outcome.faults.insert(0, f"openroad exited with status {returncode}; see {log_path}")
+    outcome.figures["openroad_cpu_min"] = round(cpu / 60, 2)
     outcome.figures["openroad_wall_min"] = round((time.monotonic() - start) / 60, 2)
 
     outputs = {kind: out / f"{top}.{kind}" for kind in ("odb", "def", "v")}
