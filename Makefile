@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 ISOTAIL := $(VENV)/bin/isotail
 STAGE := python3 .ci/stage.py
-CELLS := stscl_buf stscl_rbias
+CELLS := stscl_buf stscl_mux2 stscl_rbias
 LOGIC := stscl_buf
 # transient runs of isotail char per cell and corner: two probes, two capacitance edges, 5 by 5 by 2 table points
 # and eight runs that search the maximum rate

@@ -62,7 +62,7 @@ def _routed(net: str) -> bool:
 
 
 class _Model:
-    def __init__(self, stick: Stick, pitch: Pitch, frame: Frame, max_sites: int):
+    def __init__(self, stick: Stick, pitch: Pitch, frame: Frame, max_sites: int, min_sites: int = 1):
         self.stick = stick
         self.pitch = pitch
         self.frame = frame
@@ -75,6 +75,7 @@ class _Model:
         self.sites = m.NewIntVar(1, most, "sites")
         self.site_limit = self.group("site limit", f"at most {max_sites} sites")
         m.Add(self.sites <= max_sites).OnlyEnforceIf(self.site_limit)
+        m.Add(self.sites >= min_sites)
 
         self.up, self.x, self.variant = {}, {}, {}
         for item in stick.units + stick.islands:
@@ -262,18 +263,20 @@ def _status(solver, status) -> str:
 
 
 def place(stick: Stick, pitch: Pitch, frame: Frame, max_sites: int = MAX_SITES,
-          width_limit: float = WIDTH_LIMIT, track_limit: float = TRACK_LIMIT) -> Placement:
+          width_limit: float = WIDTH_LIMIT, track_limit: float = TRACK_LIMIT, min_sites: int = 1) -> Placement:
+    """The least-width placement of at least min_sites; a drawing that cannot route at the least width asks for
+    a wider one."""
     start = time.monotonic()
 
     # least width
-    first = _Model(stick, pitch, frame, max_sites)
+    first = _Model(stick, pitch, frame, max_sites, min_sites)
     first.model.Minimize(first.sites)
     first.model.AddAssumptions([literal for literal, _ in first.groups.values()])
     solver = _solver(width_limit)
     status = solver.Solve(first.model)
     if status == cp_model.INFEASIBLE:
         core = [index for index in solver.SufficientAssumptionsForInfeasibility() if index in first.groups]
-        core = _smallest_core(stick, pitch, frame, max_sites, core or list(first.groups), width_limit)
+        core = _smallest_core(stick, pitch, frame, max_sites, core or list(first.groups), width_limit, min_sites)
         names = [first.groups[index][1] for index in core]
         raise PlaceError(f"{stick.cell} cannot be placed: " + "; ".join(names))
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -292,7 +295,7 @@ def place(stick: Stick, pitch: Pitch, frame: Frame, max_sites: int = MAX_SITES,
     fallback = _read(first, solver, stick, sites)
 
     # fewest tracks at that width
-    second = _Model(stick, pitch, frame, max_sites)
+    second = _Model(stick, pitch, frame, max_sites, min_sites)
     second.model.Add(second.sites == sites)
     density = second.tracks(sites)
     # the fuller channel first, as each row's channel holds only a few tracks, then both channels' tracks, then
@@ -347,12 +350,12 @@ def density_of(stick: Stick, placement: Placement) -> int:
     return total
 
 
-def _smallest_core(stick, pitch, frame, max_sites, core, limit) -> list:
+def _smallest_core(stick, pitch, frame, max_sites, core, limit, min_sites=1) -> list:
     """Drop each constraint group in turn and keep it out where the rest stays infeasible."""
     needed = list(core)
     for index in core:
         trial = [i for i in needed if i != index]
-        model = _Model(stick, pitch, frame, max_sites)
+        model = _Model(stick, pitch, frame, max_sites, min_sites)
         model.model.AddAssumptions([model.groups[i][0] for i in trial])
         solver = _solver(limit)
         if solver.Solve(model.model) == cp_model.INFEASIBLE:

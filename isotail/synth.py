@@ -21,6 +21,7 @@ from .stick import StickError
 from .views.lef import cell_lef, site_lef
 
 GENERATOR = "isotail synth"
+WIDEN_STEPS = 4
 
 
 class SynthError(RuntimeError):
@@ -147,10 +148,25 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
             raise SynthError(f"{name}: the fallback netlist differs from {committed}: " + "; ".join(differences))
 
     stick, pitch, frame, placement = plan(name, elaborated.netlist, rules=rules, template=template)
-    try:
-        drawing = draw(stick, placement, rules, template, frame, pitch, extract=Magic())
-    except (DrawError, BalanceError) as error:
-        raise SynthError(f"{name}: {error}") from None
+    least = placement.report
+    widened = []
+    while True:
+        try:
+            drawing = draw(stick, placement, rules, template, frame, pitch, extract=Magic())
+            break
+        except DrawError as error:
+            # the least width leaves no room to route: place again one site wider, a bounded number of times
+            widened.append(f"{placement.sites} sites: {error}")
+            if len(widened) > WIDEN_STEPS:
+                raise SynthError(f"{name}: no drawing within {WIDEN_STEPS} sites of the least width; "
+                                 + " / ".join(widened)) from None
+            placement = placer.place(stick, pitch, frame, min_sites=placement.sites + 1)
+        except BalanceError as error:
+            raise SynthError(f"{name}: {error}") from None
+    if widened:
+        placement.report = {**placement.report, "least_width_sites": least["width_sites"],
+                            "least_width_bound_sites": least["width_bound_sites"],
+                            "least_width_status": least["width_status"], "widened": " / ".join(widened)}
 
     for folder in ("gds", "lef", "spice", "reports", "wells"):
         (out / folder).mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,38 @@
+"""STSCL 2:1 multiplexer: a select pair on a thick-oxide tail steers ISS into the data pair of A0 or of A1."""
+
+import hdl21 as h
+from ihp_hdl21.primitives import HV_NMOS, LV_NMOS, LV_PMOS, IhpMosHvParams, IhpMosParams
+
+# W and L are in micrometres, the unit ihp-hdl21 takes.
+
+# pairs, the buffer's size
+PAIR = IhpMosParams(w=0.8, l=0.13, ng=2)
+
+# tail
+TAIL = IhpMosHvParams(w=0.3, l=1.0)
+
+# loads
+LOAD = IhpMosParams(w=0.15, l=1.0)
+
+
+@h.module
+class stscl_mux2:
+    A0, A0_N, A1, A1_N, S, S_N = h.Inputs(6)
+    Y, Y_N = h.Outputs(2)
+    VBN, VBP = h.Inputs(2)
+    VDD, VSS = h.Inouts(2)
+    T, T0, T1 = h.Signals(3)
+
+    # select pair: S high steers the tail current into the A1 pair
+    MS = LV_NMOS(PAIR)(d=T1, g=S, s=T, b=VSS)
+    MSN = LV_NMOS(PAIR)(d=T0, g=S_N, s=T, b=VSS)
+
+    # data pairs on the select pair's drains
+    MA0 = LV_NMOS(PAIR)(d=Y_N, g=A0, s=T0, b=VSS)
+    MA0N = LV_NMOS(PAIR)(d=Y, g=A0_N, s=T0, b=VSS)
+    MA1 = LV_NMOS(PAIR)(d=Y_N, g=A1, s=T1, b=VSS)
+    MA1N = LV_NMOS(PAIR)(d=Y, g=A1_N, s=T1, b=VSS)
+
+    MT = HV_NMOS(TAIL)(d=T, g=VBN, s=VSS, b=VSS)
+    MLN = LV_PMOS(LOAD)(d=Y_N, g=VBP, s=VDD, b=Y_N)
+    MLP = LV_PMOS(LOAD)(d=Y, g=VBP, s=VDD, b=Y)
