@@ -96,6 +96,7 @@ class Arc:
     sense: str
     tables: dict  # cell_rise, cell_fall, rise_transition, fall_transition
     kind: str = "combinational"
+    when: str | None = None
 
 
 @dataclass
@@ -103,7 +104,18 @@ class Liberty:
     time_unit: float
     cap_unit: float
     capacitance: dict = field(default_factory=dict)  # (cell, pin) -> F
-    arcs: dict = field(default_factory=dict)  # (cell, pin, related pin) -> Arc
+    arcs: dict = field(default_factory=dict)  # (cell, pin, related pin) -> Arc without a when
+    conditional: dict = field(default_factory=dict)  # (cell, pin, related pin, when) -> Arc
+    functions: dict = field(default_factory=dict)  # (cell, output pin) -> Liberty function
+    pins: dict = field(default_factory=dict)  # cell -> {pin: direction}
+
+    def outputs(self, cell: str) -> list:
+        """The cell's output pins: those declared as outputs and those that have arcs."""
+        found = {pin for pin, direction in self.pins.get(cell, {}).items() if direction == "output"}
+        return sorted(found | {key[1] for key in self.arcs if key[0] == cell})
+
+    def related_pins(self, cell: str) -> list:
+        return sorted({key[2] for key in [*self.arcs, *self.conditional] if key[0] == cell})
 
 
 UNITS = {"1ns": 1e-9, "1ps": 1e-12, "1us": 1e-6, "1s": 1.0}
@@ -173,6 +185,32 @@ def read_table(body: str, what: str, time_unit: float, cap_unit: float) -> Table
     return Table(slews, loads, grid)
 
 
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
+def read_arc(timing: str, cell: str, pin: str, liberty: Liberty, path: Path) -> Arc | None:
+    """A combinational timing group of an output pin, or None for a clocked one."""
+    related, sense = attribute(timing, "related_pin"), attribute(timing, "timing_sense")
+    kind = attribute(timing, "timing_type") or "combinational"
+    if kind != "combinational":
+        return None
+    if related is None:
+        raise BlockSimError(f"{path}: {cell} {pin} has an arc without a related pin")
+    if related not in liberty.pins[cell]:
+        raise BlockSimError(f"{path}: {cell} {pin} has an arc from {related}, which is no pin of {cell}")
+    if sense not in SENSES:
+        raise BlockSimError(f"{path}: the arc {cell} {related} to {pin} has the timing sense {sense}, which is "
+                            f"none of {', '.join(SENSES)}")
+    tables = {}
+    for table in TABLES:
+        found = groups(timing, table)
+        if len(found) != 1:
+            raise BlockSimError(f"{path}: the arc {cell} {related} to {pin} has {len(found)} {table} tables, not one")
+        tables[table] = read_table(found[0][1], f"{cell} {related} to {pin} {table}", liberty.time_unit,
+                                   liberty.cap_unit)
+    return Arc(cell, pin, related, sense, tables, kind, attribute(timing, "when"))
+
+
 def read_liberty(path: Path) -> Liberty:
     try:
         text = path.read_text()
@@ -190,26 +228,27 @@ def read_liberty(path: Path) -> Liberty:
     liberty = Liberty(UNITS[unit], float(load_unit.group(1)) * CAP_UNITS[load_unit.group(2).lower()])
 
     for cell, cell_body in groups(top, "cell"):
-        for pin, pin_body in groups(cell_body, "pin"):
+        pins = groups(cell_body, "pin")
+        liberty.pins[cell] = {pin: attribute(pin_body, "direction") for pin, pin_body in pins}
+        for pin, pin_body in pins:
             capacitance = attribute(pin_body, "capacitance")
             if capacitance is not None:
                 liberty.capacitance[(cell, pin)] = float(capacitance) * liberty.cap_unit
+            function = attribute(pin_body, "function")
+            if function is not None:
+                liberty.functions[(cell, pin)] = function
             for _, timing in groups(pin_body, "timing"):
-                related, sense = attribute(timing, "related_pin"), attribute(timing, "timing_sense")
-                kind = attribute(timing, "timing_type") or "combinational"
-                if kind != "combinational":
+                arc = read_arc(timing, cell, pin, liberty, path)
+                if arc is None:
                     continue
-                if related is None or sense not in ("positive_unate", "negative_unate"):
-                    raise BlockSimError(f"{path}: {cell} {pin} has an arc without a related pin or a unate sense")
-                tables = {}
-                for kind in TABLES:
-                    found = groups(timing, kind)
-                    if len(found) != 1:
-                        raise BlockSimError(f"{path}: the arc {cell} {related} to {pin} has {len(found)} {kind} "
-                                            "tables, not one")
-                    tables[kind] = read_table(found[0][1], f"{cell} {related} to {pin} {kind}", liberty.time_unit,
-                                              liberty.cap_unit)
-                liberty.arcs[(cell, pin, related)] = Arc(cell, pin, related, sense, tables)
+                if arc.when is None:
+                    key, where = (cell, pin, arc.related), liberty.arcs
+                else:
+                    key, where = (cell, pin, arc.related, arc.when), liberty.conditional
+                if key in where:
+                    condition = f"when {arc.when}" if arc.when else "without a when"
+                    raise BlockSimError(f"{path}: {cell} has two arcs from {arc.related} to {pin} {condition}")
+                where[key] = arc
     if not liberty.arcs:
         raise BlockSimError(f"{path} holds no combinational arc")
     return liberty
@@ -449,6 +488,121 @@ def with_wells(netlist: wellcap.Netlist, wells: list, substrate: str) -> str:
     return "\n".join(netlist.lines[:netlist.ends] + lines + netlist.lines[netlist.ends:]) + "\n"
 
 
+# Liberty functions
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|([!'&*|+^()]))")
+
+
+def parse_function(text: str) -> tuple:
+    """A Liberty function as a tree of ("or" | "and" | "xor", a, b), ("not", a), ("pin", name) and ("const", v).
+    Operators bind as in OpenSTA: ! and ' first, then ^, then & * and a space, then | and +."""
+    tokens, k = [], 0
+    while k < len(text):
+        match = TOKEN.match(text, k)
+        if match is None:
+            if not text[k:].strip():
+                break
+            raise BlockSimError(f"cannot read the Liberty function {text!r} at {text[k:k + 10]!r}")
+        name, constant, operator = match.groups()
+        tokens.append(("pin", name) if name else ("const", int(constant)) if constant else ("op", operator))
+        k = match.end()
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ("end", None)
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def disjunction():
+        tree = conjunction()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            tree = ("or", tree, conjunction())
+        return tree
+
+    def conjunction():
+        tree = exclusive()
+        while True:
+            following = peek()
+            if following in (("op", "&"), ("op", "*")):
+                take()
+            elif not (following[0] in ("pin", "const") or following in (("op", "!"), ("op", "("))):
+                return tree
+            tree = ("and", tree, exclusive())
+
+    def exclusive():
+        tree = negation()
+        while peek() == ("op", "^"):
+            take()
+            tree = ("xor", tree, negation())
+        return tree
+
+    def negation():
+        if peek() == ("op", "!"):
+            take()
+            return ("not", negation())
+        tree = primary()
+        while peek() == ("op", "'"):
+            take()
+            tree = ("not", tree)
+        return tree
+
+    def primary():
+        token = peek()
+        if token[0] in ("pin", "const"):
+            return take()
+        if token == ("op", "("):
+            take()
+            tree = disjunction()
+            if peek() != ("op", ")"):
+                raise BlockSimError(f"the Liberty function {text!r} has an unclosed parenthesis")
+            take()
+            return tree
+        raise BlockSimError(f"cannot read the Liberty function {text!r}: {token[1] or 'its end'} where an operand "
+                            "belongs")
+
+    tree = disjunction()
+    if position != len(tokens):
+        raise BlockSimError(f"cannot read the Liberty function {text!r}: {tokens[position][1]} after its end")
+    return tree
+
+
+def function_pins(tree: tuple) -> set:
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(function_pins(part) for part in tree[1:]))
+
+
+def evaluate(tree: tuple, values: dict) -> bool:
+    kind = tree[0]
+    if kind == "pin":
+        return values[tree[1]]
+    if kind == "const":
+        return bool(tree[1])
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": a and b, "or": a or b, "xor": a != b}[kind]
+
+
+def senses(tree: tuple, pin: str, fixed: dict) -> set:
+    """How the function follows a pin with some pins fixed, over every value of the others: "positive" where a
+    rising pin raises it, "negative" where it lowers it; empty where the pin does not matter."""
+    free = sorted(function_pins(tree) - set(fixed) - {pin})
+    found = set()
+    for bits in range(2 ** len(free)):
+        values = {**fixed, **{name: bool(bits >> k & 1) for k, name in enumerate(free)}}
+        low, high = evaluate(tree, {**values, pin: False}), evaluate(tree, {**values, pin: True})
+        if high != low:
+            found.add("positive" if high else "negative")
+    return found
+
+
 # ring and Liberty sum
 
 @dataclass(frozen=True)
@@ -461,38 +615,134 @@ class Link:
     sense: str
     inputs: tuple  # (net on the related pin, net on its complement)
     outputs: tuple  # (net on the output pin, net on its complement)
+    held: tuple = ()  # (pin, net, logic level) of every pin that a held block input fixes
 
 
-def ring(design: Design, liberty: Liberty) -> list:
+def hold_levels(design: Design, holds: dict) -> dict:
+    """{net: logic level} of the held block inputs: each named port at its level and its complement port at the
+    other."""
+    levels = {}
+    for port, level in holds.items():
+        other = complement(port)
+        for name in (port, other):
+            if name not in design.inputs:
+                raise BlockSimError(f"the block has no input port {name} to hold")
+        if port in levels or other in levels:
+            raise BlockSimError(f"the pair {port} / {other} is held twice")
+        levels[port], levels[other] = bool(level), not level
+    return levels
+
+
+def parse_hold(text: str) -> tuple:
+    match = re.fullmatch(r"(\w+)=([01])", text)
+    if match is None:
+        raise BlockSimError(f"--hold takes PORT=0 or PORT=1, not {text!r}")
+    return match.group(1), match.group(2) == "1"
+
+
+def fixed_pins(one: Instance, levels: dict, design: Design) -> dict:
+    """{pin: logic level} of an instance's pins on held nets. A pin on a block input that is not held fails, and
+    so does a held pin whose complement is not held at the other level."""
+    fixed = {}
+    for pin, net in one.pins.items():
+        if net in levels:
+            fixed[pin] = levels[net]
+        elif net in design.inputs:
+            raise BlockSimError(f"{one.name} {pin} is on the block input {net}, which is not held")
+    for pin, level in fixed.items():
+        other = complement(pin)
+        if other in one.pins and fixed.get(other) is not (not level):
+            raise BlockSimError(f"{one.name} has {pin} held at {int(level)} but {other} on "
+                                f"{one.pins[other]}, which is not held at {int(not level)}")
+    return fixed
+
+
+def live_inputs(one: Instance, liberty: Liberty, fixed: dict) -> list:
+    """The related pins of an instance that still move one of its outputs with its held pins fixed."""
+    related = [pin for pin in liberty.related_pins(one.master) if pin in one.pins and pin not in fixed]
+    if not fixed:
+        return related
+    live = []
+    for pin in related:
+        for output in liberty.outputs(one.master):
+            if output_senses(one, liberty, output, pin, fixed):
+                live.append(pin)
+                break
+    return live
+
+
+def output_senses(one: Instance, liberty: Liberty, output: str, pin: str, fixed: dict) -> set:
+    function = liberty.functions.get((one.master, output))
+    if function is None:
+        raise BlockSimError(f"the Liberty gives {one.master} {output} no function, so the pins that {one.name} "
+                            "holds cannot be judged")
+    tree = parse_function(function)
+    unknown = function_pins(tree) - set(liberty.pins.get(one.master, {}))
+    if unknown:
+        raise BlockSimError(f"the function {function!r} of {one.master} {output} names {', '.join(sorted(unknown))}, "
+                            f"which {one.master} does not have")
+    return senses(tree, pin, {name: level for name, level in fixed.items() if name in function_pins(tree)})
+
+
+def stage_arc(one: Instance, liberty: Liberty, related: str, pin: str, fixed: dict) -> Arc:
+    """The Liberty arc of a ring stage from its live input to the output that feeds the next stage, checked against
+    the arc to the complement output and against the output's function with the held pins fixed."""
+    arc = liberty.arcs.get((one.master, pin, related))
+    other = liberty.arcs.get((one.master, complement(pin), related))
+    for name, found in ((pin, arc), (complement(pin), other)):
+        if found is None:
+            raise BlockSimError(f"the Liberty has no arc of {one.master} from {related} to {name} without a when, "
+                                f"which the ring takes through {one.name}")
+        if found.sense == "non_unate":
+            raise BlockSimError(f"the arc of {one.master} from {related} to {name} is non_unate, so the ring's "
+                                f"edges through {one.name} are not known")
+    if arc.sense == other.sense:
+        raise BlockSimError(f"the arcs of {one.master} from {related} to {pin} and to {complement(pin)} are both "
+                            f"{arc.sense}")
+    if (one.master, pin) in liberty.functions or fixed:
+        found = output_senses(one, liberty, pin, related, fixed)
+        expected = {"positive_unate": "positive", "negative_unate": "negative"}[arc.sense]
+        if found != {expected}:
+            raise BlockSimError(f"the arc of {one.master} from {related} to {pin} is {arc.sense}, but its function "
+                                f"with {one.name}'s held pins follows {related} "
+                                f"{' and '.join(sorted(found)) or 'not at all'}")
+    return arc
+
+
+def ring(design: Design, liberty: Liberty, levels: dict | None = None) -> list:
     """The stages of the block's ring in order, each the arc that carries the ring on to the next stage. Every cell
-    with a combinational arc must be a stage; the clocked arcs of sequential cells are not read."""
+    with a combinational arc must be a stage with one input left free by the held block inputs (levels, {net:
+    logic level}); the clocked arcs of sequential cells are not read."""
+    levels = levels or {}
     logic = [one for one in design.instances if any(key[0] == one.master for key in liberty.arcs)]
     if not logic:
         raise BlockSimError("the block has no instance of a cell with Liberty arcs")
-    related = {}
+    fixed, live, related = {}, {}, {}
     for one in logic:
-        for pin in sorted({key[2] for key in liberty.arcs if key[0] == one.master}):
-            if pin in one.pins:
-                related.setdefault(one.pins[pin], []).append((one, pin))
+        fixed[one.name] = fixed_pins(one, levels, design)
+        pins = live_inputs(one, liberty, fixed[one.name])
+        if len(pins) != 1:
+            raise BlockSimError(f"{one.name} has {len(pins)} inputs that move its outputs with the held inputs "
+                                f"fixed ({', '.join(pins) or 'none'}), not one, so it is no ring stage")
+        live[one.name] = pins[0]
+        related.setdefault(one.pins[pins[0]], []).append(one)
 
     links, current = [], logic[0]
     while True:
-        arcs = [arc for key, arc in liberty.arcs.items() if key[0] == current.master]
-        onward = []
-        for arc in arcs:
-            net = current.pins.get(arc.pin)
-            for target in related.get(net, []):
-                onward.append((arc, target))
+        onward = [(pin, target) for pin in liberty.outputs(current.master)
+                  for target in related.get(current.pins.get(pin), [])]
         if len(onward) != 1:
-            raise BlockSimError(f"{current.name} drives {len(onward)} ring inputs through its arcs, not one, so the "
-                                "block is no simple ring")
-        arc, (target, _) = onward[0]
+            raise BlockSimError(f"{current.name} drives {len(onward)} ring inputs through its outputs, not one, so "
+                                "the block is no simple ring")
+        pin, target = onward[0]
+        arc = stage_arc(current, liberty, live[current.name], pin, fixed[current.name])
         pairs = []
-        for pin in (arc.related, arc.pin):
-            if complement(pin) not in current.pins:
-                raise BlockSimError(f"{current.name} has no complement of its pin {pin} connected")
-            pairs.append((current.pins[pin], current.pins[complement(pin)]))
-        links.append(Link(current.name, current.master, arc.related, arc.pin, arc.sense, *pairs))
+        for name in (arc.related, arc.pin):
+            if complement(name) not in current.pins:
+                raise BlockSimError(f"{current.name} has no complement of its pin {name} connected")
+            pairs.append((current.pins[name], current.pins[complement(name)]))
+        held = tuple((name, current.pins[name], int(level)) for name, level in sorted(fixed[current.name].items()))
+        links.append(Link(current.name, current.master, arc.related, arc.pin, arc.sense, *pairs, held))
         if target is logic[0]:
             break
         if any(link.instance == target.name for link in links):
@@ -598,9 +848,11 @@ def run_timed(command: list, folder: Path, log: Path, env: dict, limit: float) -
 
 
 def deck(corner: sim.Corner, netlist: Path, ports: list, held: list, top: str, probes: list, kick: tuple,
-         step: float, stop: float) -> str:
-    """The block at one corner with an ideal reference current of ISS and VREF VSW below VDD, its other inputs held
-    at VSS; the ring is kicked at its first output pair and every ring net is written with wrdata."""
+         step: float, stop: float, levels: dict | None = None) -> str:
+    """The block at one corner with an ideal reference current of ISS and VREF VSW below VDD, the inputs in levels
+    at their logic levels (VDD - VSW for 0, VDD for 1) and its other inputs held at VSS; the ring is kicked at its
+    first output pair and every ring net is written with wrdata."""
+    levels = levels or {}
     lines = [f"{top} after extraction with its wells, {corner.name} corner"]
     lines += sim.header(corner, [], f"{top} extracted")[1:]
     lines += [f'.include "{netlist}"', "",
@@ -608,6 +860,14 @@ def deck(corner: sim.Corner, netlist: Path, ports: list, held: list, top: str, p
               "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vref vdd vref {vsw}", "iref iref 0 {iss}"]
     lines.append(f"xblock {' '.join(port.lower() for port in ports)} {top}")
     driven = {"vdd", "vss", "vref", "iref"}
+    lower = {port.lower() for port in ports}
+    if levels:
+        lines += ["", "* held inputs at their logic levels"]
+        for port, level in levels.items():
+            if port.lower() in driven or port.lower() not in lower:
+                raise BlockSimError(f"the held input {port} is no free port of {top}")
+            lines.append(f"vhold_{port.lower()} {port.lower()} 0 {{{'vdd' if level else 'vdd - vsw'}}}")
+            driven.add(port.lower())
     grounded = [port.lower() for port in held if port.lower() not in driven]
     if grounded:
         lines += ["", "* other inputs held low", *[f"vin_{port} {port} 0 0" for port in grounded]]
@@ -893,7 +1153,7 @@ def extract(config: Path, top: str, gds: Path, out: Path) -> tuple:
 
 
 def simulate(corner: sim.Corner, netlist_text: str, ports: list, held: list, top: str, links: list, steps: list,
-             folder: Path) -> tuple:
+             folder: Path, levels: dict | None = None) -> tuple:
     """The block at one corner in its own folder; the oscillation and the CPU seconds of ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -910,7 +1170,7 @@ def simulate(corner: sim.Corner, netlist_text: str, ports: list, held: list, top
     step = expected / (len(steps) * STEPS_PER_STAGE)
     kick = tuple(probe_name(net, ports)[2:-1] for net in links[0].outputs)
     (folder / "ring.sp").write_text(deck(corner, netlist.name, ports, held, top, probes, kick, step,
-                                         WINDOW_PERIODS * expected))
+                                         WINDOW_PERIODS * expected, levels))
     (folder / "ring.txt").unlink(missing_ok=True)
     env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
     cpu = run_timed(["ngspice", "-b", "ring.sp"], folder, folder / "ring.log", env, TIME_LIMIT_S)
@@ -1076,7 +1336,8 @@ def run(args) -> Outcome:
     for corner in chosen:
         path = args.lib_dir / Path(corner.lib).name if args.lib_dir else ROOT / corner.lib
         liberties[corner.name], liberty_paths[corner.name] = read_liberty(path), shown(path)
-    links = ring(design, liberties[chosen[0].name])
+    levels = hold_levels(design, dict(args.hold))
+    links = ring(design, liberties[chosen[0].name], levels)
     pairs = complementary_pairs(design)
     wires = {}
     for net in {net for link in links for net in link.outputs} | {net for pair in pairs for net in pair}:
@@ -1097,7 +1358,7 @@ def run(args) -> Outcome:
     def one(run_):
         text_ = with_wells(netlist, run_.wells, wellcap.SUBSTRATE)
         run_.oscillation, run_.cpu_s = simulate(run_.corner, text_, ports, design.inputs, top, links, run_.steps,
-                                                out / run_.corner.name)
+                                                out / run_.corner.name, levels)
         run_.hand = hand_check(links, run_.oscillation.delays, design, block_caps, run_.wells,
                                gate_capacitance(liberties[run_.corner.name], cell_caps), run_.corner)
         return run_
@@ -1137,8 +1398,17 @@ def report_part(outcome: Outcome) -> str:
              + ". Each arc is taken at its output net's routed load (the wire capacitance below plus the Liberty "
              "capacitance of the pins it drives) and at the transition that the arc before it gives. The simulated "
              "stage delays are measured between the zero crossings of the differential pairs, so they add up to "
-             "the period, while each one may differ from the single-ended Liberty arc.", "",
-             "| corner | Liberty | simulated period | Liberty sum | ratio | least swing of a ring net |",
+             "the period, while each one may differ from the single-ended Liberty arc.", ""]
+    for link in links:
+        if link.held:
+            pins = ", ".join(f"{pin} on {net} at {'VDD' if level else 'VDD - VSW'} (logic {level})"
+                             for pin, net, level in link.held)
+            lines += [f"The stage {link.instance} ({link.master}) has inputs held by the testbench: {pins}. Its "
+                      f"function then follows {link.related} alone, so the ring passes {link.instance} from "
+                      f"{link.related} and the Liberty sum takes its arc from {link.related} to {link.pin}. The arc "
+                      f"from {link.related} to {complement(link.pin)} must be there with the opposite sense, and an "
+                      f"input that shares the pair of {link.related} loads the pair but moves no output.", ""]
+    lines += ["| corner | Liberty | simulated period | Liberty sum | ratio | least swing of a ring net |",
              "|---|---|---|---|---|---|"]
     for run in outcome.corners:
         o = run.oscillation
@@ -1230,9 +1500,16 @@ def main(argv=None) -> int:
     parser.add_argument("--wells", type=Path, default=ROOT / "build/wells", help="folder of the cells' wells files")
     parser.add_argument("--lib-dir", type=Path, help="folder of the Liberty files (default: the corners' own)")
     parser.add_argument("--corner", dest="corners", action="append", default=[])
+    parser.add_argument("--hold", action="append", default=[], metavar="PORT=LEVEL",
+                        help="hold an input pair at a logic level: PORT at VDD - VSW for 0 or VDD for 1, its _N "
+                        "port at the other")
     parser.add_argument("--out", type=Path, default=ROOT / "build/blocksim")
     args = parser.parse_args(argv)
     args.corners = args.corners or ["typ", "slow"]
+    try:
+        args.hold = [parse_hold(text) for text in args.hold]
+    except BlockSimError as error:
+        parser.error(str(error))
     if not args.cells:
         parser.error("name the cells of ours with --cell")
     (args.out / "part.md").unlink(missing_ok=True)

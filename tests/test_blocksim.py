@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -509,3 +510,272 @@ def test_deck_runs_one_thread_and_holds_the_other_inputs():
     assert "xblock in iref vref y y_n vdd vss probe" in lines
     assert ".ic v(xblock.n1)={vdd} v(xblock.n1_n)={vdd - vsw}" in lines
     assert "tran 1e-08 1e-05 0 1e-08" in lines
+
+
+# the mux stage with its select held
+
+MUX_LIBERTY = CASES / "blocksim_mux2.lib"
+MUX_RING = (CASES / "blocksim_ring_mux.v").read_text()
+
+
+def timing_reversed(text):
+    """The Liberty with the timing groups of every pin in the opposite order."""
+    spans = []
+    for match in re.finditer(r"timing \(\) \{", text):
+        depth, k = 1, match.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            k += 1
+        spans.append((match.start(), k))
+    runs, current = [], [spans[0]]
+    for span in spans[1:]:
+        if text[current[-1][1]:span[0]].strip():
+            runs.append(current)
+            current = [span]
+        else:
+            current.append(span)
+    runs.append(current)
+    out, position = [], 0
+    for run in runs:
+        out.append(text[position:run[0][0]])
+        out.append(text[run[0][0]:run[-1][1]] if len(run) == 1 else
+                   "\n      ".join(text[a:b] for a, b in reversed(run)))
+        position = run[-1][1]
+    return "".join(out) + text[position:]
+
+
+def mux_liberty(tmp_path, text=None):
+    path = tmp_path / "mux.lib"
+    path.write_text(MUX_LIBERTY.read_text() if text is None else text)
+    return blocksim.read_liberty(path)
+
+
+def mux_ring(liberty, select=0, verilog=MUX_RING):
+    design = blocksim.read_verilog(verilog, "ring_mux")
+    return blocksim.ring(design, liberty, blocksim.hold_levels(design, {"SEL": select}))
+
+
+def test_reversed_liberty_really_reverses():
+    text = timing_reversed(MUX_LIBERTY.read_text())
+    related = re.findall(r'related_pin : "(\w+)";', text)
+    assert related[:2] == ["A", "A"]
+    assert related[2:7] == ["S", "S", "S", "A1", "A0"]
+    assert text.count("timing ()") == MUX_LIBERTY.read_text().count("timing ()")
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_mux_arcs_are_chosen_by_related_pin_in_either_group_order(tmp_path, order):
+    text = MUX_LIBERTY.read_text()
+    liberty = mux_liberty(tmp_path, text if order == "as written" else timing_reversed(text))
+    rise = {related: liberty.arcs[("stscl_mux2", "Y", related)].tables["cell_rise"].values[0][0] / NS
+            for related in ("A0", "A1", "S")}
+    assert rise == pytest.approx({"A0": 60, "A1": 600, "S": 800})
+    assert liberty.arcs[("stscl_mux2", "Y", "S")].sense == "non_unate"
+    assert liberty.arcs[("stscl_mux2", "Y_N", "A0")].sense == "negative_unate"
+    assert {key[3]: arc.sense for key, arc in liberty.conditional.items() if key[1] == "Y"} == {
+        "!A0 & A1": "positive_unate", "A0 & !A1": "negative_unate"}
+
+    # u0 rises 40 and u1 falls 20 with a 200 ns input, then A0 to Y falls 30 with a 100 ns input; the second trip
+    # falls 20 through u0, rises 40 through u1 and 60 through the mux, 210 ns in all
+    links = mux_ring(liberty)
+    assert [(link.instance, link.related, link.pin) for link in links] == [
+        ("u0", "A", "Y"), ("u1", "A", "Y_N"), ("u2", "A0", "Y")]
+    assert links[2].inputs == ("n2", "n2_n") and links[2].outputs == ("Y", "Y_N")
+    assert links[2].held == (("S", "SEL", 0), ("S_N", "SEL_N", 1))
+    loads = {net: 1.5 * FF for link in links for net in link.outputs}
+    steps = blocksim.liberty_trips(links, liberty, loads)
+    assert [step.delay / NS for step in steps] == pytest.approx([40, 20, 30, 20, 40, 60])
+
+
+def test_select_held_high_takes_the_arc_from_a1(tmp_path):
+    links = mux_ring(mux_liberty(tmp_path), select=1)
+    assert links[2].related == "A1"
+    loads = {net: 1.5 * FF for link in links for net in link.outputs}
+    steps = blocksim.liberty_trips(links, mux_liberty(tmp_path), loads)
+    assert sum(step.delay for step in steps) == pytest.approx(1020 * NS)
+
+
+def without_group(text, pin, related):
+    """The Liberty without the timing group of the mux from related to pin that has no when."""
+    start = text.index(f"pin ({pin}) {{", text.index("cell (stscl_mux2)"))
+    at = text.index(f'related_pin : "{related}";', start)
+    begin = text.rindex("timing () {", 0, at)
+    end = text.index("\n      }\n", at) + len("\n      }\n")
+    assert "when" not in text[begin:end]
+    return text[:begin] + text[end:]
+
+
+@pytest.mark.parametrize("pin", ["Y", "Y_N"])
+def test_missing_mux_arc_fails(tmp_path, pin):
+    liberty = mux_liberty(tmp_path, without_group(MUX_LIBERTY.read_text(), pin, "A0"))
+    assert ("stscl_mux2", pin, "A0") not in liberty.arcs
+    with pytest.raises(BlockSimError, match=f"no arc of stscl_mux2 from A0 to {pin} without a when, which the ring "
+                                            "takes through u2"):
+        mux_ring(liberty)
+
+
+def test_arc_with_only_a_when_is_no_ring_arc(tmp_path):
+    text = MUX_LIBERTY.read_text().replace('related_pin : "A0";\n        timing_sense : positive_unate;',
+                                           'related_pin : "A0";\n        timing_sense : positive_unate;\n'
+                                           '        when : "!S";', 1)
+    liberty = mux_liberty(tmp_path, text)
+    assert ("stscl_mux2", "Y", "A0", "!S") in liberty.conditional
+    with pytest.raises(BlockSimError, match="no arc of stscl_mux2 from A0 to Y without a when"):
+        mux_ring(liberty)
+
+
+def test_missing_arc_of_the_unused_input_does_not_matter(tmp_path):
+    liberty = mux_liberty(tmp_path, without_group(MUX_LIBERTY.read_text(), "Y", "A1"))
+    assert mux_ring(liberty)[2].related == "A0"
+
+
+@pytest.mark.parametrize("edit, message", [
+    # a second A0 group without a when
+    (('        related_pin : "A1";\n        timing_sense : positive_unate;',
+      '        related_pin : "A0";\n        timing_sense : positive_unate;'), "two arcs from A0 to Y without a when"),
+    (('when : "A0 & !A1";', 'when : "!A0 & A1";'), "two arcs from S to Y when !A0 & A1"),
+    (("timing_sense : non_unate;", "timing_sense : binate;"), "timing sense binate"),
+    (('related_pin : "A1";', 'related_pin : "A2";'), "from A2, which is no pin of stscl_mux2"),
+    (('related_pin : "A1";', 'related_pin : "A0 A1";'), "from A0 A1, which is no pin of stscl_mux2"),
+    (('values ("60, 60", "60, 60")', 'values ("60, 6O", "60, 60")'), "not a number"),
+])
+def test_garbled_mux_liberty_fails(tmp_path, edit, message):
+    text = MUX_LIBERTY.read_text()
+    assert edit[0] in text
+    with pytest.raises(BlockSimError, match=message):
+        mux_liberty(tmp_path, text.replace(*edit, 1))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (('function : "(!S & A0) | (S & A1)";', 'function : "(!S & A0) | (S & A1";'), "unclosed parenthesis"),
+    (('function : "(!S & A0) | (S & A1)";', 'function : "(!S & A0) | (S & A2)";'), "names A2, which stscl_mux2"),
+    (('function : "(!S & A0) | (S & A1)";\n', ''), "gives stscl_mux2 Y no function"),
+    # the arcs say A0 inverts to Y, while the function says it does not
+    (('related_pin : "A0";\n        timing_sense : positive_unate;',
+      'related_pin : "A0";\n        timing_sense : negative_unate;'), "are both negative_unate"),
+])
+def test_mux_liberty_that_contradicts_itself_fails_in_the_ring(tmp_path, edit, message):
+    text = MUX_LIBERTY.read_text()
+    assert edit[0] in text
+    with pytest.raises(BlockSimError, match=message):
+        mux_ring(mux_liberty(tmp_path, text.replace(*edit, 1)))
+
+
+def test_arc_senses_against_the_function_fail_when_swapped(tmp_path):
+    text = MUX_LIBERTY.read_text()
+    y = text.index("pin (Y) {", text.index("cell (stscl_mux2)"))
+    y_n = text.index("pin (Y_N) {", y)
+    # A0 to Y negative and A0 to Y_N positive: opposite each other, so only the function finds them wrong
+    head, body, tail = text[:y], text[y:y_n], text[y_n:]
+    positive, negative = ('"A0";\n        timing_sense : positive_unate;',
+                          '"A0";\n        timing_sense : negative_unate;')
+    body, tail = body.replace(positive, negative), tail.replace(negative, positive, 1)
+    with pytest.raises(BlockSimError, match="from A0 to Y is negative_unate, but its function with u2's held pins "
+                                            "follows A0 positive"):
+        mux_ring(mux_liberty(tmp_path, head + body + tail))
+
+
+def test_unheld_select_fails(tmp_path):
+    design = blocksim.read_verilog(MUX_RING, "ring_mux")
+    with pytest.raises(BlockSimError, match="u2 S is on the block input SEL, which is not held"):
+        blocksim.ring(design, mux_liberty(tmp_path))
+
+
+@pytest.mark.parametrize("levels", [{"SEL": False, "SEL_N": False}, {"SEL": True, "SEL_N": True}])
+def test_select_pair_at_one_level_fails(tmp_path, levels):
+    design = blocksim.read_verilog(MUX_RING, "ring_mux")
+    with pytest.raises(BlockSimError, match="which is not held at"):
+        blocksim.ring(design, mux_liberty(tmp_path), levels)
+
+
+def test_unselected_input_on_another_pair_is_left_out(tmp_path):
+    # A1 on u0's outputs moves nothing with S held at 0, so u0 still drives one ring input
+    verilog = MUX_RING.replace(".A1(n2), .A1_N(n2_n)", ".A1(n1), .A1_N(n1_n)")
+    links = mux_ring(mux_liberty(tmp_path), verilog=verilog)
+    assert [(link.instance, link.related) for link in links] == [("u0", "A"), ("u1", "A"), ("u2", "A0")]
+
+
+def test_mux_with_every_input_free_is_no_stage(tmp_path):
+    verilog = MUX_RING.replace(".S(SEL), .S_N(SEL_N)", ".S(n1), .S_N(n1_n)")
+    design = blocksim.read_verilog(verilog, "ring_mux")
+    with pytest.raises(BlockSimError, match=r"u2 has 3 inputs that move its outputs with the held inputs fixed "
+                                            r"\(A0, A1, S\), not one"):
+        blocksim.ring(design, mux_liberty(tmp_path))
+
+
+def test_hold_levels_of_a_pair():
+    design = blocksim.read_verilog(MUX_RING, "ring_mux")
+    assert blocksim.hold_levels(design, {"SEL": False}) == {"SEL": False, "SEL_N": True}
+    assert blocksim.hold_levels(design, {"SEL_N": True}) == {"SEL_N": True, "SEL": False}
+    with pytest.raises(BlockSimError, match="no input port Y to hold"):
+        blocksim.hold_levels(design, {"Y": False})
+    with pytest.raises(BlockSimError, match="held twice"):
+        blocksim.hold_levels(design, {"SEL": False, "SEL_N": True})
+    assert blocksim.parse_hold("SEL=0") == ("SEL", False)
+    for text in ("SEL", "SEL=2", "SEL=low", "=0"):
+        with pytest.raises(BlockSimError, match="takes PORT=0 or PORT=1"):
+            blocksim.parse_hold(text)
+
+
+def test_deck_holds_the_select_pair_at_its_levels():
+    ports = ["IREF", "VREF", "SEL", "SEL_N", "IN", "Y", "Y_N", "VDD", "VSS"]
+    text = blocksim.deck(NOKIT, "block.spice", ports, ["IREF", "VREF", "SEL", "SEL_N", "IN"], "probe", ["v(y)"],
+                         ("y", "y_n"), 1e-8, 1e-5, {"SEL": False, "SEL_N": True})
+    lines = text.splitlines()
+    assert "vhold_sel sel 0 {vdd - vsw}" in lines
+    assert "vhold_sel_n sel_n 0 {vdd}" in lines
+    assert "vin_in in 0 0" in lines
+    assert not any(line.startswith(("vin_sel", "vin_iref", "vin_vref")) for line in lines)
+    with pytest.raises(BlockSimError, match="the held input IREF is no free port"):
+        blocksim.deck(NOKIT, "block.spice", ports, [], "probe", ["v(y)"], ("y", "y_n"), 1e-8, 1e-5, {"IREF": True})
+    with pytest.raises(BlockSimError, match="the held input CLK is no free port"):
+        blocksim.deck(NOKIT, "block.spice", ports, [], "probe", ["v(y)"], ("y", "y_n"), 1e-8, 1e-5, {"CLK": True})
+
+
+def test_report_names_the_held_select():
+    link = Link("u5", "stscl_mux2", "A0", "Y", "positive_unate", ("n5", "n5_n"), ("Y", "Y_N"),
+                (("S", "SEL", 0), ("S_N", "SEL_N", 1)))
+    links = [Link("u0", "stscl_buf", "A", "Y_N", "negative_unate", ("Y", "Y_N"), ("n5", "n5_n")), link]
+    steps = [blocksim.Step(one, edge, 1 * FF, 1 * NS, 1e-6, 1 * NS, True)
+             for edge, one in (("fall", links[0]), ("fall", link), ("rise", links[0]), ("rise", link))]
+    run = blocksim.Corners(NOKIT, steps)
+    run.oscillation = blocksim.Oscillation(4e-6, [4e-6] * 3, 0.29, [1e-6] * 4)
+    run.hand = blocksim.HandCheck(link, {"Y": (10 * FF, 6 * FF, 1 * FF), "Y_N": (8 * FF, 6 * FF, 2 * FF)},
+                                  5e-6, 5.2e-6)
+    by_hand = blocksim.WireCheck([("Y", {"Metal2": 10.0}, 2 * FF, 3 * FF)])
+    outcome = blocksim.Outcome("probe", [run], links, {"Y": 3 * FF, "Y_N": 3 * FF}, [("Y", "Y_N")], 4, 6.0, [],
+                               {}, {"nokit": "nokit.lib"}, by_hand)
+    part = blocksim.report_part(outcome)
+    assert ("The stage u5 (stscl_mux2) has inputs held by the testbench: S on SEL at VDD - VSW (logic 0), S_N on "
+            "SEL_N at VDD (logic 1). Its function then follows A0 alone") in part
+    assert "u5 A0 to Y" in part
+
+
+# Liberty functions
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("(!S & A0) | (S & A1)", {"S": False, "A0": True, "A1": False}, True),
+    ("(!S & A0) | (S & A1)", {"S": True, "A0": True, "A1": False}, False),
+    ("A B + C", {"A": True, "B": False, "C": False}, False),
+    ("A + B C", {"A": True, "B": False, "C": False}, True),
+    ("A' ^ B", {"A": True, "B": True}, True),
+    ("!A ^ B & C", {"A": False, "B": True, "C": False}, False),
+    ("A * (B + !C)", {"A": True, "B": False, "C": False}, True),
+    ("1 & A | 0", {"A": False}, False),
+])
+def test_functions_by_hand(text, values, expected):
+    assert blocksim.evaluate(blocksim.parse_function(text), values) is expected
+
+
+@pytest.mark.parametrize("text", ["(A & B", "A &", "A $ B", ")A", "", "A B)"])
+def test_garbled_function_fails(text):
+    with pytest.raises(BlockSimError, match="Liberty function"):
+        blocksim.parse_function(text)
+
+
+def test_senses_of_the_mux_function():
+    tree = blocksim.parse_function("(!S & A0) | (S & A1)")
+    assert blocksim.senses(tree, "A0", {"S": False}) == {"positive"}
+    assert blocksim.senses(tree, "A1", {"S": False}) == set()
+    assert blocksim.senses(tree, "S", {}) == {"positive", "negative"}
+    assert blocksim.senses(blocksim.parse_function("!((!S & A0) | (S & A1))"), "A1", {"S": True}) == {"negative"}
