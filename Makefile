@@ -60,8 +60,9 @@ build/reports/placement.md: $(BUDGET) $(SOURCES)
 	@mkdir -p build/reports
 	$(ISOTAIL) place spice/stscl_buf.spice $(BUDGET) --max-sites 400 --report $@
 
-# the OpenROAD block with every row cell, its GDS and its report, then its extraction simulated at both corners,
-# the kit's DRC with antennas on its GDS and its density on a framed copy, each in a folder of its own
+# the OpenROAD block with every row cell, its GDS and its report, then its extraction simulated at both corners
+# with the mux's select held at 0, the kit's DRC with antennas on its GDS and its density on a framed copy, each in a
+# folder of its own
 BLOCK := build/block/stscl_ring
 BLOCK_INPUTS := block/stscl_ring.v block/stscl_ring.tcl
 BLOCKSIM := build/blocksim/part.md
@@ -74,7 +75,7 @@ $(BLOCK).gds: $(CELLS:%=build/gds/%.gds) $(BLOCK_INPUTS) $(SOURCES)
 	    $(CELLS:%=--gds build/gds/%.gds) --report build/block/report.md
 
 $(BLOCKSIM): $(BLOCK).gds block/stscl_ring.toml $(EXTRACTED) lib/*.lib $(SOURCES)
-	$(PYTHON) -m isotail.blocksim $(CELLS:%=--cell %) $(CELLS:%=--lef build/lef/%.lef)
+	$(PYTHON) -m isotail.blocksim $(CELLS:%=--cell %) $(CELLS:%=--lef build/lef/%.lef) --hold SEL=0
 
 $(BLOCK_DRC)/rules.md: $(BLOCK).gds isotail/blockdrc.py
 	$(PYTHON) -m isotail.blockdrc rules --gds $< --top stscl_ring --out $(BLOCK_DRC)/rules --part $@

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -97,3 +98,20 @@ def test_missing_output_file_fails(tmp_path):
 def test_wire_length_by_layer():
     text = (CASES / "block_wires.def").read_text()
     assert block.wire_lengths(text, "VBN") == pytest.approx({"Metal2": 1.3, "Metal3": 0.5})
+
+
+def test_block_ring_passes_the_mux_from_a0_with_its_select_held():
+    from isotail import blocksim
+
+    design = blocksim.read_verilog((ROOT / "block" / "stscl_ring.v").read_text(), "stscl_ring")
+    liberty = blocksim.read_liberty(CASES / "blocksim_mux2.lib")
+    levels = blocksim.hold_levels(design, {"SEL": False})
+    links = blocksim.ring(design, liberty, levels)
+    assert [(link.instance, link.master, link.related, link.pin) for link in links] == [
+        ("u0", "stscl_buf", "A", "Y"), ("u1", "stscl_buf", "A", "Y"), ("u2", "stscl_buf", "A", "Y"),
+        ("u3", "stscl_buf", "A", "Y"), ("u4", "stscl_buf", "A", "Y_N"), ("u5", "stscl_mux2", "A0", "Y")]
+    assert links[5].held == (("S", "SEL", 0), ("S_N", "SEL_N", 1))
+    # A1 shares the pair of A0, so the ring runs with the select held either way
+    assert blocksim.ring(design, liberty, blocksim.hold_levels(design, {"SEL": True}))[5].related == "A1"
+    # the block simulation holds the select at 0
+    assert re.search(r"-m isotail\.blocksim .*--hold SEL=0", (ROOT / "Makefile").read_text())
