@@ -5,10 +5,10 @@ PYTHON := $(VENV)/bin/python
 ISOTAIL := $(VENV)/bin/isotail
 STAGE := python3 .ci/stage.py
 CELLS := stscl_buf stscl_mux2 stscl_rbias
-LOGIC := stscl_buf
-# transient runs of isotail char per cell and corner: two probes, two capacitance edges, 5 by 5 by 2 table points
-# and eight runs that search the maximum rate
-CHAR_RUNS := 62
+LOGIC := stscl_buf stscl_mux2
+# transient runs of isotail char at both corners: for every input pair two probes and two capacitance edges, 5 by 5
+# by 2 table points for every side state that the pair switches an output in, and eight runs of the rate search
+CHAR_RUNS = $$($(PYTHON) -c 'import sys; from isotail.char.cell import planned_runs; print(2 * sum(planned_runs(c) for c in sys.argv[1:]))' $(LOGIC))
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
@@ -58,7 +58,7 @@ unit:
 # placement of the flip-flop netlists, which are not cells yet, against the area goal
 build/reports/placement.md: $(BUDGET) $(SOURCES)
 	@mkdir -p build/reports
-	$(ISOTAIL) place spice/stscl_buf.spice $(BUDGET) --max-sites 400 --report $@
+	$(ISOTAIL) place spice/stscl_buf.spice spice/stscl_mux2.spice $(BUDGET) --max-sites 400 --report $@
 
 # the OpenROAD block with every row cell, its GDS and its report, then its extraction simulated at both corners,
 # the kit's DRC with antennas on its GDS and its density on a framed copy, each in a folder of its own
@@ -105,8 +105,8 @@ test:
 	    build/char build/lib build/verilog
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	$(STAGE) extract "$(words $(CELLS)) cells" $(MAKE) --no-print-directory extracted
-	$(STAGE) char "$$(( $(words $(LOGIC)) * 2 * $(CHAR_RUNS) )) transient runs" $(MAKE) --no-print-directory char
-	$(STAGE) place "$$(( $(words $(BUDGET)) + 1 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
+	$(STAGE) char "$(CHAR_RUNS) transient runs" $(MAKE) --no-print-directory char
+	$(STAGE) place "$$(( $(words $(BUDGET)) + 2 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
 	$(STAGE) block "$$(grep -cE '^  (stscl_|sg13g2_)' block/stscl_ring.v) instances" $(MAKE) --no-print-directory block
 	$(STAGE) loop "2 loops" $(MAKE) --no-print-directory rbias-loop
 	$(MAKE) --no-print-directory rules
@@ -124,6 +124,13 @@ views: cells
 clean:
 	rm -rf build
 
-# remake one cell in a copy of the project where a fault is planted; the module path keeps the copy's own code
+# remake one cell in a copy of the project where a fault is planted; the module path keeps the copy's own code.
+# A fault in a cell source changes the schematic too, which the copy takes as its committed one.
 fault-%:
 	$(PYTHON) -m isotail.cli synth cells/$*.py --out build/
+	cp build/spice/$*.spice spice/
+
+# the same, then the cell's extraction with its wells, which the simulating checks read
+fault-extracted-%: fault-%
+	signoff extract signoff/isotail.toml $* -D extracted=
+	$(PYTHON) -m isotail.wellcap $*

@@ -462,14 +462,20 @@ def metal2_zones(ctx: Context):
     return zones
 
 
-def keepouts(ctx: Context) -> list:
-    """Pin Metal1 stays between the strips: under each NMOS strip it would sit below a VBN bar."""
+def keepouts(ctx: Context, outputs_free: bool = False) -> list:
+    """Pin Metal1 stays between the strips: under each NMOS strip it would sit below a VBN bar. With outputs_free,
+    the outputs (the loads' drains) may pass there."""
     frame, width = ctx.frame, ctx.drawing.width
+    kept = tuple(p for p in ctx.stick.pins if not (outputs_free and p in outputs_of(ctx.stick)))
     zones = []
     for row in (0, 1):
         a, b = frame.row_y(row, 0), frame.row_y(row, frame.strip_bottom)
-        zones.append(("Metal1", routing.Rect("Metal1", 0, min(a, b), width, max(a, b)), ctx.stick.pins))
+        zones.append(("Metal1", routing.Rect("Metal1", 0, min(a, b), width, max(a, b)), kept))
     return zones
+
+
+def outputs_of(stick: Stick) -> set:
+    return {i.drain for i in stick.islands if i.kind == "load"} & set(stick.pins)
 
 
 def connections(ctx: Context) -> list:
@@ -542,6 +548,24 @@ def mirror_name(image) -> str:
 
 
 def route_cell(ctx: Context):
+    """Route with every pin kept off the strips' outer sides, and where that fails, with the outputs let through.
+    Two pairs with opposite outputs outside (a multiplexer's data pairs) box each output's inner drain in with
+    the other output's outer drains, and the inner drain can then leave only past the strip's outer side."""
+    try:
+        return route_jobs(ctx, keepouts(ctx))
+    except DrawError as error:
+        if not outputs_of(ctx.stick):
+            raise
+        first = error
+    try:
+        router = route_jobs(ctx, keepouts(ctx, outputs_free=True))
+    except DrawError as error:
+        raise DrawError(f"{first}; with the outputs let past the strips: {error}") from None
+    ctx.drawing.report["outputs_past_strips"] = "yes: " + str(first)
+    return router
+
+
+def route_jobs(ctx: Context, zones: list):
     """Route every job; a job that fails moves to the front and all are routed again, a bounded number of times.
     A net whose complement's terminals are its mirror image is followed at once by that image of its route."""
     d = ctx.drawing
@@ -556,8 +580,7 @@ def route_cell(ctx: Context):
     order = near + signals + far
     last = None
     for attempt in range(ROUTE_ATTEMPTS):
-        router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx),
-                                keepouts(ctx))
+        router = routing.Router(d.rules, d.width, columns, levels, d.boxes, d.gate_zones, metal2_zones(ctx), zones)
         failed = None
         mirrored, done = {}, set()
         for index, (net, terminals) in enumerate(order):

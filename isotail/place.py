@@ -88,6 +88,7 @@ class _Model:
 
         self._units()
         self._islands()
+        self._mirrored_pairs()
 
     def group(self, name: str, detail: str):
         literal = self.model.NewBoolVar(name)
@@ -188,6 +189,17 @@ class _Model:
             for a, b in zip(self.variant[first], self.variant[second]):
                 m.Add(a == b).OnlyEnforceIf(mirror)
 
+    def _mirrored_pairs(self):
+        """Two pairs whose drains are both on one complementary output pair each put the other output outside,
+        so that the output and its complement each have one outer and one inner drain."""
+        m = self.model
+        for output, (a, b) in mirrored_pairs(self.stick):
+            mirror = self.group(f"crossed pairs {a.name}/{b.name}",
+                                f"the two pairs on {output} and {output}_N with opposite outputs outside")
+            for i, variant in enumerate(a.variants):
+                j = next(k for k, other in enumerate(b.variants) if (other.left == output) != (variant.left == output))
+                m.Add(self.variant[a.name][i] == self.variant[b.name][j]).OnlyEnforceIf(mirror)
+
     def net_items(self) -> dict:
         """The units and islands of each routed net, in stick order."""
         nets = {}
@@ -248,6 +260,23 @@ class _Model:
             for c, terms in covers.items():
                 m.Add(sum(terms) <= total)
         return density
+
+
+def mirrored_pairs(stick: Stick) -> list:
+    """(output, (pair, pair)) for every two differential pairs whose drains are the same output and its
+    complement, taken two by two in name order."""
+    by_drains = {}
+    for unit in stick.units:
+        if not unit.pair:
+            continue
+        drains = sorted({unit.variants[0].left, unit.variants[1].left})
+        if len(drains) == 2 and drains[1] == drains[0] + "_N":
+            by_drains.setdefault(drains[0], []).append(unit)
+    found = []
+    for output, units in sorted(by_drains.items()):
+        for k in range(0, len(units) - 1, 2):
+            found.append((output, (units[k], units[k + 1])))
+    return found
 
 
 def _solver(limit: float) -> cp_model.CpSolver:

@@ -130,8 +130,8 @@ def test_delay_at_fanout_one_against_the_load_time_constant():
     # a rising output charges through its load like an RC, a falling one is pulled by the steered tail current
     rise_estimate = math.log(2) * rl * cl
     fall_estimate = 0.5 * rl * cl
-    rise = data["tables"]["Y rise delay"][0][0]
-    fall = data["tables"]["Y fall delay"][0][0]
+    rise = data["tables"]["Y rise delay A_0"][0][0]
+    fall = data["tables"]["Y fall delay A_0"][0][0]
     assert 0.8 < rise / rise_estimate < 1.5, (rise, rise_estimate)
     assert 0.8 < fall / fall_estimate < 1.5, (fall, fall_estimate)
     assert rise > fall
@@ -212,17 +212,61 @@ def test_committed_liberty_has_the_buffer_and_its_bias_pins():
 
 
 def test_transient_runs_are_counted_apart_from_the_others():
-    runs = {"probe": 2, "capacitance_A": 2, "leakage": 1, "bias": 3, "arcs_A": 50, "gain": 1, "maximum rate": 8}
+    runs = {"probe": 2, "capacitance_A": 2, "leakage": 1, "bias": 3, "arcs_A_0": 50, "gain": 1, "maximum rate": 8}
     assert liberty.transient_runs(runs) == 62
 
 
 def test_unknown_run_group_is_refused():
     with pytest.raises(liberty.LibertyError, match="neither"):
-        liberty.transient_runs({"arcs_A": 50, "noise": 4})
+        liberty.transient_runs({"arcs_A_0": 50, "noise": 4})
 
 
-def test_characterised_buffer_made_its_counted_runs():
+@pytest.mark.parametrize("cell", ["stscl_buf", "stscl_mux2"])
+def test_characterised_cells_made_their_counted_runs(cell):
+    from isotail.char.cell import planned_runs
+
     for corner in ("typ", "slow"):
-        runs = json.loads((ROOT / "build" / "char" / "stscl_buf" / f"{corner}.json").read_text())["runs"]
-        # two probes, two capacitance edges, 5 by 5 by 2 table points, eight rate runs (the Makefile's CHAR_RUNS)
-        assert liberty.transient_runs(runs) == 62
+        runs = json.loads((ROOT / "build" / "char" / cell / f"{corner}.json").read_text())["runs"]
+        assert liberty.transient_runs(runs) == planned_runs(cell)
+
+
+def test_planned_runs_by_hand():
+    from isotail.char.cell import planned_runs
+
+    # two probes and two capacitance edges a pair, 5 by 5 by 2 points a sweep, eight rate runs
+    assert planned_runs("stscl_buf") == 4 + 50 + 8
+    # three pairs, each swept in two side states
+    assert planned_runs("stscl_mux2") == 12 + 6 * 50 + 8
+
+
+# the kit's cells that the datasheet compares with
+
+def test_kit_figures_of_the_mux_at_both_corners_are_those_of_the_kit_liberty():
+    corners = sim.corners()
+    assert liberty.kit_figures(liberty.kit_library(corners["typ"]), "sg13g2_mux2_1") == \
+        pytest.approx((18.144, 246.339e-12), abs=0)
+    area, leakage = liberty.kit_figures(liberty.kit_library(corners["slow"]), "sg13g2_mux2_1")
+    assert area == 18.144 and leakage == pytest.approx(1057e-12, rel=1e-3, abs=0)
+
+
+def test_kit_figures_take_the_named_cell_not_its_neighbour():
+    path = CASES / "kit_cells.lib"
+    assert liberty.kit_figures(path, "nokit_mux2_1") == pytest.approx((18.144, 246e-12), abs=0)
+    assert liberty.kit_figures(path, "nokit_mux2_2") == pytest.approx((19.958, 0.3e-9), abs=0)
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("kit_cells.lib", "nokit_xor2_1", "has no cell"),
+    ("kit_cells_no_unit.lib", "nokit_mux2_1", "no leakage power unit"),
+    ("kit_cells_no_leakage.lib", "nokit_mux2_1", "no cell_leakage_power"),
+    ("kit_cells_absent.lib", "nokit_mux2_1", "no kit Liberty"),
+])
+def test_kit_figures_from_a_missing_or_garbled_liberty_fail(case, cell, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.kit_figures(CASES / case, cell)
+
+
+def test_a_library_name_without_a_kit_corner_fails():
+    corner = sim.Corner("typ", "tt", 1.2, 25, {}, "lib/isotail_stscl_nokit.lib")
+    with pytest.raises(liberty.LibertyError, match="names no kit corner"):
+        liberty.kit_library(corner)

@@ -270,3 +270,35 @@ def test_window_keeps_v1b_from_the_cells_own_cuts(offset, has_window):
     x, y = 4000, 1800
     d.add("Via1", x + offset - 95, y - 95, x + offset + 95, y + 95)
     assert (not drawing.pin_window(d, "A").is_empty()) is has_window
+
+
+def test_lef_writes_a_ring_of_metal_without_covering_its_hole():
+    import klayout.db as db
+
+    from isotail.views.lef import shapes
+
+    ring = db.Region(db.Box(0, 0, 1000, 1000)) - db.Region(db.Box(300, 300, 700, 700))
+    lines = shapes(ring, "")
+    written = db.Region()
+    for line in lines:
+        fields = line.replace(";", "").split()
+        values = [round(float(v) * 1000) for v in fields[1:]]
+        if fields[0] == "RECT":
+            written.insert(db.Box(*values))
+        else:
+            written.insert(db.Polygon([db.Point(values[i], values[i + 1]) for i in range(0, len(values), 2)]))
+    assert (written ^ ring).is_empty()
+
+
+def test_mux_outputs_pass_the_strips_only_after_the_kept_route_fails():
+    from isotail import place as placer
+
+    stick, pitch, frame, placement = plan("stick_mux2", netlist_of(ROOT / "tests" / "cases" / "stick_mux2.spice"))
+    wider = placer.place(stick, pitch, frame, min_sites=placement.sites + 1)
+    d = drawing.draw(stick, wider, RULES, TEMPLATE, frame, pitch)
+    assert d.report["outputs_past_strips"].startswith("yes: routing failed")
+    for net in stick.pins:
+        assert not drawing.pin_window(d, net).is_empty(), net
+    assert drawing.outputs_of(stick) == {"Y", "Y_N"}
+    # the buffer routes with every pin kept off the strips' outer sides
+    assert "outputs_past_strips" not in buffer()[4].report

@@ -134,3 +134,36 @@ def test_garbled_netlist_fails():
 def test_density_counts_overlapping_spans():
     stick, _, _, placement = placed(chain(), "place_chain")
     assert placer.density_of(stick, placement) == placement.report["tracks"]
+
+
+# the multiplexer's data pairs
+
+def mux():
+    return plan("stick_mux2", netlist_of(CASES / "stick_mux2.spice"))
+
+
+def outer_net(stick, placement, name):
+    unit = stick.unit(name)
+    return unit.variants[placement.units[name].variant].left
+
+
+def test_mux_data_pairs_put_opposite_outputs_outside():
+    stick, _, _, placement = mux()
+    assert [(output, a.name, b.name) for output, (a, b) in placer.mirrored_pairs(stick)] == [
+        ("Y", "MA0/MA0N", "MA1/MA1N")]
+    outside = {outer_net(stick, placement, name) for name in ("MA0/MA0N", "MA1/MA1N")}
+    assert outside == {"Y", "Y_N"}
+
+
+def test_a_floor_on_the_width_places_wider():
+    stick, pitch, frame, placement = mux()
+    wider = placer.place(stick, pitch, frame, min_sites=placement.sites + 1)
+    assert wider.sites == placement.sites + 1 and wider.report["width_status"] == "proven"
+    outside = {outer_net(stick, wider, name) for name in ("MA0/MA0N", "MA1/MA1N")}
+    assert outside == {"Y", "Y_N"}
+
+
+def test_a_floor_past_the_site_limit_is_named():
+    stick, pitch, frame, placement = mux()
+    with pytest.raises(placer.PlaceError, match="site limit"):
+        placer.place(stick, pitch, frame, max_sites=placement.sites + 1, min_sites=placement.sites + 2)

@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -8,6 +9,7 @@ from isotail.stick import StickError
 
 RULES = load_rules()
 TEMPLATE = load_template()
+CASES = Path(__file__).parent / "cases"
 PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS")
 
 
@@ -92,3 +94,54 @@ def test_reach_of_a_minimum_and_a_long_gate():
     assert pitch.reach(1000, neck=True) == 3
     assert pitch.break_gap("thin", "thin") == 2
     assert pitch.break_gap("thin", "thick") == 4
+
+
+# stacked pairs
+
+def stick_of(case):
+    from isotail import synth
+
+    path = CASES / case
+    return synth.build_stick(path.stem, synth.netlist_of(path), RULES, TEMPLATE)
+
+
+def test_mux_select_pair_feeds_a_data_pair_from_each_drain():
+    stick = stick_of("stick_mux2.spice")
+    pairs = {u.name: u for u in stick.units if u.pair}
+    assert sorted(pairs) == ["MA0/MA0N", "MA1/MA1N", "MS/MSN"]
+    select = pairs["MS/MSN"]
+    # ABBA around the tail node, outer drains on the net of the outer device
+    sources = {t.net for t in select.variants[0].terminals if t.kind == "diffusion" and t.offset in (2, 6)}
+    assert sources == {"T"}
+    assert {select.variants[0].left, select.variants[1].left} == {"T0", "T1"}
+    for name, source in (("MA0/MA0N", "T0"), ("MA1/MA1N", "T1")):
+        inner = [t.net for t in pairs[name].variants[0].terminals if t.kind == "diffusion"]
+        assert inner[1] == inner[3] == source
+        assert {inner[0], inner[2]} == {"Y", "Y_N"}
+    assert stick.partners == (("MLP", "MLN"),)
+
+
+def test_three_levels_of_stacked_pairs_each_on_the_drain_below():
+    stick = stick_of("stick_and3.spice")
+    pairs = {u.name: u for u in stick.units if u.pair}
+    assert sorted(pairs) == ["MA/MAN", "MB/MBN", "MC/MCN"]
+    source = {name: unit.variants[0].terminals[2].net for name, unit in pairs.items()}
+    assert source == {"MA/MAN": "N1", "MB/MBN": "N2", "MC/MCN": "T"}
+    drains = {name: {unit.variants[0].left, unit.variants[1].left} for name, unit in pairs.items()}
+    assert drains == {"MA/MAN": {"Y", "Y_N"}, "MB/MBN": {"N1", "Y_N"}, "MC/MCN": {"N2", "Y_N"}}
+
+
+def test_the_mux_places_at_the_width_of_the_buffer():
+    from isotail import synth
+
+    path = CASES / "stick_mux2.spice"
+    _, _, _, placement = synth.plan(path.stem, synth.netlist_of(path), rules=RULES, template=TEMPLATE)
+    assert placement.report["width_status"] == "proven"
+    assert placement.report["width_sites"] == 15
+
+
+def test_a_stacked_pair_of_one_finger_is_refused_by_name():
+    from isotail.synth import SynthError
+
+    with pytest.raises(SynthError, match=r"pair MS/MSN cannot be drawn in ABBA order: MS has ng=1"):
+        stick_of("stick_mux2_select_one_finger.spice")

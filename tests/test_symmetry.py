@@ -104,9 +104,43 @@ def test_limits_from_a_missing_or_garbled_configuration_fail(case, message):
         symmetry.limits(CASES / case)
 
 
+def sweep_tables(sweep, y_rise, yn_rise, y_fall, yn_fall):
+    """Delay, transition and energy tables of one characterised sweep, as isotail char keeps them."""
+    tables = {}
+    for name, value in delays(y_rise, yn_rise, y_fall, yn_fall).items():
+        output, edge, _ = name.split()
+        tables[f"{output} {edge} delay {sweep}"] = value
+        tables[f"{output} {edge} transition {sweep}"] = grid(1e-6)
+        tables[f"{output} {edge} energy {sweep}"] = grid(1e-15)
+    return tables
+
+
 def test_a_whole_result_gives_inputs_then_outputs():
-    result = {"capacitance": {"A": 2.4e-15, "A_N": 2.0e-15, "VBN": 4e-15, "VBP": 6e-15},
-              "tables": delays(2.0e-6, 2.06e-6, 1.5e-6, 1.5e-6)}
+    result = {"cell": "stscl_buf", "capacitance": {"A": 2.4e-15, "A_N": 2.0e-15, "VBN": 4e-15, "VBP": 6e-15},
+              "tables": sweep_tables("A_0", 2.0e-6, 2.06e-6, 1.5e-6, 1.5e-6)}
     found = symmetry.of_result(result, 2, CASES / "symmetry_config.toml")
     assert [(m.pair, m.edge, m.met) for m in found] == [(("A", "A_N"), "", False), (("Y", "Y_N"), "rise", True)]
     assert found[0].pct == pytest.approx(20.0) and found[1].pct == pytest.approx(3.0)
+
+
+def test_a_mux_result_gives_each_related_pin_at_its_slowest_side_state():
+    capacitance = {pin: 2e-15 for pin in ("A0", "A0_N", "A1", "A1_N", "S", "S_N")}
+    tables = {}
+    # A0 swept with S low and A1 low (A0_0) or high (A0_1); the second is slower and more unequal on Y_N rise
+    tables |= sweep_tables("A0_0", 2.0e-6, 2.0e-6, 1.5e-6, 1.5e-6)
+    tables |= sweep_tables("A0_1", 2.1e-6, 2.31e-6, 1.5e-6, 1.5e-6)
+    tables |= sweep_tables("A1_0", 2.0e-6, 2.0e-6, 1.5e-6, 1.5e-6)
+    tables |= sweep_tables("A1_1", 2.0e-6, 2.0e-6, 1.5e-6, 1.5e-6)
+    tables |= sweep_tables("S_0", 2.0e-6, 2.0e-6, 1.5e-6, 1.5e-6)
+    tables |= sweep_tables("S_1", 2.0e-6, 2.0e-6, 1.5e-6, 1.62e-6)
+    result = {"cell": "stscl_mux2", "capacitance": capacitance, "tables": tables}
+    found = symmetry.of_result(result, 2, CASES / "symmetry_config.toml")
+    outputs = [(m.arc, m.edge, round(m.pct, 3)) for m in found if m.edge]
+    assert outputs == [("A0", "rise", 10.0), ("A1", "rise", 0.0), ("S when !A0 & A1", "rise", 0.0),
+                       ("S when A0 & !A1", "fall", 8.0)]
+
+
+def test_a_result_of_a_cell_with_no_function_fails():
+    result = {"cell": "nokit_cell", "capacitance": {"A": 2e-15, "A_N": 2e-15}, "tables": {}}
+    with pytest.raises(SymmetryError, match="no logic function"):
+        symmetry.of_result(result, 2, CASES / "symmetry_config.toml")

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from ..rules import ROOT
-from . import measure, sim
+from . import arcs, measure, sim
 
 # Liberty thresholds, in % of each pin's own window
 SLEW_LOW, SLEW_HIGH, DELAY_AT = 20.0, 80.0, 50.0
@@ -32,7 +32,10 @@ WORKERS = 2
 
 FUNCTIONS = {
     "stscl_buf": {"Y": "A", "Y_N": "!A"},
+    "stscl_mux2": {"Y": "(!S & A0) | (S & A1)", "Y_N": "!((!S & A0) | (S & A1))"},
 }
+TABLE_RUNS = 2 * len(SLEW_FACTORS) * len(LOAD_FACTORS)
+RATE_RUNS = 8  # the two ends and six halvings of the period
 
 
 class CharError(RuntimeError):
@@ -43,12 +46,23 @@ class CharError(RuntimeError):
 class Pins:
     ports: list
     pairs: list  # (true, complement)
-    outputs: dict  # output -> (true input, positive)
+    outputs: dict  # output -> function of the true inputs
     bias: list
+    sweeps: list = field(default_factory=list)
 
     @property
     def inputs(self) -> list:
         return [pin for pair in self.pairs for pin in pair]
+
+    @property
+    def true_inputs(self) -> list:
+        return [pair[0] for pair in self.pairs]
+
+    def pair(self, pin: str) -> tuple:
+        return next(p for p in self.pairs if p[0] == pin)
+
+    def first(self, pin: str) -> arcs.Sweep:
+        return next(s for s in self.sweeps if s.pin == pin)
 
 
 @dataclass
@@ -80,16 +94,28 @@ def pins_of(cell: str) -> Pins:
     ports = ports_of(cell)
     if cell not in FUNCTIONS:
         raise CharError(f"no logic function is given for {cell}")
-    outputs = {}
-    for output, function in FUNCTIONS[cell].items():
-        positive = not function.startswith("!")
-        outputs[output] = (function.lstrip("!"), positive)
+    outputs = dict(FUNCTIONS[cell])
+    missing = [o for o in outputs if o not in ports]
+    if missing:
+        raise CharError(f"{cell} has no output port {missing[0]}")
     pairs = []
     for port in ports:
         if port + "_N" in ports and port not in outputs and port not in ("VBN", "VBP"):
             pairs.append((port, port + "_N"))
     bias = [p for p in ports if p in ("VBN", "VBP")]
-    return Pins(ports, pairs, outputs, bias)
+    pins = Pins(ports, pairs, outputs, bias)
+    try:
+        pins.sweeps = arcs.sweeps(pins.true_inputs, outputs)
+    except arcs.ArcError as error:
+        raise CharError(f"{cell}: {error}") from None
+    return pins
+
+
+def planned_runs(cell: str) -> int:
+    """The transient runs that isotail char makes for a cell at one corner: a probe edge each way, and a
+    capacitance edge each way, for every input pair, the table of every sweep and the rate search."""
+    pins = pins_of(cell)
+    return 4 * len(pins.pairs) + TABLE_RUNS * len(pins.sweeps) + RATE_RUNS
 
 
 def level(expression: str, corner: sim.Corner) -> float:
@@ -188,29 +214,33 @@ class Characteriser:
     def session(self, title):
         return Session(self.cell, self.pins, self.corner, self.levels, self.fixture, title)
 
-    def drive(self, pair, rising: bool, slew: float, start: float) -> dict:
-        true, complement = pair
+    def drive(self, sweep: arcs.Sweep, rising: bool, slew: float, start: float) -> dict:
+        """The swept pair's edge, and every other pair held at its side state."""
+        true, complement = self.pins.pair(sweep.pin)
         low, high = self.levels[true]
         points = {true: edge(low, high, rising, slew, start)}
         low, high = self.levels[complement]
         points[complement] = edge(low, high, not rising, slew, start)
+        for pin, on in sweep.side:
+            for name, value in zip(self.pins.pair(pin), (on, not on)):
+                low, high = self.levels[name]
+                points[name] = [(0.0, high if value else low), (1000.0, high if value else low)]
         return points
 
-    def measure(self, wave: dict, pair, rising: bool, slew: float, start: float) -> dict:
-        """Delay and transition of every output for one edge of a pair. Outputs are measured between the levels
-        they settle at before and after the edge, the references that sign-off's check takes too."""
+    def measure(self, wave: dict, sweep: arcs.Sweep, rising: bool, slew: float, start: float) -> dict:
+        """Delay and transition of every output that follows one edge of a sweep. Outputs are measured between
+        the levels they settle at before and after the edge, the references that sign-off's check takes too."""
         ramp = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
         input_mid = start + ramp * DELAY_AT / 100
         found = {}
-        for output, (source, positive) in self.pins.outputs.items():
-            if source != pair[0]:
-                continue
+        for output, positive in sweep.senses:
             low, high = self.levels[output]
             out_rising = rising == positive
             values = wave[f"v({output.lower()})"]
             before, after = values[0], values[-1]
             if (before < (low + high) / 2) != out_rising or (after > (low + high) / 2) != out_rising:
-                raise CharError(f"{self.cell} {output} does not move between the levels its function gives")
+                raise CharError(f"{self.cell} {output} does not move between the levels its function gives "
+                                f"in sweep {sweep.name} ({sweep.when or 'no side state'})")
             settled_low, settled_high = (before, after) if out_rising else (after, before)
             mid = settled_low + (settled_high - settled_low) * DELAY_AT / 100
             t = measure.crossing(wave["time"], values, mid, out_rising, start)
@@ -220,22 +250,30 @@ class Characteriser:
         return found
 
     def probe(self) -> dict:
+        """One edge each way of every pair in its first side state, at the probe slew and load."""
         session = self.session("probe")
-        pair = self.pins.pairs[0]
-        for rising in (True, False):
-            session.transient(self.drive(pair, rising, PROBE_SLEW, LEAD), PROBE_LOAD, PROBE_STOP)
+        keys = []
+        for pin in self.pins.true_inputs:
+            for rising in (True, False):
+                session.transient(self.drive(self.pins.first(pin), rising, PROBE_SLEW, LEAD), PROBE_LOAD,
+                                  PROBE_STOP)
+                keys.append((pin, rising))
         waves = session.run(self.folder / "probe")
         found = {}
-        for wave, rising in zip(waves, (True, False)):
-            found.update(self.measure(wave, pair, rising, PROBE_SLEW, LEAD))
+        for wave, (pin, rising) in zip(waves, keys):
+            for (output, out_edge), value in self.measure(wave, self.pins.first(pin), rising, PROBE_SLEW,
+                                                          LEAD).items():
+                found[(pin, output, out_edge)] = value
         self.result.runs["probe"] = len(waves)
         return found
 
-    def capacitance(self, pair, load: float, slew: float, stop: float) -> dict:
-        """Charge over swing of each input of a pair over a rising and a falling edge."""
+    def capacitance(self, sweep: arcs.Sweep, load: float, slew: float, stop: float) -> dict:
+        """Charge over swing of each input of a pair over a rising and a falling edge, in the side state where
+        the pair steers the outputs."""
+        pair = self.pins.pair(sweep.pin)
         session = self.session("capacitance")
         for rising in (True, False):
-            session.transient(self.drive(pair, rising, slew, LEAD), load, stop)
+            session.transient(self.drive(sweep, rising, slew, LEAD), load, stop)
         waves = session.run(self.folder / f"capacitance_{pair[0]}")
         found = {}
         for pin in pair:
@@ -245,26 +283,27 @@ class Characteriser:
         self.result.runs[f"capacitance_{pair[0]}"] = len(waves)
         return found
 
-    def tables(self, pair, slews, loads, stop_of) -> dict:
-        session = self.session(f"arcs of {pair[0]}")
+    def tables(self, sweep: arcs.Sweep, slews, loads, stop_of) -> dict:
+        session = self.session(f"arcs of {sweep.pin} at {sweep.when or 'no side state'}")
         keys = []
         for rising in (True, False):
             for i, slew in enumerate(slews):
                 ramp = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
                 start = LEAD + ramp / 2
                 for j, load in enumerate(loads):
-                    session.transient(self.drive(pair, rising, slew, start), load, stop_of(start + ramp, load))
+                    session.transient(self.drive(sweep, rising, slew, start), load, stop_of(start + ramp, load))
                     keys.append((rising, i, j, slew, start))
-        waves = session.run(self.folder / f"arcs_{pair[0]}")
-        self.result.runs[f"arcs_{pair[0]}"] = len(waves)
+        waves = session.run(self.folder / f"arcs_{sweep.name}")
+        self.result.runs[f"arcs_{sweep.name}"] = len(waves)
         tables = {}
         for (rising, i, j, slew, start), wave in zip(keys, waves):
             # energy drawn from the cell's supply over the whole run, with how long the run lasted
             supply = self.corner.vdd * -measure.charge(wave["time"], wave["i(vvdd)"], 0.0, wave["time"][-1])
-            for (output, out_edge), (delay, slope) in self.measure(wave, pair, rising, slew, start).items():
+            for (output, out_edge), (delay, slope) in self.measure(wave, sweep, rising, slew, start).items():
                 for kind, value in (("delay", delay), ("transition", slope),
                                     ("supply", (supply, wave["time"][-1], loads[j]))):
-                    grid = tables.setdefault((output, out_edge, kind), [[None] * len(loads) for _ in slews])
+                    grid = tables.setdefault(arcs.key(output, out_edge, kind, sweep.name),
+                                             [[None] * len(loads) for _ in slews])
                     grid[i][j] = value
         return tables
 
@@ -273,7 +312,8 @@ class Characteriser:
         less leakage over its length and the load's C VDD^2 where an output rises. Every output that switches
         in the edge carries the edge's whole energy, as sign-off counts it for each output pin."""
         found = {}
-        for (output, edge, kind), grid in tables.items():
+        for name, grid in tables.items():
+            output, edge, kind, sweep = name.split()
             if kind != "supply":
                 continue
             energy = []
@@ -283,7 +323,7 @@ class Characteriser:
                     total = supply - leakage * length - load * self.corner.vdd ** 2
                     values.append(total)
                 energy.append(values)
-            found[(output, edge, "energy")] = energy
+            found[arcs.key(output, edge, "energy", sweep)] = energy
         return found
 
     def leakage(self) -> dict:
@@ -356,9 +396,10 @@ class Characteriser:
 
     def gain(self) -> float:
         """Differential gain at the switching point: slope of the output pair against the input pair, from a DC
-        sweep of the first pair about its middle, every other pair held low."""
+        sweep of the first pair about its middle, every other pair held at its first side state."""
         true, complement = self.pins.pairs[0]
-        output = next(o for o, (source, _) in self.pins.outputs.items() if source == true)
+        sweep = self.pins.first(true)
+        output = sweep.senses[0][0]
         partner = output[:-2] if output.endswith("_N") else output + "_N"
         if partner not in self.pins.outputs:
             raise CharError(f"{self.cell} {output} has no complement output to take a differential gain from")
@@ -369,8 +410,8 @@ class Characteriser:
         lines += [f"xdut {nodes} {self.cell}", f"vvdd vdd 0 {self.corner.vdd:g}", "vvss vss 0 0",
                   *self.fixture.strip().splitlines(), f"vdiff d 0 0", f"e{true.lower()} {true.lower()} 0 vol='{middle:.6g} + v(d) / 2'",
                   f"e{complement.lower()} {complement.lower()} 0 vol='{middle:.6g} - v(d) / 2'"]
-        for other in self.pins.pairs[1:]:
-            for pin, on in ((other[0], False), (other[1], True)):
+        for other, state in sweep.side:
+            for pin, on in zip(self.pins.pair(other), (state, not state)):
                 lines.append(f"v{pin.lower()} {pin.lower()} 0 {self.levels[pin][1] if on else self.levels[pin][0]:.6g}")
         step = swing / 200
         control = [".control", f"dc vdiff {-swing / 10:.6g} {swing / 10:.6g} {step:.6g}",
@@ -381,22 +422,21 @@ class Characteriser:
         return abs(sim.printed(log, "gain"))
 
     def max_rate(self, load: float, slew: float, delay: float) -> float:
-        """The highest toggle rate of the first pair at which every output still swings 90 % of its settled
-        swing in the last of three periods, by six halvings of the period."""
-        pair = self.pins.pairs[0]
-        swings = {o: abs(self.result.figures[f"level {pair[0]} {o}"] - self.result.figures[f"level !{pair[0]} {o}"])
-                  for o in self.pins.outputs}
+        """The highest toggle rate of the first pair, in its first side state, at which every output that follows
+        it still swings 90 % of its settled swing in the last of three periods, by six halvings of the period."""
+        sweep = self.pins.first(self.pins.pairs[0][0])
+        followers = [output for output, _ in sweep.senses]
         ramp = slew / ((SLEW_HIGH - SLEW_LOW) / 100)
         attempts = []
 
         def passes(period: float) -> bool:
             session = self.session("maximum rate")
-            true, complement = pair
-            points = {true: [], complement: []}
+            points = self.drive(sweep, True, slew, LEAD)
+            true, complement = self.pins.pair(sweep.pin)
             for pin, first_high in ((true, False), (complement, True)):
                 low, high = self.levels[pin]
                 level_now = high if first_high else low
-                points[pin].append((0.0, level_now))
+                points[pin] = [(0.0, level_now)]
                 t = LEAD
                 for _ in range(6):
                     points[pin].append((t, level_now))
@@ -410,7 +450,7 @@ class Characteriser:
             if wave["time"][-1] < LEAD + 2.99 * period:
                 raise CharError(f"the rate run of period {period:.4g} s stopped at {wave['time'][-1]:.4g} s")
             last = wave["time"] >= LEAD + 2 * period
-            return all(np.ptp(wave[f"v({o.lower()})"][last]) >= 0.9 * swings[o] for o in self.pins.outputs)
+            return all(np.ptp(wave[f"v({o.lower()})"][last]) >= 0.9 * self.swing(o, sweep) for o in followers)
 
         # each half period must hold the whole input ramp
         shortest = max(2 * (ramp + delay) / 4, 2.2 * ramp)
@@ -418,42 +458,58 @@ class Characteriser:
         self.result.runs["maximum rate"] = len(attempts)
         return 1 / period
 
+    def swing(self, output: str, sweep: arcs.Sweep) -> float:
+        """The settled swing of an output between the two leakage states of a sweep's pin."""
+        states = []
+        for on in (True, False):
+            state = {**sweep.state, sweep.pin: on}
+            states.append(self.result.figures[f"level {self.condition(state)} {output}"])
+        return abs(states[0] - states[1])
+
+    def condition(self, state: dict) -> str:
+        return " & ".join(pin if state[pin] else f"!{pin}" for pin in self.pins.true_inputs)
+
     def run(self) -> Result:
         start = time.monotonic()
         probe = self.probe()
         delay = max(d for d, _ in probe.values())
         slope = sum(s for _, s in probe.values()) / len(probe)
         self.result.figures["probe_delay_s"] = delay
-        pair = self.pins.pairs[0]
 
         def stop_of(edge_end, load):
             return edge_end + WINDOW_DELAYS * delay * max(1.0, load / PROBE_LOAD) ** 0.5
 
-        caps = self.capacitance(pair, PROBE_LOAD, slope, stop_of(LEAD + slope / 0.6, PROBE_LOAD))
-        self.result.capacitance.update(caps)
-        fanout = max(caps[pin] for pin in pair)
+        for pin in self.pins.true_inputs:
+            caps = self.capacitance(self.pins.first(pin), PROBE_LOAD, slope, stop_of(LEAD + slope / 0.6, PROBE_LOAD))
+            self.result.capacitance.update(caps)
+        first = self.pins.pairs[0]
+        fanout = max(self.result.capacitance[pin] for pin in first)
         self.result.slews = [measure.significant(slope * f) for f in SLEW_FACTORS]
         self.result.loads = [measure.significant(fanout * f) for f in LOAD_FACTORS]
         self.result.figures["fanout_load_f"] = fanout
         self.result.figures["fanout_slew_s"] = slope
 
+        measured = {}
         with ThreadPoolExecutor(WORKERS) as pool:
-            tables = pool.submit(self.tables, pair, self.result.slews, self.result.loads, stop_of)
+            tables = [pool.submit(self.tables, sweep, self.result.slews, self.result.loads, stop_of)
+                      for sweep in self.pins.sweeps]
             leak = pool.submit(self.leakage)
             bias = pool.submit(self.bias_capacitance)
-            measured = tables.result()
+            for job in tables:
+                measured.update(job.result())
             self.result.leakage = leak.result()
             self.result.capacitance.update(bias.result())
         leakage = sum(self.result.leakage.values()) / len(self.result.leakage)
         energy = self.energies(measured, leakage)
-        self.result.tables = {k: v for k, v in measured.items() if k[2] != "supply"} | energy
+        self.result.tables = {k: v for k, v in measured.items() if k.split()[2] != "supply"} | energy
 
-        # datasheet figures at fanout one
-        fanout_delays = [grid[SLEW_FACTORS.index(1.0)][0] for (o, e, kind), grid in self.result.tables.items()
-                         if kind == "delay"]
-        delay_fo1 = sum(fanout_delays) / len(fanout_delays)
-        self.result.figures["delay_fo1_s"] = delay_fo1
+        # datasheet figures at fanout one: every output edge of every related pin, at its slowest side state
+        groups = arcs.groups(self.result.tables, self.pins.true_inputs, self.pins.outputs)
+        fanout_delays = [g.tables[(edge, "delay")][SLEW_FACTORS.index(1.0)][0]
+                         for g in groups if not g.when for edge in arcs.EDGES]
+        self.result.figures["delay_fo1_s"] = sum(fanout_delays) / len(fanout_delays)
         self.result.figures["gain"] = self.gain()
-        self.result.figures["max_rate_hz"] = self.max_rate(self.result.loads[0], self.result.slews[2], delay_fo1)
+        self.result.figures["max_rate_hz"] = self.max_rate(self.result.loads[0], self.result.slews[2],
+                                                           self.result.figures["delay_fo1_s"])
         self.result.figures["seconds"] = round(time.monotonic() - start, 1)
         return self.result

@@ -7,8 +7,13 @@ import re
 from pathlib import Path
 
 from ..rules import load_template
-from . import sim, symmetry
+from . import arcs, sim, symmetry
 from .cell import DELAY_AT, FUNCTIONS, SLEW_FACTORS, SLEW_HIGH, SLEW_LOW, pins_of, ports_of
+
+KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+# the kit's cell of the same function and least drive, for the datasheet's comparison
+KIT_CELLS = {"stscl_buf": "sg13g2_buf_1", "stscl_mux2": "sg13g2_mux2_1"}
+POWER_UNITS = {"1pW": 1e-12, "1nW": 1e-9, "1uW": 1e-6, "1mW": 1e-3}
 
 TIME = 1e-9  # Liberty time unit, ns
 CAP = 1e-15  # ff
@@ -57,21 +62,30 @@ def logic_cell(result: dict, lef_dir: Path) -> list:
             raise LibertyError(f"{cell} has no capacitance of pin {pin}")
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {capacitance / CAP:.6g};",
                   "    }"]
+    try:
+        timing = arcs.groups(result["tables"], pins.true_inputs, pins.outputs)
+    except arcs.ArcError as error:
+        raise LibertyError(f"{cell}: {error}") from None
     for output, function in FUNCTIONS[cell].items():
-        source, positive = pins.outputs[output]
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
-                  "      timing () {", f'        related_pin : "{source}";',
-                  f"        timing_sense : {'positive_unate' if positive else 'negative_unate'};",
-                  "        timing_type : combinational;"]
-        for name, edge, kind in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
-                                 ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
-            values = result["tables"][f"{output} {edge} {kind}"]
-            lines += table(name, values, result["slews"], result["loads"])
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{source}";']
-        for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-            values = result["tables"][f"{output} {edge} energy"]
-            lines += table(name, values, result["slews"], result["loads"], ENERGY, "energy_template")
-        lines += ["      }", "    }"]
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
+        for group in (g for g in timing if g.output == output):
+            lines += ["      timing () {", f'        related_pin : "{group.related}";',
+                      f"        timing_sense : {group.sense};", "        timing_type : combinational;"]
+            if group.when:
+                lines += [f'        when : "{group.when}";', f'        sdf_cond : "{group.when}";']
+            for name, edge, kind in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+                                     ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
+                lines += table(name, group.tables[(edge, kind)], result["slews"], result["loads"])
+            lines.append("      }")
+        for group in (g for g in timing if g.output == output):
+            lines += ["      internal_power () {", f'        related_pin : "{group.related}";']
+            if group.when:
+                lines.append(f'        when : "{group.when}";')
+            for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                lines += table(name, group.tables[(edge, "energy")], result["slews"], result["loads"], ENERGY,
+                               "energy_template")
+            lines.append("      }")
+        lines.append("    }")
     lines.append("  }")
     return lines
 
@@ -114,9 +128,8 @@ def library(corner: sim.Corner, results: list, bias_cells: list, lef_dir: Path) 
               "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{numbers(slews, TIME)}");',
               f'    index_2 ("{numbers(loads, CAP)}");', "  }"]
+    # each table gives its own axes, so the templates take the first cell's only as a default
     for result in results:
-        if result["slews"] != slews or result["loads"] != loads:
-            raise LibertyError(f"{result['cell']} has other table axes than {results[0]['cell']}")
         lines += logic_cell(result, lef_dir)
     for cell in bias_cells:
         lines += bias_cell(cell, lef_dir)
@@ -142,18 +155,19 @@ def verilog(cell: str, result: dict | None) -> str:
         expression = function.replace("!", "~")
         lines.append(f"  assign {output} = {expression};")
     lines.append("  specify")
-    for output in outputs:
-        source, positive = pins.outputs[output]
-        rise = point(result, output, "rise")
-        fall = point(result, output, "fall")
-        lines.append(f"    ({source} => {output}) = ({rise / TIME:.4g}, {fall / TIME:.4g});")
+    for group in arcs.groups(result["tables"], pins.true_inputs, pins.outputs):
+        if group.when:
+            continue
+        rise = point(group, "rise")
+        fall = point(group, "fall")
+        lines.append(f"    ({group.related} => {group.output}) = ({rise / TIME:.4g}, {fall / TIME:.4g});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 
 
-def point(result: dict, output: str, edge: str) -> float:
+def point(group: arcs.Group, edge: str) -> float:
     """The table's delay at the middle slew and the smallest load, which lies inside its range."""
-    values = result["tables"][f"{output} {edge} delay"]
+    values = group.tables[(edge, "delay")]
     return values[len(values) // 2][0]
 
 
@@ -170,7 +184,7 @@ def write(corners: dict, results: dict, bias_cells: list, out: Path):
     for cell in bias_cells:
         (out / "verilog" / f"{cell}.v").write_text(verilog(cell, None))
     (out / "reports").mkdir(parents=True, exist_ok=True)
-    (out / "reports" / "datasheet.md").write_text(datasheet(corners, results))
+    (out / "reports" / "datasheet.md").write_text(datasheet(corners, results, out / "lef"))
 
 
 def load_results(folder: Path) -> dict:
@@ -181,7 +195,7 @@ def load_results(folder: Path) -> dict:
     return found
 
 
-def datasheet(corners: dict, results: dict) -> str:
+def datasheet(corners: dict, results: dict, lef_dir: Path) -> str:
     """One row a cell and corner; every figure names the run folder under build/char that made it."""
     lines = [f"<!-- written by {GENERATOR} (make char) from build/char; edits are overwritten -->", "",
              "# Datasheet", "",
@@ -201,20 +215,38 @@ def datasheet(corners: dict, results: dict) -> str:
             current = sum(result["leakage"].values()) / len(result["leakage"]) / corner.vdd
             lines.append(
                 f"| {result['cell']} | {name} | {swing * 1e3:.1f} (leakage) | {current * 1e9:.3f} (leakage) | "
-                f"{f['delay_fo1_s'] * 1e6:.3g} (arcs_{result_pin(result)}) | {f['max_rate_hz'] / 1e3:.3g} (rate*) | "
+                f"{f['delay_fo1_s'] * 1e6:.3g} (arcs_*) | {f['max_rate_hz'] / 1e3:.3g} (rate*) | "
                 f"{f['gain']:.2f} (gain) | {transient_runs(result['runs'])} | {sum(result['runs'].values())} |")
+    lines += ["", "## Against the kit's cells", "",
+              "Each cell is set against the kit's cell of the same function and least drive, by the area and the "
+              "leakage of the kit's Liberty at the same corner. Our supply power is the cell's own at rest, from "
+              "the leakage runs, because an STSCL gate draws ISS whether or not it switches.", "",
+              "| cell | corner | kit cell | area (um2) | kit area (um2) | area ratio | supply power (pW) "
+              "| kit leakage (pW) | power ratio |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, corner in corners.items():
+        for result in sorted(results.get(name, []), key=lambda r: r["cell"]):
+            kit = KIT_CELLS.get(result["cell"])
+            if kit is None:
+                raise LibertyError(f"no kit cell is named to compare {result['cell']} with")
+            kit_area, kit_leakage = kit_figures(kit_library(corner), kit)
+            area = cell_area(result["cell"], lef_dir)
+            power = sum(result["leakage"].values()) / len(result["leakage"])
+            lines.append(f"| {result['cell']} | {name} | {kit} | {area:.3f} | {kit_area:.3f} | {area / kit_area:.2f} | "
+                         f"{power / 1e-12:.0f} (leakage) | {kit_leakage / 1e-12:.0f} | {power / kit_leakage:.2f} |")
     lines += ["", "## Symmetry", "",
               "The input figure compares the capacitance of the two pins of a complementary pair (capacitance_*), and "
               "the output figure the delays of the two outputs of a pair at fanout one (arcs_*), on the edge where "
               "they differ more. Both are in % of the smaller value, against the limits of the sign-off rows "
               f"`{symmetry.PIN_ROW}` and `{symmetry.DELAY_ROW}`.", "",
-              "| cell | corner | pins | edge | values | mismatch (%) | limit (%) | met |", "|---|---|---|---|---|---|---|---|"]
+              "| cell | corner | pins | arc | edge | values | mismatch (%) | limit (%) | met |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for name in corners:
         for result in sorted(results.get(name, []), key=lambda r: r["cell"]):
             for entry in symmetry.of_result(result, SLEW_FACTORS.index(1.0)):
                 scale, unit = (1e15, "fF") if not entry.edge else (1e6, "us")
                 values = " / ".join(f"{v * scale:.3f}" for v in entry.values)
-                lines.append(f"| {result['cell']} | {name} | {' / '.join(entry.pair)} | {entry.edge or 'input'} | "
+                lines.append(f"| {result['cell']} | {name} | {' / '.join(entry.pair)} | {entry.arc or '-'} | "
+                             f"{entry.edge or 'input'} | "
                              f"{values} {unit} | {entry.pct:.1f} | {entry.limit:g} | {'yes' if entry.met else 'no'} |")
     return "\n".join(lines) + "\n"
 
@@ -235,5 +267,31 @@ def transient_runs(runs: dict) -> int:
     return count
 
 
-def result_pin(result: dict) -> str:
-    return next(key for key in result["runs"] if key.startswith("arcs_")).split("_", 1)[1]
+def kit_library(corner: sim.Corner) -> Path:
+    """The kit's standard-cell Liberty of the corner whose name our library's name carries."""
+    import os
+
+    match = re.search(r"_((?:typ|slow|fast)_\w+)$", Path(corner.lib).stem)
+    if match is None:
+        raise LibertyError(f"the library name {corner.lib} names no kit corner")
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY.format(corner=match.group(1))
+
+
+def kit_figures(path: Path, cell: str) -> tuple:
+    """Area in um2 and cell leakage in W of one cell of a kit Liberty."""
+    if not path.is_file():
+        raise LibertyError(f"no kit Liberty {path}")
+    text = path.read_text()
+    unit = re.search(r'leakage_power_unit\s*:\s*"?(\w+)"?\s*;', text)
+    if unit is None or unit.group(1) not in POWER_UNITS:
+        raise LibertyError(f"{path} gives no leakage power unit that we read")
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+    if start is None:
+        raise LibertyError(f"{path} has no cell {cell}")
+    following = re.search(r"^\s*cell\s*\(", text[start.end():], re.M)
+    body = text[start.end():start.end() + following.start()] if following else text[start.end():]
+    area = re.search(r"^\s*area\s*:\s*([-\d.eE+]+)\s*;", body, re.M)
+    leakage = re.search(r"^\s*cell_leakage_power\s*:\s*([-\d.eE+]+)\s*;", body, re.M)
+    if area is None or leakage is None:
+        raise LibertyError(f"{path} gives {cell} no {'area' if area is None else 'cell_leakage_power'}")
+    return float(area.group(1)), float(leakage.group(1)) * POWER_UNITS[unit.group(1)]

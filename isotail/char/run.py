@@ -16,7 +16,7 @@ BIAS_CELLS = ["stscl_rbias"]
 def to_json(result) -> dict:
     return {
         "cell": result.cell, "corner": result.corner, "slews": result.slews, "loads": result.loads,
-        "tables": {" ".join(key): value for key, value in result.tables.items()},
+        "tables": dict(result.tables),
         "capacitance": result.capacitance, "leakage": result.leakage,
         "levels": {pin: list(values) for pin, values in result.levels.items()},
         "runs": result.runs, "figures": result.figures,

@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import arcs
 from .sim import CONFIG
 
 PIN_ROW = "pin_cap_symmetry"
@@ -26,6 +27,7 @@ class Mismatch:
     values: tuple  # (value of X, value of X_N)
     pct: float
     limit: float
+    arc: str = ""  # the related pin and side state of a delay
 
     @property
     def met(self) -> bool:
@@ -103,9 +105,30 @@ def delay_mismatches(tables: dict, outputs, slew_index: int, limit: float) -> li
 
 
 def of_result(result: dict, slew_index: int, config: Path = CONFIG) -> list:
-    """Every mismatch of one characterised cell and corner, inputs first."""
+    """Every mismatch of one characterised cell and corner: inputs first, then the outputs of each related pin in
+    each of its timing groups, the non-unate maxima left out as they repeat their `when` groups."""
+    from .cell import FUNCTIONS
+
     bounds = limits(config)
     inputs = [pin for pin in result["capacitance"] if pin not in ("VBN", "VBP")]
-    outputs = sorted({key.split()[0] for key in result["tables"]})
-    return (pin_mismatches(result["capacitance"], inputs, bounds[PIN_ROW])
-            + delay_mismatches(result["tables"], outputs, slew_index, bounds[DELAY_ROW]))
+    found = pin_mismatches(result["capacitance"], inputs, bounds[PIN_ROW])
+    cell = result.get("cell")
+    if cell not in FUNCTIONS:
+        raise SymmetryError(f"no logic function is given for {cell}")
+    try:
+        groups = arcs.groups(result["tables"], [true for true, _ in complementary(inputs)], FUNCTIONS[cell])
+    except arcs.ArcError as error:
+        raise SymmetryError(f"{cell}: {error}") from None
+    by_arc = {}
+    for group in groups:
+        if group.sense == "non_unate":
+            continue
+        tables = by_arc.setdefault((group.related, group.when), {})
+        for edge in EDGES:
+            tables[f"{group.output} {edge} delay"] = group.tables[(edge, "delay")]
+    for (related, when), tables in by_arc.items():
+        outputs = sorted({name.split()[0] for name in tables})
+        label = f"{related} when {when}" if when else related
+        for entry in delay_mismatches(tables, outputs, slew_index, bounds[DELAY_ROW]):
+            found.append(Mismatch(entry.pair, entry.edge, entry.values, entry.pct, entry.limit, label))
+    return found

@@ -26,7 +26,11 @@ def site_lef(template, generator: str) -> str:
 
 def shapes(region: db.Region, indent: str) -> list[str]:
     lines = []
+    pieces = []
     for polygon in region.merged().each():
+        # LEF has no holes: a ring of metal is written as the convex pieces that make it up
+        pieces += list(polygon.decompose_convex()) if polygon.holes() else [polygon]
+    for polygon in pieces:
         if polygon.is_box():
             box = polygon.bbox()
             lines.append(f"{indent}RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
