@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from isotail import block
+from isotail import block, blocksim
 from isotail.block import BlockError
 
 HERE = Path(__file__).parent
@@ -101,8 +101,6 @@ def test_wire_length_by_layer():
 
 
 def test_block_ring_passes_the_mux_from_a0_with_its_select_held():
-    from isotail import blocksim
-
     design = blocksim.read_verilog((ROOT / "block" / "stscl_ring.v").read_text(), "stscl_ring")
     liberty = blocksim.read_liberty(CASES / "blocksim_mux2.lib")
     levels = blocksim.hold_levels(design, {"SEL": False})
@@ -115,3 +113,10 @@ def test_block_ring_passes_the_mux_from_a0_with_its_select_held():
     assert blocksim.ring(design, liberty, blocksim.hold_levels(design, {"SEL": True}))[5].related == "A1"
     # the block simulation holds the select at 0
     assert re.search(r"-m isotail\.blocksim .*--hold SEL=0", (ROOT / "Makefile").read_text())
+
+
+@pytest.mark.parametrize("liberty", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_block_ring_against_the_committed_liberty(liberty):
+    design = blocksim.read_verilog((ROOT / "block" / "stscl_ring.v").read_text(), "stscl_ring")
+    links = blocksim.ring(design, blocksim.read_liberty(liberty), blocksim.hold_levels(design, {"SEL": False}))
+    assert [(link.instance, link.related, link.pin) for link in links][4:] == [("u4", "A", "Y_N"), ("u5", "A0", "Y")]

@@ -333,9 +333,29 @@ The miss is listed in `signoff/pending`.
 ## The routed block
 
 `make block` places and routes `block/stscl_ring.v` with OpenROAD (`block/stscl_ring.tcl`, two threads, run
-folder `build/block/`). The block is a ring oscillator of five `stscl_buf` stages, the last one inverting by
-its swapped outputs, with `VBN`, `VBP`, `Y` and `Y_N` as ports, and a buffer and an inverter of the kit on the
-kit's own rows. The floorplan has the kit's `CoreSite` rows with `StsclSite` as an additional site, so the
+folder `build/block/`). The block is a ring oscillator of six stages biased by its own `stscl_rbias`, and a
+buffer and an inverter of the kit on the kit's own rows. Five stages are `stscl_buf`, of which u4 inverts by its
+swapped outputs, and the sixth is the `stscl_mux2` u5, whose select pair comes from the block inputs `SEL` and
+`SEL_N`. Both data pairs of the mux take the outputs of u4, so the ring runs whichever way the select is held,
+and each net of that pair carries two equal data gates.
+
+| stage | cell | input pair | output pair |
+|---|---|---|---|
+| u0 | `stscl_buf` | `Y` / `Y_N` | `n1` / `n1_n` |
+| u1 to u3 | `stscl_buf` | `n1` / `n1_n` to `n3` / `n3_n` | `n2` / `n2_n` to `n4` / `n4_n` |
+| u4 | `stscl_buf`, inverting | `n4` / `n4_n` | `n5` / `n5_n` (its `Y_N` on `n5`) |
+| u5 | `stscl_mux2` | `n5` / `n5_n` on both `A0` and `A1`, `S` / `S_N` on `SEL` / `SEL_N` | `Y` / `Y_N` |
+
+| port | direction | in the block simulation |
+|---|---|---|
+| `IREF`, `VREF` | input | ISS sunk, and VSW below VDD |
+| `VBN`, `VBP` | output | the bias of every stage |
+| `SEL`, `SEL_N` | input | held at VDD - VSW and VDD, so u5 passes `A0` |
+| `Y`, `Y_N` | output | the ring's output pair |
+| `IN` | input | held at VSS |
+| `OUT` | output | the kit inverter's output |
+
+The floorplan has the kit's `CoreSite` rows with `StsclSite` as an additional site, so the
 double-height cells land on row pairs whose lower row has VSS at the bottom. The installed flow's IHP
 `pdn.tcl` builds the power grid as it is. Cells are placed globally and in detail without padding, empty rows
 get the kit's plain fill cells (`sg13g2_fill_1`, `sg13g2_fill_2`), and nets are routed on Metal2 to Metal5.
@@ -357,7 +377,16 @@ net without a map. Magic leaves out the NWell junctions, so every island of ever
 that `isotail/wellcap.py` computes, on the block net that its well is tied to, after a check that the island
 is an NWell of its own in the block's GDS. ngspice then runs the block at typ and slow, each in its own
 folder under `build/blocksim/` with one thread, biased by the block's own `stscl_rbias` from an ideal IREF of
-ISS and VREF VSW below VDD.
+ISS and VREF VSW below VDD. `make block` passes `--hold SEL=0`, so the deck holds `SEL` at VDD - VSW and
+`SEL_N` at VDD with sources of their own. A pin of a logic cell on a block input that is not held, or a held
+pair whose two nets are not at opposite levels, fails the run.
+
+A stage of the ring has exactly one input that moves its outputs once the held pins are fixed. The module
+finds it from each output's Liberty function, so with `S` at 0 the mux follows `A0` alone and `A1`, on the same
+pair, only loads it. The stage's arc is the timing group of that related pin without a `when`, whatever order
+the groups come in, and the conditional and non-unate groups of `S` are read but not used. The arc to the
+complement output must be there with the opposite sense, and the arc's sense must agree with the function, or
+the run fails.
 
 One period of the ring is two trips round it, a rising and a falling delay of every stage. The module follows
 the Liberty arcs from the related pins round the ring twice and takes each at its output net's routed load
@@ -391,9 +420,27 @@ Only a stretch of each bias bar about the cell's middle is the LEF pin (`bars.pi
 Metal2 track that crosses a pin, and then runs a design-rule check for each pair of points of two pins that
 are neighbours in its order. The VBN and VBP bars of a wide cell are such neighbours. On the 70-site
 `stscl_rbias` placed alone, one of them had 158 points, and each check covers both points and 3 um around
-them, so with whole bars as pins the pin access of the block took 19.7 CPU minutes. With the stretches the
-whole OpenROAD run takes a quarter of a CPU minute. The router's wires are somewhat longer, 70.9 um rather
-than 54.6 um for VBN and 83.2 um rather than 73.5 um for VBP.
+them, so with whole bars as pins the pin access of the block took 19.7 CPU minutes. On the five-stage ring
+that came before the mux, the whole OpenROAD run took a quarter of a CPU minute with the stretches, and the
+router's wires were somewhat longer, 70.9 um rather than 54.6 um for VBN and 83.2 um rather than 73.5 um for
+VBP.
+
+In the `make block` run of issue 14, with the mux in the ring, the router finished after three iterations with
+no violation, and all 48 cell pins had an access point. VBN came to 74.6 um and VBP to 93.8 um. The kit's DRC
+ran 893 rules with antennas and found no violation, and `signoff run signoff/isotail.toml --only routed` on
+its GDS passed, with 61 devices matched in LVS. The block stage of that run took 3.76 CPU minutes (3.00 minutes wall), of which OpenROAD took
+0.20, ngspice 1.12 at typ and 1.02 at slow, and the kit's DRC 1.10. The extracted ring against its Liberty sum
+gave:
+
+| corner | simulated period | Liberty sum | ratio |
+|---|---|---|---|
+| typ | 44.27 us | 44.95 us | 0.985 |
+| slow | 41.92 us | 43.04 us | 0.974 |
+
+The mux stage has the heaviest output pair, because `Y` and `Y_N` run out to the block's pins, and its
+simulated delay (5.18 us at typ) is 1.00 times ln2 RL CL. The router lays the two nets of a pair apart, so
+their wire capacitance differs by 108 % on `Y` / `Y_N` (8.31 fF against 17.3 fF) and by 42 % to 58 % on `n1`,
+`n2` and `n4`. The held `SEL` / `SEL_N` pair differs by 6 %. `reports/block.md` gives every figure of this run.
 
 ## Repository
 
