@@ -131,6 +131,6 @@ fault-%:
 	cp build/spice/$*.spice spice/
 
 # the same, then the cell's extraction with its wells, which the simulating checks read
-fault-extracted-%: fault-%
+extract-fault-%: fault-%
 	signoff extract signoff/isotail.toml $* -D extracted=
 	$(PYTHON) -m isotail.wellcap $*

@@ -88,8 +88,10 @@ Findings of the design review
      - Characterisation had no count budget and would take about 100 CPU minutes.
      - medium
      - Fixed counts, windows scaled to the measured delay, runs reported per cell.
-     - ``isotail char`` makes 62 transient runs per cell and corner and lists its runs in the datasheet;
-       ``.ci/run`` prints the char stage's CPU minutes beside that count
+     - ``isotail char`` makes 62 transient runs per corner for ``stscl_buf`` and 320 for ``stscl_mux2`` (three
+       pairs in two side states each) and lists its runs in the datasheet;
+       ``tests/test_char.py::test_characterised_cells_made_their_counted_runs`` holds each cell to the count
+       that the Makefile prints, and ``.ci/run`` prints the char stage's CPU minutes beside it
    * - DR-11
      - The first step held about ten three-hour units.
      - low
@@ -100,7 +102,9 @@ Findings of the design review
      - medium
      - Each ``[[fault]]`` has a build that remakes only its cell (``make fault-CELL``).
      - the ``faults`` check of ``make test``: ``load_wells_merged`` is caught by ``lvs:stscl_buf`` (Y and
-       Y_N shorted); the other two faults are pending
+       Y_N shorted), and ``mux2_inputs_swapped``, built by ``make extract-fault-stscl_mux2`` (the mux alone,
+       with its extraction and wells), by ``logic:stscl_mux2``; ``dff1_tail_cut`` is pending,
+       ``plan:fault:dff1_tail_cut``
    * - DR-13
      - Eight cores hid the two-core budget.
      - medium
@@ -334,3 +338,32 @@ Cases found by probes and runs
        pair's imbalance, and the ring's period still agrees with the Liberty sum at the routed loads (0.998
        at both corners).
      - ``reports/block.md``, part on the routed capacitance of the complementary pairs
+   * - same output outside in both data pairs
+     - The first placement of ``stscl_mux2`` put ``Y`` outside in both data pairs, so ``Y`` carried four outer
+       drain diffusions against two inner ones on ``Y_N``, and its wiring stayed 0.59 fF heavier because the
+       balancer found no room (3.286 against 2.701 fF). The delay of ``Y`` against ``Y_N`` at fanout one
+       differed by 15.6 %, 18.3 %, 8.3 % and 24.2 % over the arcs from ``A0``, ``A1`` and ``S`` at typ
+       (local ``isotail char`` run).
+     - high
+     - Two pairs with both drains on one output pair put opposite outputs outside. Their inner drains are then
+       boxed in by the other output's outer drains, so where the kept route fails the outputs may pass below
+       the NMOS strips. The wiring balances to 2.933 and 2.911 fF, and the mismatch falls to 9.1 %, 6.7 %,
+       10.4 % and 4.2 %, which still misses the 5 % row on three arcs.
+     - ``tests/test_place.py::test_mux_data_pairs_put_opposite_outputs_outside``,
+       ``tests/test_draw.py::test_mux_outputs_pass_the_strips_only_after_the_kept_route_fails``; the miss
+       is listed, ``isotail:spec:delay_symmetry``
+   * - pin without a window at the least width
+     - At 15 sites, the least width that the placer proves for ``stscl_mux2``, the drawing found no Via1
+       window for ``S`` and none reachable on poly and Metal1.
+     - medium
+     - ``isotail synth`` places the cell again one site wider, up to four times, and reports the least width,
+       its bound and the reason beside the width drawn. The mux is drawn at 16 sites.
+     - ``tests/test_place.py::test_a_floor_on_the_width_places_wider`` and the synthesis report of
+       ``make test``
+   * - LEF ring of metal
+     - The first LEF of ``stscl_mux2`` wrote a ring of ``Y_N`` Metal1 as its outer hull, so the pin covered
+       the hole, and sign-off's ``lef`` check found the pin off its net's Metal1 at (4.08, 5.032).
+     - medium
+     - A polygon with holes is written as its convex pieces.
+     - ``tests/test_draw.py::test_lef_writes_a_ring_of_metal_without_covering_its_hole`` and the ``lef``
+       check of ``make test``

@@ -202,9 +202,10 @@ def datasheet(corners: dict, results: dict, lef_dir: Path) -> str:
              "Each figure comes from the run folder named beside it, under `build/char/CELL/CORNER/`, on the "
              "extracted netlist with well capacitance and the replica bias on a supply of its own. The swing is "
              "VDD less the low output level of the leakage runs, the supply current is the cell's own at rest, "
-             "the delay is the mean of the table's four delays at fanout one (the cell's own input capacitance "
-             "and its fanout-one transition), the maximum rate is the highest toggle rate at which both outputs "
-             "still swing 90 % with fanout one, and the gain is the differential gain at the switching point.",
+             "the delay is the mean of the delays at fanout one (the input capacitance of the cell's first pin and "
+             "its fanout-one transition) of every output edge from every related pin at its slowest side state, "
+             "the maximum rate is the highest toggle rate of the first pin at which its outputs still swing 90 % "
+             "with fanout one, and the gain is the differential gain at the switching point from the first pin.",
              "", "| cell | corner | swing (mV) | supply current (nA) | delay at fanout one (us) | maximum rate (kHz) "
              "| gain | transient runs | all ngspice runs |", "|---|---|---|---|---|---|---|---|---|"]
     for name, corner in corners.items():

@@ -52,8 +52,12 @@ that is not built yet, under keys of the form `plan:...`.
 
 Faults are planted by the `faults` check in a copy of the project, each from a patch under `tests/faults/`
 whose first lines say that it is a deliberate test bug, and each with a build of its own that remakes only
-the touched cell (`make fault-CELL`). `load_wells_merged` draws the two load wells of `stscl_buf` as one well,
-and `lvs` must catch the short of Y to Y_N that this makes.
+the touched cell (`make fault-CELL`, which also takes the cell's new schematic, and `make extract-fault-CELL`,
+which then extracts it and adds its wells for the checks that simulate). `load_wells_merged` draws the two
+load wells of `stscl_buf` as one well, and `lvs` must catch the short of Y to Y_N that this makes.
+`mux2_inputs_swapped` trades the data input `A0` of `stscl_mux2` with its select input `S`, both wires of each
+pair, in the cell source. Schematic and layout still agree, so only `logic` can catch the cell's new function,
+Y = A0 ? A1 : S.
 
 ## Netlist paths
 
@@ -132,8 +136,12 @@ to the contact pads 0.07 um (Gat.d) past the gate.
 Nets are joined by a maze router on poly, Metal1 and Metal2 over a grid of the columns and of levels 65 nm
 apart in each row. Every wire, contact and Via1 it adds is checked against the shapes of other nets with the
 kit's spacing and enclosure rules before it is taken, Metal2 stays in the bands, and poly crosses the VDD
-rail wherever a net joins the two rows. Notches within a net are filled afterwards, and the drawing then
-checks its routed layers for spacing, width and minimum area before any view is written.
+rail wherever a net joins the two rows. Pin nets keep off the strip of Metal1 between each NMOS strip and
+its VSS rail, which lies under a VBN bar. Where the cell does not route that way, the outputs are let through
+and the synthesis report says so. This is the case in a multiplexer, whose two data pairs put opposite
+outputs outside (below), so that the inner drain of each pair is boxed in by the other output's outer drains
+and can only leave past the strip. Notches within a net are filled afterwards, and the drawing then checks
+its routed layers for spacing, width and minimum area before any view is written.
 
 ### Complementary nets
 
@@ -172,7 +180,11 @@ mirrored about the VDD rail. A first solve finds the least width in sites and a 
 finds the fewest Metal1 tracks, taken as the channel density of both rows. Both run on one worker with a
 fixed seed and a limit in deterministic time, and the synthesis report gives the width, the bound the solver
 proved, the solve time and "not proven" wherever the solver stopped short of a proof. A cell that cannot be
-placed is refused with the constraints that make it so, such as the site limit.
+placed is refused with the constraints that make it so, such as the site limit. Where two pairs have both
+drains on the same outputs, as the data pairs of a multiplexer do, the two put opposite outputs outside, so
+that each output has one outer and one inner drain. When the drawing at the least width cannot be routed or
+leaves a pin without a Via1 window, `isotail synth` places the cell again one site wider, up to four times,
+and the synthesis report gives the least width and its bound beside the width drawn, with the reason.
 
 ### NWell edges
 
@@ -225,6 +237,38 @@ balance counts wiring only, so it leaves out the junctions of the pair's outer d
 drain diffusion on `Y_N` against 0.152 um2 on `Y`. It also weighs a rising and a falling edge alike, although
 a rising output is charged by its load alone. We have not yet traced how much of the remaining rise mismatch
 each of the two accounts for.
+
+## The multiplexer
+
+`stscl_mux2` gives Y = S ? A1 : A0 with complementary outputs. Its thick-oxide tail sinks ISS into a select
+pair (`S`, `S_N`), and each drain of the select pair is the source of a data pair, `T1` for the pair of `A1`
+and `T0` for the pair of `A0`. Both data pairs have their drains on `Y` and `Y_N` and share the two loads. All
+three pairs, the tail and the loads are the buffer's devices, so the cell has the buffer's swing and current.
+
+| device | size | role |
+|---|---|---|
+| MS, MSN | `sg13_lv_nmos`, 0.8 um as 2 fingers, l = 0.13 um | select pair on the tail node `T` |
+| MA0, MA0N, MA1, MA1N | `sg13_lv_nmos`, 0.8 um as 2 fingers, l = 0.13 um | data pairs on `T0` and `T1` |
+| MT | `sg13_hv_nmos`, w = 0.3 um, l = 1 um | tail on `VBN` |
+| MLN, MLP | `sg13_lv_pmos`, w = 0.15 um, l = 1 um | loads on `VBP`, each in an island of its own |
+
+The placer proves 15 sites the least width, the buffer's, in 0.5 s. At that width `S` has no Via1 window, so
+the cell is drawn at 16 sites (7.68 um by 7.56 um, 58.06 um2), which is 3.20 times the area of the kit's
+`sg13g2_mux2_1`. The two data pairs put opposite outputs outside. When both had `Y` outside, as the first
+placement had them, `Y` carried four outer drain diffusions and most of the wiring, and the delay of `Y`
+against `Y_N` differed by 8 to 24 % over the arcs. With the pairs crossed, the wiring of `Y` and `Y_N` is
+balanced to 2.933 and 2.911 fF, and the inputs to within 1 %.
+
+The select pair sits under a data pair, so its on-side device has little VDS at the static levels (the plan's
+section Headroom). The cell is drawn without a level shift. The form with the select inputs shifted down by
+source followers is kept buildable as `cells/stscl_mux2_shift.py`, and the headroom study (below) compares the
+two.
+
+The delay symmetry row is missed. The mismatch of `Y` against `Y_N` at fanout one is 9.1 % on the arc from
+`A0`, 6.7 % from `A1` and 10.4 % and 4.2 % from `S` in its two side states at typ, and about the same at slow
+(`make char` of commit e12bea1, local run). Balanced wiring sums do not make each arc symmetric, because the
+nets that move with an output differ from arc to arc, and the two rows around `Y` and `Y_N` are not mirror
+images. The miss is listed in `signoff/pending`.
 
 ## The replica bias
 
@@ -283,9 +327,22 @@ of its own, so the supply current is the cell's alone. Input pairs are driven to
 between VDD - VSW and VDD, both outputs carry the same load, and each output is measured between the levels it
 settles at, with thresholds of 50 % for delay and 20 and 80 % for transitions. The cell's delay at fanout one
 from a first run sets the axes, five input transitions of 0.25 to 4 times its fanout-one transition and five
-loads of 1 to 16 times its input capacitance. A cell and corner takes 62 transient runs (two probes, two for
-the input capacitance, 50 table points and eight that search the maximum rate) and five operating-point, AC
-and DC runs for leakage, the bias pins' capacitance and the gain; the datasheet gives both counts. Switching energy follows
+loads of 1 to 16 times its input capacitance.
+
+A cell with more than one input pair is characterised pair by pair. The logic function (`FUNCTIONS` in
+`isotail/char/cell.py`, in Liberty's notation over the true pins) gives, for every pair, the side states of the
+other pairs in which it moves an output, and each such sweep is one session of 50 table points with the
+other pairs held. The Liberty timing group of an output and a related pin takes, at every table point, the
+slowest of its sweeps, as sign-off's check asks. Where the output moves the same way in every side state
+that is one group without `when`. Where it does not, as for `S` of the multiplexer, there is one group per
+side state with its `when` and a non-unate group over all of them. The Verilog model's `specify` lines take
+the groups without `when`. The input capacitance of a pair is measured in its first side state, and the
+maximum rate and the gain are taken from the first pair.
+
+A cell and corner takes, for each input pair, two probe edges and two capacitance edges, then 50 transient
+runs for each sweep and eight that search the maximum rate, and five operating-point, AC and DC runs for
+leakage, the bias pins' capacitance and the gain. That is 62 transient runs for the buffer and 320 for the
+multiplexer (three pairs in two side states each), and the datasheet gives the counts of each run. Switching energy follows
 sign-off's definition: what the cell's supply gives over a run, less leakage and C VDD^2 of the load that
 rises. A constant-current gate draws the same current before and after an edge, so the figure is negative,
 and each output that switches in an edge carries its whole energy, as sign-off counts it per output pin.
@@ -295,7 +352,11 @@ Liberty for both corners goes to `build/lib/`, and the Verilog models follow int
 committed `lib/` and `verilog/` are copies that the `rebuilt` check holds to the build, and the fault
 `stale_liberty` shows that a stale committed Liberty fails it. `reports/datasheet.md` gives the swing, supply
 current, delay at fanout one, maximum rate and gain of each cell at each corner, each with the run it comes
-from. The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
+from. It also sets each cell against the kit's cell of the same function and least drive (`sg13g2_buf_1`,
+`sg13g2_mux2_1`), by area and by our supply power over the kit cell's leakage, both read from the kit's
+Liberty of the same corner. An STSCL gate draws ISS whether or not it switches, so its power at rest is its
+power. For the multiplexer the area ratio is 3.20 and the power ratio 4.63 at typ (1140 pW against 246 pW)
+and 1.06 at slow (1121 pW against 1057 pW). The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
 and an output counts as 0 below VDD - 0.9 VSW and as 1 above VDD - 0.1 VSW.
 
 `benches/swing.sp`, the `swing` bench of the sign-off configuration, fits the subthreshold slope factor nn of
