@@ -190,12 +190,15 @@ class _Model:
                 m.Add(a == b).OnlyEnforceIf(mirror)
 
     def _mirrored_pairs(self):
-        """Two pairs whose drains are both on one complementary output pair each put the other output outside,
-        so that the output and its complement each have one outer and one inner drain."""
+        """Two pairs whose drains are both on one complementary output pair sit at one column in the two rows,
+        each with the other output outside, so that each output has one outer and one inner drain and the two
+        outputs' terminals are mirror images about the VDD rail."""
         m = self.model
         for output, (a, b) in mirrored_pairs(self.stick):
-            mirror = self.group(f"crossed pairs {a.name}/{b.name}",
-                                f"the two pairs on {output} and {output}_N with opposite outputs outside")
+            mirror = self.group(f"mirrored pairs {a.name}/{b.name}",
+                                f"the two pairs on {output} and {output}_N mirrored about the VDD rail")
+            m.Add(self.up[a.name] != self.up[b.name]).OnlyEnforceIf(mirror)
+            m.Add(self.x[a.name] == self.x[b.name]).OnlyEnforceIf(mirror)
             for i, variant in enumerate(a.variants):
                 j = next(k for k, other in enumerate(b.variants) if (other.left == output) != (variant.left == output))
                 m.Add(self.variant[a.name][i] == self.variant[b.name][j]).OnlyEnforceIf(mirror)

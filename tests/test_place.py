@@ -147,12 +147,14 @@ def outer_net(stick, placement, name):
     return unit.variants[placement.units[name].variant].left
 
 
-def test_mux_data_pairs_put_opposite_outputs_outside():
+def test_mux_data_pairs_are_mirrored_with_opposite_outputs_outside():
     stick, _, _, placement = mux()
     assert [(output, a.name, b.name) for output, (a, b) in placer.mirrored_pairs(stick)] == [
         ("Y", "MA0/MA0N", "MA1/MA1N")]
     outside = {outer_net(stick, placement, name) for name in ("MA0/MA0N", "MA1/MA1N")}
     assert outside == {"Y", "Y_N"}
+    a0, a1 = placement.units["MA0/MA0N"], placement.units["MA1/MA1N"]
+    assert a0.column == a1.column and a0.row != a1.row
 
 
 def test_a_floor_on_the_width_places_wider():

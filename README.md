@@ -181,8 +181,9 @@ finds the fewest Metal1 tracks, taken as the channel density of both rows. Both 
 fixed seed and a limit in deterministic time, and the synthesis report gives the width, the bound the solver
 proved, the solve time and "not proven" wherever the solver stopped short of a proof. A cell that cannot be
 placed is refused with the constraints that make it so, such as the site limit. Where two pairs have both
-drains on the same outputs, as the data pairs of a multiplexer do, the two put opposite outputs outside, so
-that each output has one outer and one inner drain. When the drawing at the least width cannot be routed or
+drains on the same outputs, as the data pairs of a multiplexer do, they sit at one column in the two rows with
+opposite outputs outside, so that each output has one outer and one inner drain and the terminals of the
+output and its complement are mirror images about the VDD rail. When the drawing at the least width cannot be routed or
 leaves a pin without a Via1 window, `isotail synth` places the cell again one site wider, up to four times,
 and the synthesis report gives the least width and its bound beside the width drawn, with the reason.
 
