@@ -1,9 +1,10 @@
+import json
 import math
 from pathlib import Path
 
 import pytest
 
-from isotail.char import symmetry
+from isotail.char import sim, symmetry
 from isotail.char.symmetry import Mismatch, SymmetryError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,3 +111,89 @@ def test_a_whole_result_gives_inputs_then_outputs():
     found = symmetry.of_result(result, 2, CASES / "symmetry_config.toml")
     assert [(m.pair, m.edge, m.met) for m in found] == [(("A", "A_N"), "", False), (("Y", "Y_N"), "rise", True)]
     assert found[0].pct == pytest.approx(20.0) and found[1].pct == pytest.approx(3.0)
+
+
+# the symmetry bench, run at typ as sign-off assembles it (make extracted and make char come first)
+
+BENCH = ROOT / "benches" / "symmetry.sp"
+FIGURES = ("probe_delay_us", "input_slew_ns", "cap_ff", "cap_n_ff", "delay_y_rise_us", "delay_y_n_rise_us",
+           "delay_y_fall_us", "delay_y_n_fall_us", "rise_mismatch_pct", "fall_mismatch_pct", "pin_cap_mismatch_pct",
+           "delay_mismatch_pct")
+BENCH_CASES = {
+    "stscl_buf": [("A", "stscl_buf A against A_N")],
+    "stscl_mux2": [("A0", "stscl_mux2 A0 against A0_N with S low and A1 low"),
+                   ("A0", "stscl_mux2 A0 against A0_N with S low and A1 high"),
+                   ("A1", "stscl_mux2 A1 against A1_N with S high and A0 low"),
+                   ("A1", "stscl_mux2 A1 against A1_N with S high and A0 high"),
+                   ("S", "stscl_mux2 S against S_N with A0 low and A1 high"),
+                   ("S", "stscl_mux2 S_N against S with A0 high and A1 low")],
+}
+
+
+@pytest.fixture(scope="module")
+def bench_log(tmp_path_factory):
+    corner = sim.corners()["typ"]
+    lines = sim.header(corner, ["stscl_rbias", *sim.logic_cells()], "symmetry bench")
+    body = BENCH.read_text().splitlines()[1:]  # the first line is the title, as sign-off drops it
+    return sim.run_deck(tmp_path_factory.mktemp("symmetry"), "symmetry", "\n".join(lines + body) + "\n")
+
+
+@pytest.fixture(scope="module")
+def bench_cases(bench_log):
+    return sim.printed_cases(bench_log, FIGURES)
+
+
+def test_bench_instantiates_every_logic_cell_of_the_configuration():
+    cells = sim.logic_cells()
+    assert list(BENCH_CASES) == cells
+    deck = BENCH.read_text()
+    assert sim.uncovered(deck, cells) == []
+    without_mux = "\n".join(line for line in deck.splitlines() if not line.endswith(" stscl_mux2"))
+    assert sim.uncovered(without_mux, cells) == ["stscl_mux2"]
+
+
+def test_bench_has_a_case_for_every_input_pair_of_every_logic_cell():
+    for cell, cases in BENCH_CASES.items():
+        ports = sim.cell_config(cell)["ports"].split()
+        inputs = [pin for pin in ports if pin not in ("Y", "Y_N", "VBN", "VBP", "VDD", "VSS")]
+        assert [true for true, _ in symmetry.complementary(inputs)] == list(dict.fromkeys(p for p, _ in cases)), cell
+
+
+def test_bench_prints_every_figure_for_every_pair(bench_cases):
+    assert list(bench_cases) == [label for cases in BENCH_CASES.values() for _, label in cases]
+    for label, f in bench_cases.items():
+        # the printed values carry six digits, so a mismatch rebuilt from them is known to about 5e-4 %
+        pin = symmetry.mismatch_pct(f["cap_ff"], f["cap_n_ff"])
+        assert f["pin_cap_mismatch_pct"] == pytest.approx(pin, abs=1e-3), label
+        rise = symmetry.mismatch_pct(f["delay_y_rise_us"], f["delay_y_n_rise_us"])
+        fall = symmetry.mismatch_pct(f["delay_y_fall_us"], f["delay_y_n_fall_us"])
+        assert f["rise_mismatch_pct"] == pytest.approx(rise, abs=1e-3), label
+        assert f["fall_mismatch_pct"] == pytest.approx(fall, abs=1e-3), label
+        assert f["delay_mismatch_pct"] == pytest.approx(max(rise, fall), abs=1e-3), label
+        # a rising output charges through its load, so it is the slower edge at fanout one
+        assert f["delay_y_rise_us"] > f["delay_y_fall_us"] and f["delay_y_n_rise_us"] > f["delay_y_n_fall_us"], label
+
+
+def test_bench_log_without_a_figure_or_with_a_garbled_one_fails(bench_log):
+    lines = bench_log.splitlines()
+    last = max(n for n, line in enumerate(lines) if line.startswith("delay_mismatch_pct"))
+    with pytest.raises(sim.SimError, match="no delay_mismatch_pct in the case stscl_mux2 S_N against S"):
+        sim.printed_cases("\n".join(lines[:last] + lines[last + 1:]), FIGURES)
+    with pytest.raises(sim.SimError, match="gives delay_mismatch_pct as 'nan'"):
+        sim.printed_cases("\n".join(lines[:last] + ["delay_mismatch_pct = nan"] + lines[last + 1:]), FIGURES)
+
+
+def test_bench_repeats_the_characterisers_figures_for_the_buffer(bench_cases):
+    path = ROOT / "build" / "char" / "stscl_buf" / "typ.json"
+    if not path.is_file():
+        pytest.fail(f"no characterisation at {path}; run make char first")
+    data = json.loads(path.read_text())
+    f = bench_cases[BENCH_CASES["stscl_buf"][0][1]]
+    assert f["cap_ff"] == pytest.approx(1e15 * data["capacitance"]["A"], rel=0.01)
+    assert f["cap_n_ff"] == pytest.approx(1e15 * data["capacitance"]["A_N"], rel=0.01)
+    # the characteriser rounds its middle slew and its fanout load to two digits
+    middle = 2
+    for output, name in (("Y", "delay_y"), ("Y_N", "delay_y_n")):
+        for edge in ("rise", "fall"):
+            expected = 1e6 * data["tables"][f"{output} {edge} delay"][middle][0]
+            assert f[f"{name}_{edge}_us"] == pytest.approx(expected, rel=0.03), (output, edge)

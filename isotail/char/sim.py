@@ -9,6 +9,7 @@ number that does not parse is an error.
 
 from __future__ import annotations
 
+import math
 import os
 import shutil
 import subprocess
@@ -181,3 +182,64 @@ def printed(log: str, name: str) -> float:
         return float(found[0].split()[0])
     except (ValueError, IndexError):
         raise SimError(f"the log gives {name} as {found[0]!r}") from None
+
+
+def logic_cells(config: Path = CONFIG) -> list:
+    """The cells of the sign-off configuration that hold logic, in its order: every [[cell]] with a legal rule."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimError(f"the sign-off configuration {config} does not read: {error}") from None
+    cells = [entry.get("name") for entry in data.get("cell", []) if entry.get("legal")]
+    if not cells or not all(isinstance(cell, str) and cell for cell in cells):
+        raise SimError(f"{config} lists no logic cell by name")
+    return cells
+
+
+def uncovered(deck: str, cells) -> list:
+    """The cells that no X line of a deck instantiates, in the order given."""
+    found = set()
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0][:1] in "xX":
+            names = [field for field in fields[1:] if "=" not in field]
+            if names:
+                found.add(names[-1].lower())
+    return [cell for cell in cells if cell.lower() not in found]
+
+
+def printed_cases(log: str, names) -> dict:
+    """The values that a bench printed as 'name = number' under each line 'case: LABEL', by label in the order
+    printed. Every case must print each of the names exactly once, and none of them may come before the first."""
+    names = list(names)
+    cases = {}
+    current = None
+    for line in log.splitlines():
+        if line.startswith("case:"):
+            current = line[len("case:"):].strip()
+            if not current or current in cases:
+                raise SimError(f"the log names the case {current!r} twice or not at all")
+            cases[current] = {}
+            continue
+        parts = line.split("=")
+        if len(parts) != 2 or parts[0].strip() not in names:
+            continue
+        name = parts[0].strip()
+        if current is None:
+            raise SimError(f"the log prints {name} before its first case")
+        if name in cases[current]:
+            raise SimError(f"the log prints {name} twice in the case {current}")
+        try:
+            value = float(parts[1].split()[0])
+        except (ValueError, IndexError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimError(f"the log gives {name} as {parts[1].strip()!r} in the case {current}")
+        cases[current][name] = value
+    if not cases:
+        raise SimError("the log names no case")
+    for label, values in cases.items():
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SimError(f"the log prints no {', '.join(missing)} in the case {label}")
+    return cases

@@ -299,12 +299,24 @@ from. The sign-off configuration gives the reduced-swing pins their levels: inpu
 and an output counts as 0 below VDD - 0.9 VSW and as 1 above VDD - 0.1 VSW.
 
 `benches/swing.sp`, the `swing` bench of the sign-off configuration, fits the subthreshold slope factor nn of
-the buffer's pair device from its own ngspice DC sweep of `sg13_lv_nmos` (w = 0.8 um as two fingers, l = 0.13
-um, at the VDS and VSB of the on-side device in the extracted buffer): the least-squares slope of ln ID
-against VGS for ID between ISS/2 and ISS. It compares that nn with the one from gm/ID at ISS in the same run
-and gives no figure when the two differ by more than 5 %, so the row fails. Otherwise it prints
-`swing.margin_mv`, the smaller of the two outputs' swings less 4 nn UT. In the CI run of issue 10, nn was 1.36
-at typ and 1.22 at slow (the two fits within 0.03 %), and the margins 149.6 mV and 126.2 mV.
+a pair device (`sg13_lv_nmos`, w = 0.8 um as two fingers, l = 0.13 um) from its own ngspice DC sweep at the VDS
+and VSB of an on-side device in the extracted cell: the least-squares slope of ln ID against VGS for ID between
+ISS/2 and ISS. It compares that nn with the one from gm/ID at ISS in the same run. The bench prints one case for
+every way in which a logic cell's output is pulled low, each with its own `swing.margin_mv`, the swing less
+4 nn UT, so sign-off judges every way.
+
+| cell | cases | nn fitted at |
+|---|---|---|
+| `stscl_buf` | one, with the smaller of the two outputs' swings | the on-side device with A high |
+| `stscl_mux2` | four: `Y_N` and `Y` pulled low through the A0 pair with S low and through the A1 pair with S high | each case's own on-side data-pair device, whose source is the drain of the select device below it |
+
+In the multiplexer the idle data pair is held opposite to the active one, so the leakage of the off select
+device flows into the output that stays high and the low output carries the smaller swing. When the two values
+of nn differ by more than 5 % in any case, the bench gives no margin at all, so the row fails. In the CI run of
+issue 10, nn was 1.36 at typ and 1.22 at slow (the two fits within 0.03 %), and the buffer's margins 149.6 mV
+and 126.2 mV. In our run of issue 14 (`signoff sim` on a build of the branch wip-benches), the buffer's figures
+were the same, and the four margins of the multiplexer were 149.0 mV at typ and 125.3 mV at slow, with the same
+nn and fits within 0.03 %. Its swing is 0.6 mV smaller than the buffer's at typ and 0.9 mV smaller at slow.
 
 Complementary pins must match, because a pair that loads one side more than the other shifts the crossing
 point of every gate it drives. `isotail char` gives, for each cell and corner, the capacitance mismatch of
@@ -314,12 +326,44 @@ the datasheet prints them beside their limits. Two spec rows of our own in the s
 each cell alone to them: `pin_cap_symmetry` (at most 10 %) and `delay_symmetry` (at most 5 %). Their bench,
 `benches/symmetry.sp`, repeats the characteriser's method on the extracted netlist at both corners: a probe
 edge at 100 ns and 2 fF sets the input slew, the input capacitance is charge over swing at that slew, and the
-delays are taken with both outputs loaded by the larger input capacitance. As a second calculation,
+delays are taken with both outputs loaded by the larger input capacitance of the switching pair. Every later
+window ends nine probe delays after the input edge, as in `isotail char`. As a second calculation,
 `tests/test_char.py` rebuilds the difference between the two input capacitances from the extracted coupling
 capacitors, with each capacitor weighted by how far its other net moves against the pin, and adds them to a
-run of the same netlist without its wiring capacitors. In the CI run of issue 13 the bench gave an input
-mismatch of 0.28 % at typ and 0.17 % at slow and a delay mismatch of 3.65 % and 3.15 %, both on the rising
-edge, where `Y_N` is the later output.
+run of the same netlist without its wiring capacitors.
+
+The bench has a case for every state in which a pair steers the output, because the idle data pair of the
+multiplexer loads one output more than the other. The buffer has one case, and the multiplexer has six: A0
+with S low and A1 low or high, A1 with S high and A0 low or high, and S with A0 and A1 opposite, both ways.
+Each case is a cell with a replica bias of its own, and all seven are driven together in the same six
+transients per corner, so the multiplexer adds no transient run. Every case prints its figures under the same
+names, and sign-off judges each of them, although its table keeps only their order, which is the order of the
+cases in the table below.
+
+In the CI run of issue 13 the bench gave the buffer an input mismatch of 0.28 % at typ and 0.17 % at slow and a
+delay mismatch of 3.65 % and 3.15 %, both on the rising edge, where `Y_N` is the later output. Our run of issue
+14 (`signoff sim` on a build of the branch wip-benches) gave the buffer the same figures, and the multiplexer
+the following.
+
+| case of `stscl_mux2` | input mismatch, typ | slow | delay mismatch, typ | slow |
+|---|---|---|---|---|
+| A0 with S low, A1 low | 0.16 % | 0.15 % | 29.3 %, rise | 36.2 %, rise |
+| A0 with S low, A1 high | 0.24 % | 0.34 % | 14.1 %, fall | 12.9 %, fall |
+| A1 with S high, A0 low | 0.49 % | 0.39 % | 26.8 %, rise | 32.1 %, rise |
+| A1 with S high, A0 high | 0.47 % | 0.45 % | 17.6 %, fall | 15.8 %, fall |
+| S with A0 low, A1 high | 4.64 % | 5.04 % | 7.6 %, fall | 8.2 %, fall |
+| S_N with A0 high, A1 low | 9.41 % | 9.28 % | 24.0 %, fall | 20.8 %, fall |
+
+Every delay figure of the multiplexer misses the 5 % of `delay_symmetry`, and on the edge where the two outputs
+differ more, `Y` is the later one in every case. The synthesis report gives `Y` as not balanced, with 3.286 fF of
+wiring by the balance sums against 2.701 fF on `Y_N`, and the outer drains of the data pairs put 0.544 um2 of
+drain diffusion on `Y` against 0.304 um2 on `Y_N`. The rise mismatch also depends on the idle data pair. With S
+low it is 29.3 % at typ when A1 is low, where the idle pair's gate-high device (MA1N) sits on `Y`, and 0.1 % when
+A1 is high, where that device sits on `Y_N`. We take it that the idle pair's source node is charged with the
+output through that device, but we have not traced it. The input mismatch of the select pair stays just within
+the 10 % of `pin_cap_symmetry`, although the synthesis balanced the wiring of `S` and `S_N` to 1.174 fF each. `S`
+alone measures 2.37 fF at typ with A0 low and A1 high and 2.07 fF with A0 high and A1 low, and we have not yet
+traced which couplings make the difference.
 
 ## Placement budget of the flip-flops
 
@@ -403,7 +447,7 @@ than 54.6 um for VBN and 83.2 um rather than 73.5 um for VBP.
 | `cells/` | one Hdl21 source per cell |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |
-| `benches/` | ngspice benches that sign-off runs: the replica bias and the swing margin |
+| `benches/` | ngspice benches that sign-off runs: the replica bias, the swing margin and the symmetry of complementary pins |
 | `block/` | the routed block: netlist, OpenROAD script and the block's configuration for `signoff extract` |
 | `reports/` | the placement budget, the block report, the replica loops' check and the datasheet, copied from the build by `make reports` |
 | `signoff/` | configuration, locked limits and the pending list |
