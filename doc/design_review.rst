@@ -341,23 +341,33 @@ Cases found by probes and runs
    * - same output outside in both data pairs
      - The first placement of ``stscl_mux2`` put ``Y`` outside in both data pairs, so ``Y`` carried four outer
        drain diffusions against two inner ones on ``Y_N``, and its wiring stayed 0.59 fF heavier because the
-       balancer found no room (3.286 against 2.701 fF). The delay of ``Y`` against ``Y_N`` at fanout one
-       differed by 15.6 %, 18.3 %, 8.3 % and 24.2 % over the arcs from ``A0``, ``A1`` and ``S`` at typ
+       balancer found no room (3.286 against 2.701 fF). The characterised delays of ``Y`` and ``Y_N`` at fanout
+       one differed by 15.6 %, 18.3 %, 8.3 % and 24.2 % over the arcs from ``A0``, ``A1`` and ``S`` at typ
        (local ``isotail char`` run).
      - high
-     - Two pairs with both drains on one output pair put opposite outputs outside. Their inner drains are then
-       boxed in by the other output's outer drains, so where the kept route fails the outputs may pass below
-       the NMOS strips. The wiring balances to 2.933 and 2.911 fF, and the mismatch falls to 9.1 %, 6.7 %,
-       10.4 % and 4.2 %, which still misses the 5 % row on three arcs.
-     - ``tests/test_place.py::test_mux_data_pairs_put_opposite_outputs_outside``,
-       ``tests/test_draw.py::test_mux_outputs_pass_the_strips_only_after_the_kept_route_fails``; the miss
-       is listed, ``isotail:spec:delay_symmetry``
-   * - pin without a window at the least width
-     - At 15 sites, the least width that the placer proves for ``stscl_mux2``, the drawing found no Via1
-       window for ``S`` and none reachable on poly and Metal1.
+     - Two pairs with both drains on one output pair sit at one column in the two rows with opposite outputs
+       outside. Their inner drains are then boxed in by the other output's outer drains, so where the kept
+       route fails the outputs may pass below the NMOS strips. The wiring balances to 2.881 and 2.886 fF.
+     - ``tests/test_place.py::test_mux_data_pairs_are_mirrored_with_opposite_outputs_outside``,
+       ``tests/test_draw.py::test_mux_outputs_pass_the_strips_only_after_the_kept_route_fails``
+   * - idle data pair on one output
+     - With the select pair off, the idle data pair's source node follows the output on its gate-high device
+       and loads that output's rise. The later output follows the idle input: with S low, ``Y`` rises 3.84 us
+       after ``A0`` against 3.22 us for ``Y_N`` when A1 is low, and ``Y_N`` is later (3.66 against 3.35 us) when
+       A1 is high (typ). The ``symmetry`` bench finds 9 % to 29 % on the data arcs, against 5 %.
+     - medium
+     - None yet. No balance of the wiring removes it. It scales with the capacitance of ``T0`` and ``T1``
+       (3.55 and 2.53 fF of wiring, as each joins pairs in the two rows) against the output's. The Liberty
+       keeps the slowest side state of each arc, so its delays hold whatever the idle input does.
+     - ``spec:delay_symmetry`` of ``make test``; listed, ``isotail:spec:delay_symmetry``
+   * - least width not drawn
+     - At 15 sites, the least width that the placer proves for ``stscl_mux2``, the drawing broke its own
+       Metal1 width check on ``T`` (a piece narrower than 160 nm); in the first placement ``S`` had no Via1
+       window there.
      - medium
      - ``isotail synth`` places the cell again one site wider, up to four times, and reports the least width,
-       its bound and the reason beside the width drawn. The mux is drawn at 16 sites.
+       its bound and the reason beside the width drawn. The mux is drawn at 16 sites. The narrow piece at 15
+       sites was not traced, so the drawing code may make it again in another cell.
      - ``tests/test_place.py::test_a_floor_on_the_width_places_wider`` and the synthesis report of
        ``make test``
    * - LEF ring of metal

@@ -253,23 +253,22 @@ three pairs, the tail and the loads are the buffer's devices, so the cell has th
 | MT | `sg13_hv_nmos`, w = 0.3 um, l = 1 um | tail on `VBN` |
 | MLN, MLP | `sg13_lv_pmos`, w = 0.15 um, l = 1 um | loads on `VBP`, each in an island of its own |
 
-The placer proves 15 sites the least width, the buffer's, in 0.5 s. At that width `S` has no Via1 window, so
-the cell is drawn at 16 sites (7.68 um by 7.56 um, 58.06 um2), which is 3.20 times the area of the kit's
-`sg13g2_mux2_1`. The two data pairs put opposite outputs outside. When both had `Y` outside, as the first
-placement had them, `Y` carried four outer drain diffusions and most of the wiring, and the delay of `Y`
-against `Y_N` differed by 8 to 24 % over the arcs. With the pairs crossed, the wiring of `Y` and `Y_N` is
-balanced to 2.933 and 2.911 fF, and the inputs to within 1 %.
+The placer proves 15 sites the least width, the buffer's, in under a second. At that width the drawing
+breaks its own Metal1 width check on `T`, so the cell is drawn at 16 sites (7.68 um by 7.56 um, 58.06 um2),
+which is 3.20 times the area of the kit's `sg13g2_mux2_1`. The two data pairs sit at one column in the two
+rows, mirrored about the VDD rail, with opposite outputs outside. When both had `Y` outside, as the first
+placement had them, `Y` carried four outer drain diffusions and most of the wiring, and the characterised
+delays of `Y` and `Y_N` differed by 8 to 24 % over the arcs. Mirrored, the wiring of `Y` and `Y_N` balances to
+2.881 and 2.886 fF, and the inputs to within 1 %.
 
 The select pair sits under a data pair, so its on-side device has little VDS at the static levels (the plan's
 section Headroom). The cell is drawn without a level shift. The form with the select inputs shifted down by
 source followers is kept buildable as `cells/stscl_mux2_shift.py`, and the headroom study (below) compares the
 two.
 
-The delay symmetry row is missed. The mismatch of `Y` against `Y_N` at fanout one is 9.1 % on the arc from
-`A0`, 6.7 % from `A1` and 10.4 % and 4.2 % from `S` in its two side states at typ, and about the same at slow
-(`make char` of commit e12bea1, local run). Balanced wiring sums do not make each arc symmetric, because the
-nets that move with an output differ from arc to arc, and the two rows around `Y` and `Y_N` are not mirror
-images. The miss is listed in `signoff/pending`.
+The multiplexer meets the swing row and `pin_cap_symmetry` at both corners but misses `delay_symmetry` on its
+data arcs, because the idle data pair loads one output with its source node (section on the swing margin and
+complementary pins, below).
 
 ## The replica bias
 
@@ -403,29 +402,30 @@ names, and sign-off judges each of them, although its table keeps only their ord
 cases in the table below.
 
 In the CI run of issue 13 the bench gave the buffer an input mismatch of 0.28 % at typ and 0.17 % at slow and a
-delay mismatch of 3.65 % and 3.15 %, both on the rising edge, where `Y_N` is the later output. Our run of issue
-14 (`signoff sim` on a build of the branch wip-benches) gave the buffer the same figures, and the multiplexer
-the following.
+delay mismatch of 3.65 % and 3.15 %, both on the rising edge, where `Y_N` is the later output. A run of the
+bench on the mirrored multiplexer (`signoff sim signoff/isotail.toml symmetry` on a local build of commit
+a82f451) gave the buffer the same figures and the multiplexer the following, on the edge where the two outputs
+differ more.
 
 | case of `stscl_mux2` | input mismatch, typ | slow | delay mismatch, typ | slow |
 |---|---|---|---|---|
-| A0 with S low, A1 low | 0.16 % | 0.15 % | 29.3 %, rise | 36.2 %, rise |
-| A0 with S low, A1 high | 0.24 % | 0.34 % | 14.1 %, fall | 12.9 %, fall |
-| A1 with S high, A0 low | 0.49 % | 0.39 % | 26.8 %, rise | 32.1 %, rise |
-| A1 with S high, A0 high | 0.47 % | 0.45 % | 17.6 %, fall | 15.8 %, fall |
-| S with A0 low, A1 high | 4.64 % | 5.04 % | 7.6 %, fall | 8.2 %, fall |
-| S_N with A0 high, A1 low | 9.41 % | 9.28 % | 24.0 %, fall | 20.8 %, fall |
+| A0 with S low, A1 low | 0.39 % | 0.44 % | 19.1 %, rise | 25.2 %, rise |
+| A0 with S low, A1 high | 0.43 % | 0.37 % | 9.2 %, rise | 15.4 %, rise |
+| A1 with S high, A0 low | 0.28 % | 0.37 % | 21.1 %, rise | 29.1 %, rise |
+| A1 with S high, A0 high | 0.23 % | 0.22 % | 11.4 %, rise | 19.5 %, rise |
+| S with A0 low, A1 high | 1.08 % | 0.89 % | 6.2 %, fall | 5.9 %, fall |
+| S_N with A0 high, A1 low | 1.37 % | 1.23 % | 2.5 %, rise | 1.3 %, rise |
 
-Every delay figure of the multiplexer misses the 5 % of `delay_symmetry`, and on the edge where the two outputs
-differ more, `Y` is the later one in every case. The synthesis report gives `Y` as not balanced, with 3.286 fF of
-wiring by the balance sums against 2.701 fF on `Y_N`, and the outer drains of the data pairs put 0.544 um2 of
-drain diffusion on `Y` against 0.304 um2 on `Y_N`. The rise mismatch also depends on the idle data pair. With S
-low it is 29.3 % at typ when A1 is low, where the idle pair's gate-high device (MA1N) sits on `Y`, and 0.1 % when
-A1 is high, where that device sits on `Y_N`. We take it that the idle pair's source node is charged with the
-output through that device, but we have not traced it. The input mismatch of the select pair stays just within
-the 10 % of `pin_cap_symmetry`, although the synthesis balanced the wiring of `S` and `S_N` to 1.174 fF each. `S`
-alone measures 2.37 fF at typ with A0 low and A1 high and 2.07 fF with A0 high and A1 low, and we have not yet
-traced which couplings make the difference.
+The input pairs meet `pin_cap_symmetry` with room, but the data arcs miss the 5 % of `delay_symmetry`, and the
+miss is listed in `signoff/pending`. It comes from the idle data pair, not from the wiring. With the select
+pair off, the idle pair's source node (`T1` while A0 is selected) has no current of its own, and the idle
+device whose gate is high follows the output on its drain. That output then charges the node as it rises.
+With S low and A1 low the gate-high idle device (MA1N) sits on `Y`, and `Y` rises 3.84 us after the input
+against 3.22 us for `Y_N` at typ. With A1 high it sits on `Y_N`, and `Y_N` is the later one, 3.66 against
+3.35 us. The later output follows the idle input, so no balance of the wiring can remove the mismatch. It
+scales with the node's capacitance against the output's, and `T0` and `T1` carry 3.55 and 2.53 fF of wiring
+because each joins pairs in the two rows. The falling edges differ by at most 8.5 %. The Liberty keeps the
+slowest side state of each arc, so its delays hold whatever the idle input does.
 
 ## Placement budget of the flip-flops
 
