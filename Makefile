@@ -12,7 +12,7 @@ CHAR_RUNS := 62
 SOURCES := $(wildcard isotail/*.py isotail/views/*.py rules/*.toml)
 BUDGET := tests/cases/stscl_dff1.spice tests/cases/stscl_dff4.spice
 
-.PHONY: all setup cells extracted char rules signoff unit test views reports block rbias-loop clean
+.PHONY: all setup cells extracted char rules signoff unit test views reports block rbias-loop headroom clean
 
 all: cells block signoff
 
@@ -94,21 +94,40 @@ rbias-loop: build/reports/rbias_loop.md
 build/reports/rbias_loop.md: spice/stscl_rbias.spice isotail/loop.py
 	$(PYTHON) -m isotail.loop
 
+# stscl_mux2 against its form with shifted select inputs, which is built in a folder of its own as no library cell;
+# ngspice runs per corner a probe and a capacitance run, and per form and corner the levels, nn, gain and delay
+HEADROOM := build/headroom
+HEADROOM_RUNS := 20
+headroom: build/reports/headroom.md
+
+$(HEADROOM)/gds/stscl_mux2_shift.gds: cells/stscl_mux2_shift.py $(SOURCES)
+	$(ISOTAIL) synth $< --out $(HEADROOM)/
+
+$(HEADROOM)/wells/stscl_mux2_shift.spice: $(HEADROOM)/gds/stscl_mux2_shift.gds benches/headroom.toml
+	signoff extract benches/headroom.toml stscl_mux2_shift --to $(HEADROOM)/extracted --out $(HEADROOM)/extract -j 1
+	$(PYTHON) -m isotail.wellcap stscl_mux2_shift --extracted $(HEADROOM)/extracted --wells $(HEADROOM)/wells \
+	    --out $(HEADROOM)/wells --generator "make headroom"
+
+build/reports/headroom.md: $(HEADROOM)/wells/stscl_mux2_shift.spice $(EXTRACTED) isotail/headroom.py \
+	    $(wildcard isotail/char/*.py) signoff/isotail.toml
+	$(PYTHON) -m isotail.headroom
+
 # copy the generated reports over the committed ones
-reports: build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md char
-	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/datasheet.md \
-	    reports/
+reports: build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/headroom.md char
+	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/headroom.md \
+	    build/reports/datasheet.md reports/
 
 test:
 	@mkdir -p build
 	rm -rf build/gds build/lef build/spice build/reports build/block build/loop build/extracted build/wells \
-	    build/char build/lib build/verilog
+	    build/char build/lib build/verilog build/headroom
 	$(STAGE) synth "$(words $(CELLS)) cells" $(MAKE) --no-print-directory cells
 	$(STAGE) extract "$(words $(CELLS)) cells" $(MAKE) --no-print-directory extracted
 	$(STAGE) char "$$(( $(words $(LOGIC)) * 2 * $(CHAR_RUNS) )) transient runs" $(MAKE) --no-print-directory char
 	$(STAGE) place "$$(( $(words $(BUDGET)) + 1 )) netlists" $(MAKE) --no-print-directory build/reports/placement.md
 	$(STAGE) block "$$(grep -cE '^  (stscl_|sg13g2_)' block/stscl_ring.v) instances" $(MAKE) --no-print-directory block
 	$(STAGE) loop "2 loops" $(MAKE) --no-print-directory rbias-loop
+	$(STAGE) headroom "$(HEADROOM_RUNS) runs" $(MAKE) --no-print-directory headroom
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory signoff
