@@ -189,6 +189,8 @@ def static(b: Bench, folder: Path) -> Static:
             name = f"level{k}_{net.replace('xdut.', '').replace('.', '_')}"
             names[(k, net.replace("xdut.", ""))] = name
             control += [f"let {name} = v(x{k}.{net})", f"print {name}"]
+        names[(k, "supply")] = f"supply{k}"
+        control += [f"let supply{k} = -i(v.x{k}.vvdd)", f"print supply{k}"]
     log = run_deck(folder, "static", lines, control)
     return Static({key: sim.printed(log, name) for key, name in names.items()}, shown(folder))
 
@@ -201,12 +203,14 @@ class Levels:
     misses: list
     vds_select_v: float
     tail_v: float
+    supply_a: float
     shift_high_v: float | None
     shift_low_v: float | None
 
 
 def levels_of(b: Bench, found: Static) -> Levels:
-    """Swing, logic, the on-side select device's VDS and the tail node from the static levels."""
+    """Swing, logic, the on-side select device's VDS, the tail node and the supply current from the static
+    levels."""
     misses = []
     highs = {output: [] for output in OUTPUTS}
     lows = {output: [] for output in OUTPUTS}
@@ -229,7 +233,8 @@ def levels_of(b: Bench, found: Static) -> Levels:
                 low, high = b.levels[pin]
                 (shift_high if value else shift_low).append((high if value else low) - found.levels[(k, net)])
     swing = {output: min(highs[output]) - max(lows[output]) for output in OUTPUTS}
-    return Levels(swing["Y"], swing["Y_N"], not misses, misses, min(vds), min(tails),
+    supply = max(found.levels[(k, "supply")] for k in range(len(states())))
+    return Levels(swing["Y"], swing["Y_N"], not misses, misses, min(vds), min(tails), supply,
                   min(shift_high) if shift_high else None, min(shift_low) if shift_low else None)
 
 
@@ -560,6 +565,7 @@ class Figures:
     gain: float
     vds_select_v: float
     tail_v: float
+    supply_a: float
     shift_high_v: float | None = None
     shift_low_v: float | None = None
     runs: dict = field(default_factory=dict)
@@ -578,7 +584,7 @@ class Figures:
 
 
 REQUIRED = ("delay_rise_s", "delay_fall_s", "swing_y_v", "swing_y_n_v", "nn", "bound_v", "gain", "vds_select_v",
-            "tail_v")
+            "tail_v", "supply_a")
 
 
 def check_figures(form: str, corner: str, figures: Figures):
@@ -588,7 +594,7 @@ def check_figures(form: str, corner: str, figures: Figures):
             raise HeadroomError(f"{form} at {corner}: the figure {name} is missing or not a number ({value!r})")
     if not isinstance(figures.logic, bool):
         raise HeadroomError(f"{form} at {corner}: the logic verdict is missing")
-    for name in ("delay_rise_s", "delay_fall_s", "nn", "bound_v", "gain"):
+    for name in ("delay_rise_s", "delay_fall_s", "nn", "bound_v", "gain", "supply_a"):
         if getattr(figures, name) <= 0:
             raise HeadroomError(f"{form} at {corner}: {name} is {getattr(figures, name)!r}, not positive")
 
@@ -655,8 +661,8 @@ def figures_of(b: Bench, found: Static, levels: Levels, slope: Slope, gain: Gain
     bound = 4 * slope.nn * thermal_voltage(b.corner)
     runs = {"delay": delays.run, "static": found.run, "nn": slope.run, "gain": gain.run}
     return Figures(delays.worst(True), delays.worst(False), levels.swing_y_v, levels.swing_y_n_v, slope.nn, bound,
-                   levels.logic, levels.misses, gain.least, levels.vds_select_v, levels.tail_v, levels.shift_high_v,
-                   levels.shift_low_v, runs)
+                   levels.logic, levels.misses, gain.least, levels.vds_select_v, levels.tail_v, levels.supply_a,
+                   levels.shift_high_v, levels.shift_low_v, runs)
 
 
 def shown(path: Path) -> str:
@@ -720,6 +726,8 @@ def cell_value(figures: Figures, name: str) -> str:
         return f"{value * 1e6:.3f}"
     if name.endswith("_v"):
         return f"{value * 1e3:.1f}"
+    if name.endswith("_a"):
+        return f"{value * 1e9:.3f}"
     if name == "logic":
         return "yes" if value else "no"
     return f"{value:.3f}"
@@ -738,6 +746,7 @@ ROWS = (
     ("gain at the switching point, the smaller side", "gain", "gain"),
     ("VDS of the select pair's on-side device, least (mV)", "vds_select_v", "static"),
     ("VDS of the tail, least (mV)", "tail_v", "static"),
+    ("supply current, largest (nA)", "supply_a", "static"),
     ("follower shift of the high select level, least (mV)", "shift_high_v", "static"),
     ("follower shift of the low select level, least (mV)", "shift_low_v", "static"),
 )

@@ -19,7 +19,8 @@ def figures(delay=4e-6, swing=0.29, bound=0.15, logic=True, shifted=False, **cha
     values = dict(delay_rise_s=delay, delay_fall_s=0.8 * delay, swing_y_v=swing, swing_y_n_v=swing + 0.002, nn=1.3,
                   bound_v=bound, logic=logic,
                   misses=[] if logic else ["Y is 1.0 V at S=0 A0=1 A1=0, not above 1.17 V"], gain=3.0,
-                  vds_select_v=0.2 if shifted else 0.015, tail_v=0.7, shift_high_v=0.25 if shifted else None,
+                  vds_select_v=0.2 if shifted else 0.015, tail_v=0.7, supply_a=3e-9 if shifted else 1e-9,
+                  shift_high_v=0.25 if shifted else None,
                   shift_low_v=0.2 if shifted else None)
     values.update(changes)
     return Figures(**values)
@@ -157,6 +158,7 @@ def static_levels(bench, y_low=0.92):
         levels[(k, "t")] = 0.7
         levels[(k, "t1" if state["S"] else "t0")] = 0.715
         levels[(k, "t0" if state["S"] else "t1")] = 0.9
+        levels[(k, "supply")] = 1e-9 + 1e-12 * k
     return headroom.Static(levels, "run")
 
 
@@ -174,6 +176,7 @@ def test_static_figures_by_hand(schematic_bench):
     assert found.logic and found.misses == []
     assert found.vds_select_v == pytest.approx(0.015)
     assert found.tail_v == pytest.approx(0.7)
+    assert found.supply_a == pytest.approx(1.007e-9)
     assert found.shift_high_v is None
 
 
@@ -206,12 +209,13 @@ def test_an_edge_that_has_not_settled_fails(schematic_bench):
 
 # inputs that must not pass
 
-def test_a_missing_netlist_fails(tmp_path, capsys):
+def test_a_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sim, "netlist_path", lambda cell: ROOT / "spice" / f"{cell}.spice")
     status = headroom.main(["--plain", str(ROOT / "spice" / "stscl_mux2.spice"),
                             "--shifted", str(tmp_path / "stscl_mux2_shift.spice"), "--out", str(tmp_path / "out"),
                             "--report", str(tmp_path / "headroom.md")])
     assert status == 1
-    assert "no netlist" in capsys.readouterr().err
+    assert f"no netlist {tmp_path / 'stscl_mux2_shift.spice'}" in capsys.readouterr().err
     assert not (tmp_path / "headroom.md").exists()
 
 
@@ -292,6 +296,9 @@ def test_select_headroom_of_both_schematics_at_slow(tmp_path):
     assert found[PLAIN].vds_select_v < 0.02
     assert 0.1 < found[SHIFTED].vds_select_v < found[PLAIN].vds_select_v + found[SHIFTED].shift_high_v
     assert found[PLAIN].logic and found[SHIFTED].logic
+    # every tail on VBN carries about ISS
+    assert found[PLAIN].supply_a == pytest.approx(1e-9, rel=0.1)
+    assert found[SHIFTED].supply_a == pytest.approx(3e-9, rel=0.1)
 
 
 def test_a_failed_simulation_ends_the_study_with_no_report(tmp_path, monkeypatch, capsys):
