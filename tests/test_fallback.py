@@ -23,8 +23,12 @@ from ihp_hdl21.primitives import LV_NMOS, HV_NMOS, IhpMosParams, IhpMosHvParams
 """
 
 
+# a cell source that is no library cell has its schematic among the test cases
+OWN_SCHEMATICS = {"stscl_mux2_shift": CASES / "headroom_shift.spice"}
+
+
 def schematic(name="stscl_buf"):
-    return (REPO_ROOT / "spice" / f"{name}.spice").read_text()
+    return OWN_SCHEMATICS.get(name, REPO_ROOT / "spice" / f"{name}.spice").read_text()
 
 
 def stood_in_modules():
