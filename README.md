@@ -27,15 +27,16 @@ then runs sign-off:
     make
 
 The tests rebuild every cell from source, extract it and add its well capacitance, characterise the logic
-cells, place the flip-flop netlists for the area budget, place and route the block, run the unit tests and run
+cells, place the flip-flop netlists for the area budget, place and route the block, measure the headroom of the
+multiplexer with and without its level shift, run the unit tests and run
 `signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly
 this after the setup:
 
     make test
 
 `make views` copies freshly built LEF, schematics, Liberty and Verilog models over the committed `lef/`,
-`spice/`, `lib/` and `verilog/` after a deliberate change, and `make reports` renews `reports/placement.md`, `reports/block.md`, `reports/rbias_loop.md` and
-`reports/datasheet.md` from the last build. CI does
+`spice/`, `lib/` and `verilog/` after a deliberate change, and `make reports` renews `reports/placement.md`, `reports/block.md`, `reports/rbias_loop.md`,
+`reports/headroom.md` and `reports/datasheet.md` from the last build. CI does
 neither, so the `rebuilt` check catches a committed view that no longer matches its source.
 
 All packages that the plan names are served by PyPI (`hdl21` 7.0.0, `ihp-hdl21` 7.0.0, `klayout`,
@@ -321,6 +322,72 @@ run of the same netlist without its wiring capacitors. In the CI run of issue 13
 mismatch of 0.28 % at typ and 0.17 % at slow and a delay mismatch of 3.65 % and 3.15 %, both on the rising
 edge, where `Y_N` is the later output.
 
+## Headroom of the multiplexer
+
+`stscl_mux2` stacks its select pair under the two data pairs, and the select device that conducts is left only
+the small gap between the common source of the data pair and the tail node. With 16.8 mV of VDS at typ and
+11.0 mV at slow on the extracted cell, well below 4 UT, it sits in triode at the static levels. We therefore drew
+the cell a second way, `stscl_mux2_shift`, and measured both forms.
+
+In the shifted form each of `S` and `S_N` drives the gate of a thin-oxide NMOS source follower whose drain is on
+VDD, and each follower has a tail of its own on `VBN`, the same 0.3/1 um thick-oxide device as the cell's tail.
+The sources of the followers (`SL` and `SL_N`) drive the select pair, whose complementary gate nets let the stick
+diagram find it as a pair. The followers are 0.3 um wide and 0.26 um long. In a one-off DC probe of the schematic
+with the replica bias, which is not part of the build, a follower of 0.13 um shifted the high select level by
+0.33 V at typ and took the tail node down to 0.61 V, and one of 0.5 um shifted it only 0.17 V at slow, because a
+longer device of this kit has the lower threshold. The shifted form has three tails on `VBN` instead of one and
+draws about three times the current. It is 20 sites wide (9.6 um) against 16 for the plain cell.
+
+Because the shifted form is not a library cell, `make headroom` draws it into `build/headroom/` and extracts it
+there with `signoff extract` and a configuration that names this cell alone (`benches/headroom.toml`). Listed in the
+library's configuration it would be judged as a shipped cell, and a LEF and schematic of it in `build/lef/` and
+`build/spice/` would fail the `rebuilt` check for want of committed copies. Its well capacitors are added by
+`isotail.wellcap` as for the library cells.
+
+`python -m isotail.headroom` then simulates both forms on their extracted netlists with well capacitance at typ
+and slow, with the levels and the fixture that the sign-off configuration gives `stscl_mux2`. The input slew and
+the load are set as `isotail char` sets them, but from the plain cell alone, so that both forms see the same
+drive. A probe edge of `A0` at 100 ns and 2 fF gives the output transition, which becomes the slew of `S`, and
+the larger input capacitance of `A0` and `A0_N` at that slew is the load on each output. For each form and
+corner the module measures these figures:
+
+| figure | measured as |
+|---|---|
+| delay from `S` | 50 % to 50 % on both outputs, with `S` rising and falling while A0 = 0 and A1 = 1 and while A0 = 1 and A1 = 0, the largest being the delay of the form |
+| swing | the least difference between the high and the low level of each output over the 8 static states, whose levels must also lie beyond those of the sign-off configuration |
+| 4 nn UT | nn fitted as the swing bench fits it, on a lone data pair device at the VDS and VSB of the one that pulls `Y_N` low |
+| gain | the slope of Y - Y_N against S - S_N at the middle of the select levels, from a DC sweep with A0 and A1 opposite, the smaller of the two cases |
+| headroom | the VDS of the on-side device of the select pair, the least over the static states, with the VDS of the tail and the shift of the followers |
+
+Each run has a folder under `build/headroom/typ/` or `build/headroom/slow/`, with one ngspice thread and at most
+two runs at a time, 20 runs with 24 transients in all. The transient windows are multiples of the measured
+delay of the probe. The probe itself, which has no delay to go by, runs for 12 RL CL with RL = VSW / ISS and CL
+from the extraction. Each transient must end within 2 % of VSW of the static levels of its input state, or the study
+fails, as it does on a missing file, an unread line, a failed run or a missing figure. As a second calculation,
+`tests/test_headroom.py` compares the gain from the DC sweep with an AC run at the same operating point.
+
+The shift is kept only if the plain form misses the swing row, fails `logic` (its outputs do not settle at the
+levels the function gives in every static state) or is more than 1.5 times slower from `S` than the shifted
+form at either corner. In the run of `make test` whose report is committed as `reports/headroom.md`, none of
+the three held, so the library keeps the plain `stscl_mux2`. `stscl_mux2_shift` stays as a second cell source so
+that the comparison can be run again. In that run the headroom stage took 1.22 CPU minutes on two cores, of which
+the 20 ngspice runs took 0.48 and the drawing of the shifted form most of the rest.
+
+| figure (`make headroom`) | typ, plain | typ, shifted | slow, plain | slow, shifted |
+|---|---|---|---|---|
+| delay from `S`, rising output (us) | 4.578 | 5.060 | 4.610 | 5.129 |
+| delay from `S`, falling output (us) | 3.931 | 4.641 | 3.436 | 4.129 |
+| swing, the smaller output (mV) | 288.1 | 282.1 | 289.9 | 287.4 |
+| swing less 4 nn UT (mV) | 148.7 | 142.7 | 122.7 | 120.3 |
+| gain at the switching point | 3.91 | 3.53 | 3.16 | 2.85 |
+| VDS of the on-side select device (mV) | 16.8 | 210.9 | 11.0 | 139.0 |
+| VDS of the tail (mV) | 856.9 | 665.4 | 760.4 | 634.4 |
+| supply current, the largest state (nA) | 0.949 | 2.792 | 1.038 | 3.081 |
+
+The select device in triode costs the plain form little. The followers add 0.48 to 0.71 us to every delay from
+`S`, and they pass only part of the select swing, since their shift is 41 mV larger at the high level than at the
+low one at typ and 47 mV larger at slow. This is in line with the lower gain of the shifted form.
+
 ## Placement budget of the flip-flops
 
 The `place` step of `make test` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
@@ -399,13 +466,13 @@ than 54.6 um for VBN and 83.2 um rather than 73.5 um for VBP.
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `blocksim.py`, `blockdrc.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
-| `cells/` | one Hdl21 source per cell |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `blocksim.py`, `blockdrc.py`, `loop.py`, `wellcap.py`, `headroom.py`, `views/` and `char/` (the characteriser) |
+| `cells/` | one Hdl21 source per cell, and the shifted form of the multiplexer for the headroom study |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |
-| `benches/` | ngspice benches that sign-off runs: the replica bias and the swing margin |
+| `benches/` | ngspice benches that sign-off runs (the replica bias, the swing margin and the symmetry of complementary pins) and the headroom study's configuration for `signoff extract` |
 | `block/` | the routed block: netlist, OpenROAD script and the block's configuration for `signoff extract` |
-| `reports/` | the placement budget, the block report, the replica loops' check and the datasheet, copied from the build by `make reports` |
+| `reports/` | the placement budget, the block report, the replica loops' check, the headroom study and the datasheet, copied from the build by `make reports` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/fixtures/` tool outputs read by the tests, and `tests/faults/` the planted faults |
