@@ -417,8 +417,8 @@ differ more.
 | S with A0 low, A1 high | 1.08 % | 0.89 % | 6.2 %, fall | 5.9 %, fall |
 | S_N with A0 high, A1 low | 1.37 % | 1.23 % | 2.5 %, rise | 1.3 %, rise |
 
-The input pairs meet `pin_cap_symmetry` with room, but the data arcs miss the 5 % of `delay_symmetry`, and the
-miss is listed in `signoff/pending`. It comes from the idle data pair, not from the wiring. With the select
+The input pairs meet `pin_cap_symmetry` with room, but the data arcs, and the select arc in one of its side
+states, miss the 5 % of `delay_symmetry`, and the miss is listed in `signoff/pending`. It comes from the idle data pair, not from the wiring. With the select
 pair off, the idle pair's source node (`T1` while A0 is selected) has no current of its own, and the idle
 device whose gate is high follows the output on its drain. That output then charges the node as it rises.
 With S low and A1 low the gate-high idle device (MA1N) sits on `Y`, and `Y` rises 3.84 us after the input
