@@ -88,8 +88,10 @@ Findings of the design review
      - Characterisation had no count budget and would take about 100 CPU minutes.
      - medium
      - Fixed counts, windows scaled to the measured delay, runs reported per cell.
-     - ``isotail char`` makes 62 transient runs per cell and corner and lists its runs in the datasheet;
-       ``.ci/run`` prints the char stage's CPU minutes beside that count
+     - ``isotail char`` makes 62 transient runs per corner for ``stscl_buf`` and 320 for ``stscl_mux2`` (three
+       pairs in two side states each) and lists its runs in the datasheet;
+       ``tests/test_char.py::test_characterised_cells_made_their_counted_runs`` holds each cell to the count
+       that the Makefile prints, and ``.ci/run`` prints the char stage's CPU minutes beside it
    * - DR-11
      - The first step held about ten three-hour units.
      - low
@@ -100,7 +102,9 @@ Findings of the design review
      - medium
      - Each ``[[fault]]`` has a build that remakes only its cell (``make fault-CELL``).
      - the ``faults`` check of ``make test``: ``load_wells_merged`` is caught by ``lvs:stscl_buf`` (Y and
-       Y_N shorted); the other two faults are pending
+       Y_N shorted), and ``mux2_inputs_swapped``, built by ``make extract-fault-stscl_mux2`` (the mux alone,
+       with its extraction and wells), by ``logic:stscl_mux2``; ``dff1_tail_cut`` is pending,
+       ``plan:fault:dff1_tail_cut``
    * - DR-13
      - Eight cores hid the two-core budget.
      - medium
@@ -334,3 +338,42 @@ Cases found by probes and runs
        pair's imbalance, and the ring's period still agrees with the Liberty sum at the routed loads (0.998
        at both corners).
      - ``reports/block.md``, part on the routed capacitance of the complementary pairs
+   * - same output outside in both data pairs
+     - The first placement of ``stscl_mux2`` put ``Y`` outside in both data pairs, so ``Y`` carried four outer
+       drain diffusions against two inner ones on ``Y_N``, and its wiring stayed 0.59 fF heavier because the
+       balancer found no room (3.286 against 2.701 fF). The characterised delays of ``Y`` and ``Y_N`` at fanout
+       one differed by 15.6 %, 18.3 %, 8.3 % and 24.2 % over the arcs from ``A0``, ``A1`` and ``S`` at typ
+       (local ``isotail char`` run).
+     - high
+     - Two pairs with both drains on one output pair sit at one column in the two rows with opposite outputs
+       outside. Their inner drains are then boxed in by the other output's outer drains, so where the kept
+       route fails the outputs may pass below the NMOS strips. The wiring balances to 2.881 and 2.886 fF.
+     - ``tests/test_place.py::test_mux_data_pairs_are_mirrored_with_opposite_outputs_outside``,
+       ``tests/test_draw.py::test_mux_outputs_pass_the_strips_only_after_the_kept_route_fails``
+   * - idle data pair on one output
+     - With the select pair off, the idle data pair's source node follows the output on its gate-high device
+       and loads that output's rise. The later output follows the idle input: with S low, ``Y`` rises 3.84 us
+       after ``A0`` against 3.22 us for ``Y_N`` when A1 is low, and ``Y_N`` is later (3.66 against 3.35 us) when
+       A1 is high (typ). The ``symmetry`` bench finds 9 % to 29 % on the data arcs, against 5 %.
+     - medium
+     - None yet. No balance of the wiring removes it. It scales with the capacitance of ``T0`` and ``T1``
+       (3.55 and 2.53 fF of wiring, as each joins pairs in the two rows) against the output's. The Liberty
+       keeps the slowest side state of each arc, so its delays hold whatever the idle input does.
+     - ``spec:delay_symmetry`` of ``make test``; listed, ``isotail:spec:delay_symmetry``
+   * - least width not drawn
+     - At 15 sites, the least width that the placer proves for ``stscl_mux2``, the drawing broke its own
+       Metal1 width check on ``T`` (a piece narrower than 160 nm); in the first placement ``S`` had no Via1
+       window there.
+     - medium
+     - ``isotail synth`` places the cell again one site wider, up to four times, and reports the least width,
+       its bound and the reason beside the width drawn. The mux is drawn at 16 sites. The narrow piece at 15
+       sites was not traced, so the drawing code may make it again in another cell.
+     - ``tests/test_place.py::test_a_floor_on_the_width_places_wider`` and the synthesis report of
+       ``make test``
+   * - LEF ring of metal
+     - The first LEF of ``stscl_mux2`` wrote a ring of ``Y_N`` Metal1 as its outer hull, so the pin covered
+       the hole, and sign-off's ``lef`` check found the pin off its net's Metal1 at (4.08, 5.032).
+     - medium
+     - A polygon with holes is written as its convex pieces.
+     - ``tests/test_draw.py::test_lef_writes_a_ring_of_metal_without_covering_its_hole`` and the ``lef``
+       check of ``make test``

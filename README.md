@@ -27,15 +27,16 @@ then runs sign-off:
     make
 
 The tests rebuild every cell from source, extract it and add its well capacitance, characterise the logic
-cells, place the flip-flop netlists for the area budget, place and route the block, run the unit tests and run
+cells, place the flip-flop netlists for the area budget, place and route the block, measure the headroom of the
+multiplexer with and without its level shift, run the unit tests and run
 `signoff run` whole, failing when it fails. CI (`.ci/run`) runs exactly
 this after the setup:
 
     make test
 
 `make views` copies freshly built LEF, schematics, Liberty and Verilog models over the committed `lef/`,
-`spice/`, `lib/` and `verilog/` after a deliberate change, and `make reports` renews `reports/placement.md`, `reports/block.md`, `reports/rbias_loop.md` and
-`reports/datasheet.md` from the last build. CI does
+`spice/`, `lib/` and `verilog/` after a deliberate change, and `make reports` renews `reports/placement.md`, `reports/block.md`, `reports/rbias_loop.md`,
+`reports/headroom.md` and `reports/datasheet.md` from the last build. CI does
 neither, so the `rebuilt` check catches a committed view that no longer matches its source.
 
 All packages that the plan names are served by PyPI (`hdl21` 7.0.0, `ihp-hdl21` 7.0.0, `klayout`,
@@ -52,8 +53,12 @@ that is not built yet, under keys of the form `plan:...`.
 
 Faults are planted by the `faults` check in a copy of the project, each from a patch under `tests/faults/`
 whose first lines say that it is a deliberate test bug, and each with a build of its own that remakes only
-the touched cell (`make fault-CELL`). `load_wells_merged` draws the two load wells of `stscl_buf` as one well,
-and `lvs` must catch the short of Y to Y_N that this makes.
+the touched cell (`make fault-CELL`, which also takes the cell's new schematic, and `make extract-fault-CELL`,
+which then extracts it and adds its wells for the checks that simulate). `load_wells_merged` draws the two
+load wells of `stscl_buf` as one well, and `lvs` must catch the short of Y to Y_N that this makes.
+`mux2_inputs_swapped` trades the data input `A0` of `stscl_mux2` with its select input `S`, both wires of each
+pair, in the cell source. Schematic and layout still agree, so only `logic` can catch the cell's new function,
+Y = A0 ? A1 : S.
 
 ## Netlist paths
 
@@ -132,8 +137,12 @@ to the contact pads 0.07 um (Gat.d) past the gate.
 Nets are joined by a maze router on poly, Metal1 and Metal2 over a grid of the columns and of levels 65 nm
 apart in each row. Every wire, contact and Via1 it adds is checked against the shapes of other nets with the
 kit's spacing and enclosure rules before it is taken, Metal2 stays in the bands, and poly crosses the VDD
-rail wherever a net joins the two rows. Notches within a net are filled afterwards, and the drawing then
-checks its routed layers for spacing, width and minimum area before any view is written.
+rail wherever a net joins the two rows. Pin nets keep off the strip of Metal1 between each NMOS strip and
+its VSS rail, which lies under a VBN bar. Where the cell does not route that way, the outputs are let through
+and the synthesis report says so. This is the case in a multiplexer, whose two data pairs put opposite
+outputs outside (below), so that the inner drain of each pair is boxed in by the other output's outer drains
+and can only leave past the strip. Notches within a net are filled afterwards, and the drawing then checks
+its routed layers for spacing, width and minimum area before any view is written.
 
 ### Complementary nets
 
@@ -172,7 +181,12 @@ mirrored about the VDD rail. A first solve finds the least width in sites and a 
 finds the fewest Metal1 tracks, taken as the channel density of both rows. Both run on one worker with a
 fixed seed and a limit in deterministic time, and the synthesis report gives the width, the bound the solver
 proved, the solve time and "not proven" wherever the solver stopped short of a proof. A cell that cannot be
-placed is refused with the constraints that make it so, such as the site limit.
+placed is refused with the constraints that make it so, such as the site limit. Where two pairs have both
+drains on the same outputs, as the data pairs of a multiplexer do, they sit at one column in the two rows with
+opposite outputs outside, so that each output has one outer and one inner drain and the terminals of the
+output and its complement are mirror images about the VDD rail. When the drawing at the least width cannot be routed or
+leaves a pin without a Via1 window, `isotail synth` places the cell again one site wider, up to four times,
+and the synthesis report gives the least width and its bound beside the width drawn, with the reason.
 
 ### NWell edges
 
@@ -225,6 +239,37 @@ balance counts wiring only, so it leaves out the junctions of the pair's outer d
 drain diffusion on `Y_N` against 0.152 um2 on `Y`. It also weighs a rising and a falling edge alike, although
 a rising output is charged by its load alone. We have not yet traced how much of the remaining rise mismatch
 each of the two accounts for.
+
+## The multiplexer
+
+`stscl_mux2` gives Y = S ? A1 : A0 with complementary outputs. Its thick-oxide tail sinks ISS into a select
+pair (`S`, `S_N`), and each drain of the select pair is the source of a data pair, `T1` for the pair of `A1`
+and `T0` for the pair of `A0`. Both data pairs have their drains on `Y` and `Y_N` and share the two loads. All
+three pairs, the tail and the loads are the buffer's devices, so the cell has the buffer's swing and current.
+
+| device | size | role |
+|---|---|---|
+| MS, MSN | `sg13_lv_nmos`, 0.8 um as 2 fingers, l = 0.13 um | select pair on the tail node `T` |
+| MA0, MA0N, MA1, MA1N | `sg13_lv_nmos`, 0.8 um as 2 fingers, l = 0.13 um | data pairs on `T0` and `T1` |
+| MT | `sg13_hv_nmos`, w = 0.3 um, l = 1 um | tail on `VBN` |
+| MLN, MLP | `sg13_lv_pmos`, w = 0.15 um, l = 1 um | loads on `VBP`, each in an island of its own |
+
+The placer proves 15 sites the least width, the buffer's, in under a second. At that width the drawing
+breaks its own Metal1 width check on `T`, so the cell is drawn at 16 sites (7.68 um by 7.56 um, 58.06 um2),
+which is 3.20 times the area of the kit's `sg13g2_mux2_1`. The two data pairs sit at one column in the two
+rows, mirrored about the VDD rail, with opposite outputs outside. When both had `Y` outside, as the first
+placement had them, `Y` carried four outer drain diffusions and most of the wiring, and the characterised
+delays of `Y` and `Y_N` differed by 8 to 24 % over the arcs. Mirrored, the wiring of `Y` and `Y_N` balances to
+2.881 and 2.886 fF, and the inputs to within 1 %.
+
+The select pair sits under a data pair, so its on-side device has little VDS at the static levels (the plan's
+section Headroom). The cell is drawn without a level shift. The form with the select inputs shifted down by
+source followers is kept buildable as `cells/stscl_mux2_shift.py`, and the headroom study (below) compares the
+two.
+
+The multiplexer meets the swing row and `pin_cap_symmetry` at both corners but misses `delay_symmetry` on its
+data arcs, because the idle data pair loads one output with its source node (section on the swing margin and
+complementary pins, below).
 
 ## The replica bias
 
@@ -283,9 +328,22 @@ of its own, so the supply current is the cell's alone. Input pairs are driven to
 between VDD - VSW and VDD, both outputs carry the same load, and each output is measured between the levels it
 settles at, with thresholds of 50 % for delay and 20 and 80 % for transitions. The cell's delay at fanout one
 from a first run sets the axes, five input transitions of 0.25 to 4 times its fanout-one transition and five
-loads of 1 to 16 times its input capacitance. A cell and corner takes 62 transient runs (two probes, two for
-the input capacitance, 50 table points and eight that search the maximum rate) and five operating-point, AC
-and DC runs for leakage, the bias pins' capacitance and the gain; the datasheet gives both counts. Switching energy follows
+loads of 1 to 16 times its input capacitance.
+
+A cell with more than one input pair is characterised pair by pair. The logic function (`FUNCTIONS` in
+`isotail/char/cell.py`, in Liberty's notation over the true pins) gives, for every pair, the side states of the
+other pairs in which it moves an output, and each such sweep is one session of 50 table points with the
+other pairs held. The Liberty timing group of an output and a related pin takes, at every table point, the
+slowest of its sweeps, as sign-off's check asks. Where the output moves the same way in every side state
+that is one group without `when`. Where it does not, as for `S` of the multiplexer, there is one group per
+side state with its `when` and a non-unate group over all of them. The Verilog model's `specify` lines take
+the groups without `when`. The input capacitance of a pair is measured in its first side state, and the
+maximum rate and the gain are taken from the first pair.
+
+A cell and corner takes, for each input pair, two probe edges and two capacitance edges, then 50 transient
+runs for each sweep and eight that search the maximum rate, and five operating-point, AC and DC runs for
+leakage, the bias pins' capacitance and the gain. That is 62 transient runs for the buffer and 320 for the
+multiplexer (three pairs in two side states each), and the datasheet gives the counts of each run. Switching energy follows
 sign-off's definition: what the cell's supply gives over a run, less leakage and C VDD^2 of the load that
 rises. A constant-current gate draws the same current before and after an edge, so the figure is negative,
 and each output that switches in an edge carries its whole energy, as sign-off counts it per output pin.
@@ -295,16 +353,32 @@ Liberty for both corners goes to `build/lib/`, and the Verilog models follow int
 committed `lib/` and `verilog/` are copies that the `rebuilt` check holds to the build, and the fault
 `stale_liberty` shows that a stale committed Liberty fails it. `reports/datasheet.md` gives the swing, supply
 current, delay at fanout one, maximum rate and gain of each cell at each corner, each with the run it comes
-from. The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
+from. It also sets each cell against the kit's cell of the same function and least drive (`sg13g2_buf_1`,
+`sg13g2_mux2_1`), by area and by our supply power over the kit cell's leakage, both read from the kit's
+Liberty of the same corner. An STSCL gate draws ISS whether or not it switches, so its power at rest is its
+power. For the multiplexer the area ratio is 3.20 and the power ratio 4.63 at typ (1140 pW against 246 pW)
+and 1.06 at slow (1121 pW against 1057 pW). The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
 and an output counts as 0 below VDD - 0.9 VSW and as 1 above VDD - 0.1 VSW.
 
 `benches/swing.sp`, the `swing` bench of the sign-off configuration, fits the subthreshold slope factor nn of
-the buffer's pair device from its own ngspice DC sweep of `sg13_lv_nmos` (w = 0.8 um as two fingers, l = 0.13
-um, at the VDS and VSB of the on-side device in the extracted buffer): the least-squares slope of ln ID
-against VGS for ID between ISS/2 and ISS. It compares that nn with the one from gm/ID at ISS in the same run
-and gives no figure when the two differ by more than 5 %, so the row fails. Otherwise it prints
-`swing.margin_mv`, the smaller of the two outputs' swings less 4 nn UT. In the CI run of issue 10, nn was 1.36
-at typ and 1.22 at slow (the two fits within 0.03 %), and the margins 149.6 mV and 126.2 mV.
+a pair device (`sg13_lv_nmos`, w = 0.8 um as two fingers, l = 0.13 um) from its own ngspice DC sweep at the VDS
+and VSB of an on-side device in the extracted cell: the least-squares slope of ln ID against VGS for ID between
+ISS/2 and ISS. It compares that nn with the one from gm/ID at ISS in the same run. The bench prints one case for
+every way in which a logic cell's output is pulled low, each with its own `swing.margin_mv`, the swing less
+4 nn UT, so sign-off judges every way.
+
+| cell | cases | nn fitted at |
+|---|---|---|
+| `stscl_buf` | one, with the smaller of the two outputs' swings | the on-side device with A high |
+| `stscl_mux2` | four: `Y_N` and `Y` pulled low through the A0 pair with S low and through the A1 pair with S high | each case's own on-side data-pair device, whose source is the drain of the select device below it |
+
+In the multiplexer the idle data pair is held opposite to the active one, so the leakage of the off select
+device flows into the output that stays high and the low output carries the smaller swing. When the two values
+of nn differ by more than 5 % in any case, the bench gives no margin at all, so the row fails. In the CI run of
+issue 10, nn was 1.36 at typ and 1.22 at slow (the two fits within 0.03 %), and the buffer's margins 149.6 mV
+and 126.2 mV. In our run of issue 14 (`signoff sim` on a build of the branch wip-benches), the buffer's figures
+were the same, and the four margins of the multiplexer were 149.0 mV at typ and 125.3 mV at slow, with the same
+nn and fits within 0.03 %. Its swing is 0.6 mV smaller than the buffer's at typ and 0.9 mV smaller at slow.
 
 Complementary pins must match, because a pair that loads one side more than the other shifts the crossing
 point of every gate it drives. `isotail char` gives, for each cell and corner, the capacitance mismatch of
@@ -314,12 +388,111 @@ the datasheet prints them beside their limits. Two spec rows of our own in the s
 each cell alone to them: `pin_cap_symmetry` (at most 10 %) and `delay_symmetry` (at most 5 %). Their bench,
 `benches/symmetry.sp`, repeats the characteriser's method on the extracted netlist at both corners: a probe
 edge at 100 ns and 2 fF sets the input slew, the input capacitance is charge over swing at that slew, and the
-delays are taken with both outputs loaded by the larger input capacitance. As a second calculation,
+delays are taken with both outputs loaded by the larger input capacitance of the switching pair. Every later
+window ends nine probe delays after the input edge, as in `isotail char`. As a second calculation,
 `tests/test_char.py` rebuilds the difference between the two input capacitances from the extracted coupling
 capacitors, with each capacitor weighted by how far its other net moves against the pin, and adds them to a
-run of the same netlist without its wiring capacitors. In the CI run of issue 13 the bench gave an input
-mismatch of 0.28 % at typ and 0.17 % at slow and a delay mismatch of 3.65 % and 3.15 %, both on the rising
-edge, where `Y_N` is the later output.
+run of the same netlist without its wiring capacitors.
+
+The bench has a case for every state in which a pair steers the output, because the idle data pair of the
+multiplexer loads one output more than the other. The buffer has one case, and the multiplexer has six: A0
+with S low and A1 low or high, A1 with S high and A0 low or high, and S with A0 and A1 opposite, both ways.
+Each case is a cell with a replica bias of its own, and all seven are driven together in the same six
+transients per corner, so the multiplexer adds no transient run. Every case prints its figures under the same
+names, and sign-off judges each of them, although its table keeps only their order, which is the order of the
+cases in the table below.
+
+In the CI run of issue 13 the bench gave the buffer an input mismatch of 0.28 % at typ and 0.17 % at slow and a
+delay mismatch of 3.65 % and 3.15 %, both on the rising edge, where `Y_N` is the later output. A run of the
+bench on the mirrored multiplexer (`signoff sim signoff/isotail.toml symmetry` on a local build of commit
+a82f451) gave the buffer the same figures and the multiplexer the following, on the edge where the two outputs
+differ more.
+
+| case of `stscl_mux2` | input mismatch, typ | slow | delay mismatch, typ | slow |
+|---|---|---|---|---|
+| A0 with S low, A1 low | 0.39 % | 0.44 % | 19.1 %, rise | 25.2 %, rise |
+| A0 with S low, A1 high | 0.43 % | 0.37 % | 9.2 %, rise | 15.4 %, rise |
+| A1 with S high, A0 low | 0.28 % | 0.37 % | 21.1 %, rise | 29.1 %, rise |
+| A1 with S high, A0 high | 0.23 % | 0.22 % | 11.4 %, rise | 19.5 %, rise |
+| S with A0 low, A1 high | 1.08 % | 0.89 % | 6.2 %, fall | 5.9 %, fall |
+| S_N with A0 high, A1 low | 1.37 % | 1.23 % | 2.5 %, rise | 1.3 %, rise |
+
+The input pairs meet `pin_cap_symmetry` with room, but the data arcs, and the select arc in one of its side
+states, miss the 5 % of `delay_symmetry`, and the miss is listed in `signoff/pending`. It comes from the idle data pair, not from the wiring. With the select
+pair off, the idle pair's source node (`T1` while A0 is selected) has no current of its own, and the idle
+device whose gate is high follows the output on its drain. That output then charges the node as it rises.
+With S low and A1 low the gate-high idle device (MA1N) sits on `Y`, and `Y` rises 3.84 us after the input
+against 3.22 us for `Y_N` at typ. With A1 high it sits on `Y_N`, and `Y_N` is the later one, 3.66 against
+3.35 us. The later output follows the idle input, so no balance of the wiring can remove the mismatch. It
+scales with the node's capacitance against the output's, and `T0` and `T1` carry 3.55 and 2.53 fF of wiring
+because each joins pairs in the two rows. The falling edges differ by at most 8.5 %. The Liberty keeps the
+slowest side state of each arc, so its delays hold whatever the idle input does.
+
+## Headroom of the multiplexer
+
+`stscl_mux2` stacks its select pair under the two data pairs, and the select device that conducts is left only
+the small gap between the common source of the data pair and the tail node. With 16.8 mV of VDS at typ and
+11.0 mV at slow on the extracted cell, well below 4 UT, it sits in triode at the static levels. We therefore drew
+the cell a second way, `stscl_mux2_shift`, and measured both forms.
+
+In the shifted form each of `S` and `S_N` drives the gate of a thin-oxide NMOS source follower whose drain is on
+VDD, and each follower has a tail of its own on `VBN`, the same 0.3/1 um thick-oxide device as the cell's tail.
+The sources of the followers (`SL` and `SL_N`) drive the select pair, whose complementary gate nets let the stick
+diagram find it as a pair. The followers are 0.3 um wide and 0.26 um long. In a one-off DC probe of the schematic
+with the replica bias, which is not part of the build, a follower of 0.13 um shifted the high select level by
+0.33 V at typ and took the tail node down to 0.61 V, and one of 0.5 um shifted it only 0.17 V at slow, because a
+longer device of this kit has the lower threshold. The shifted form has three tails on `VBN` instead of one and
+draws about three times the current. It is 20 sites wide (9.6 um) against 16 for the plain cell.
+
+Because the shifted form is not a library cell, `make headroom` draws it into `build/headroom/` and extracts it
+there with `signoff extract` and a configuration that names this cell alone (`benches/headroom.toml`). Listed in the
+library's configuration it would be judged as a shipped cell, and a LEF and schematic of it in `build/lef/` and
+`build/spice/` would fail the `rebuilt` check for want of committed copies. Its well capacitors are added by
+`isotail.wellcap` as for the library cells.
+
+`python -m isotail.headroom` then simulates both forms on their extracted netlists with well capacitance at typ
+and slow, with the levels and the fixture that the sign-off configuration gives `stscl_mux2`. The input slew and
+the load are set as `isotail char` sets them, but from the plain cell alone, so that both forms see the same
+drive. A probe edge of `A0` at 100 ns and 2 fF gives the output transition, which becomes the slew of `S`, and
+the larger input capacitance of `A0` and `A0_N` at that slew is the load on each output. For each form and
+corner the module measures these figures:
+
+| figure | measured as |
+|---|---|
+| delay from `S` | 50 % to 50 % on both outputs, with `S` rising and falling while A0 = 0 and A1 = 1 and while A0 = 1 and A1 = 0, the largest being the delay of the form |
+| swing | the least difference between the high and the low level of each output over the 8 static states, whose levels must also lie beyond those of the sign-off configuration |
+| 4 nn UT | nn fitted as the swing bench fits it, on a lone data pair device at the VDS and VSB of the one that pulls `Y_N` low |
+| gain | the slope of Y - Y_N against S - S_N at the middle of the select levels, from a DC sweep with A0 and A1 opposite, the smaller of the two cases |
+| headroom | the VDS of the on-side device of the select pair, the least over the static states, with the VDS of the tail and the shift of the followers |
+
+Each run has a folder under `build/headroom/typ/` or `build/headroom/slow/`, with one ngspice thread and at most
+two runs at a time, 20 runs with 24 transients in all. The transient windows are multiples of the measured
+delay of the probe. The probe itself, which has no delay to go by, runs for 12 RL CL with RL = VSW / ISS and CL
+from the extraction. Each transient must end within 2 % of VSW of the static levels of its input state, or the study
+fails, as it does on a missing file, an unread line, a failed run or a missing figure. As a second calculation,
+`tests/test_headroom.py` compares the gain from the DC sweep with an AC run at the same operating point.
+
+The shift is kept only if the plain form misses the swing row, fails `logic` (its outputs do not settle at the
+levels the function gives in every static state) or is more than 1.5 times slower from `S` than the shifted
+form at either corner. In the run of `make test` whose report is committed as `reports/headroom.md`, none of
+the three held, so the library keeps the plain `stscl_mux2`. `stscl_mux2_shift` stays as a second cell source so
+that the comparison can be run again. In that run the headroom stage took 1.22 CPU minutes on two cores, of which
+the 20 ngspice runs took 0.48 and the drawing of the shifted form most of the rest.
+
+| figure (`make headroom`) | typ, plain | typ, shifted | slow, plain | slow, shifted |
+|---|---|---|---|---|
+| delay from `S`, rising output (us) | 4.578 | 5.060 | 4.610 | 5.129 |
+| delay from `S`, falling output (us) | 3.931 | 4.641 | 3.436 | 4.129 |
+| swing, the smaller output (mV) | 288.1 | 282.1 | 289.9 | 287.4 |
+| swing less 4 nn UT (mV) | 148.7 | 142.7 | 122.7 | 120.3 |
+| gain at the switching point | 3.91 | 3.53 | 3.16 | 2.85 |
+| VDS of the on-side select device (mV) | 16.8 | 210.9 | 11.0 | 139.0 |
+| VDS of the tail (mV) | 856.9 | 665.4 | 760.4 | 634.4 |
+| supply current, the largest state (nA) | 0.949 | 2.792 | 1.038 | 3.081 |
+
+The select device in triode costs the plain form little. The followers add 0.48 to 0.71 us to every delay from
+`S`, and they pass only part of the select swing, since their shift is 41 mV larger at the high level than at the
+low one at typ and 47 mV larger at slow. This is in line with the lower gain of the shifted form.
 
 ## Placement budget of the flip-flops
 
@@ -446,13 +619,13 @@ their wire capacitance differs by 108 % on `Y` / `Y_N` (8.31 fF against 17.3 fF)
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `blocksim.py`, `blockdrc.py`, `loop.py`, `wellcap.py`, `views/` and `char/` (the characteriser) |
-| `cells/` | one Hdl21 source per cell |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `blocksim.py`, `blockdrc.py`, `loop.py`, `wellcap.py`, `headroom.py`, `views/` and `char/` (the characteriser) |
+| `cells/` | one Hdl21 source per cell, and the shifted form of the multiplexer for the headroom study |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |
-| `benches/` | ngspice benches that sign-off runs: the replica bias and the swing margin |
+| `benches/` | ngspice benches that sign-off runs (the replica bias, the swing margin and the symmetry of complementary pins) and the headroom study's configuration for `signoff extract` |
 | `block/` | the routed block: netlist, OpenROAD script and the block's configuration for `signoff extract` |
-| `reports/` | the placement budget, the block report, the replica loops' check and the datasheet, copied from the build by `make reports` |
+| `reports/` | the placement budget, the block report, the replica loops' check, the headroom study and the datasheet, copied from the build by `make reports` |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | unit tests; `tests/cases/` holds our own inputs, `tests/fixtures/` tool outputs read by the tests, and `tests/faults/` the planted faults |
