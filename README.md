@@ -598,22 +598,22 @@ that came before the mux, the whole OpenROAD run took a quarter of a CPU minute 
 router's wires were somewhat longer, 70.9 um rather than 54.6 um for VBN and 83.2 um rather than 73.5 um for
 VBP.
 
-In the `make block` run of issue 14, with the mux in the ring, the router finished after three iterations with
-no violation, and all 48 cell pins had an access point. VBN came to 74.6 um and VBP to 93.8 um. The kit's DRC
-ran 893 rules with antennas and found no violation, and `signoff run signoff/isotail.toml --only routed` on
-its GDS passed, with 61 devices matched in LVS. The block stage of that run took 3.76 CPU minutes (3.00 minutes wall), of which OpenROAD took
-0.20, ngspice 1.12 at typ and 1.02 at slow, and the kit's DRC 1.10. The extracted ring against its Liberty sum
-gave:
+In the `make block` run of issue 14, on the mux with mirrored data pairs, the router finished after four
+iterations with no violation, and all 48 cell pins had an access point. VBN came to 62.1 um and VBP to 98.1 um.
+The kit's DRC ran 893 rules with antennas and found no violation, and `signoff run signoff/isotail.toml --only
+routed` on its GDS passed, with 61 devices matched in LVS. The block stage of that run took 3.41 CPU minutes
+(2.47 minutes wall), of which OpenROAD took 0.32, ngspice 0.86 at typ and 0.87 at slow, and the kit's DRC 1.04.
+The extracted ring against its Liberty sum gave:
 
 | corner | simulated period | Liberty sum | ratio |
 |---|---|---|---|
-| typ | 44.27 us | 44.95 us | 0.985 |
-| slow | 41.92 us | 43.04 us | 0.974 |
+| typ | 40.94 us | 42.15 us | 0.971 |
+| slow | 38.81 us | 40.47 us | 0.959 |
 
 The mux stage has the heaviest output pair, because `Y` and `Y_N` run out to the block's pins, and its
-simulated delay (5.18 us at typ) is 1.00 times ln2 RL CL. The router lays the two nets of a pair apart, so
-their wire capacitance differs by 108 % on `Y` / `Y_N` (8.31 fF against 17.3 fF) and by 42 % to 58 % on `n1`,
-`n2` and `n4`. The held `SEL` / `SEL_N` pair differs by 6 %. `reports/block.md` gives every figure of this run.
+simulated delay (4.41 us at typ) is 1.00 times ln2 RL CL. The router lays the two nets of a pair apart, so
+their wire capacitance differs by 126 % on `Y` / `Y_N` (5.52 fF against 12.5 fF), by 22 % to 88 % on the
+inner pairs and by 40 % on the held `SEL` / `SEL_N`. `reports/block.md` gives every figure of this run.
 
 ## Repository
 

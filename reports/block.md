@@ -6,11 +6,11 @@
 |---|---|
 | core area | 9434.9 um2 |
 | utilisation (cells without fill) | 7.40 % |
-| detailed-route violations after the last of 3 iterations | 0 |
+| detailed-route violations after the last of 4 iterations | 0 |
 | cell pins without an access point | 0 of 48 |
-| VBN wire length | 74.6 um |
-| VBP wire length | 93.8 um |
-| OpenROAD CPU time | 0.20 min (0.20 min wall) |
+| VBN wire length | 62.1 um |
+| VBP wire length | 98.1 um |
+| OpenROAD CPU time | 0.32 min (0.23 min wall) |
 
 | master | instances |
 |---|---|
@@ -32,8 +32,8 @@ The stage u5 (stscl_mux2) has inputs held by the testbench: S on SEL at VDD - VS
 
 | corner | Liberty | simulated period | Liberty sum | ratio | least swing of a ring net |
 |---|---|---|---|---|---|
-| typ (tt, 1.2 V, 25 C) | `lib/isotail_stscl_typ_1p20V_25C.lib` | 44.27 us | 44.95 us | 0.985 | 0.232 V |
-| slow (ss, 1.08 V, 125 C) | `lib/isotail_stscl_slow_1p08V_125C.lib` | 41.92 us | 43.04 us | 0.974 | 0.23 V |
+| typ (tt, 1.2 V, 25 C) | `lib/isotail_stscl_typ_1p20V_25C.lib` | 40.94 us | 42.15 us | 0.971 | 0.219 V |
+| slow (ss, 1.08 V, 125 C) | `lib/isotail_stscl_slow_1p08V_125C.lib` | 38.81 us | 40.47 us | 0.959 | 0.22 V |
 
 A ratio outside 0.8 to 1.25 would be a listed miss, and every corner is inside.
 
@@ -41,35 +41,35 @@ A ratio outside 0.8 to 1.25 would be a listed miss, and every corner is inside.
 
 | stage | arc | output net | load | edge | input transition | Liberty delay | simulated delay |
 |---|---|---|---|---|---|---|---|
-| u0 | A to Y | n1 | 6.34 fF | rise | 12.4 us | 4.198 us | 3.181 us |
-| u1 | A to Y | n2 | 6.95 fF | rise | 9.22 us | 4.162 us | 3.09 us |
-| u2 | A to Y | n3 | 5.84 fF | rise | 8.85 us | 3.888 us | 3.549 us |
-| u3 | A to Y | n4 | 5.16 fF | rise | 8.29 us | 3.705 us | 3.012 us |
-| u4 | A to Y_N | n5 | 6.99 fF | fall | 7.9 us | 3.166 us | 3.572 us |
-| u5 | A0 to Y | Y | 10.8 fF | fall | 5.61 us | 3.987 us | 5.344 us |
-| u0 | A to Y | n1 | 6.34 fF | fall | 7.43 us | 3.057 us | 3.578 us |
-| u1 | A to Y | n2 | 6.95 fF | fall | 5.39 us | 3.098 us | 3.364 us |
-| u2 | A to Y | n3 | 5.84 fF | fall | 5.3 us | 2.899 us | 3.818 us |
-| u3 | A to Y | n4 | 5.16 fF | fall | 4.94 us | 2.769 us | 3.169 us |
-| u4 | A to Y_N | n5 | 6.99 fF | rise | 4.68 us | 4.118 us | 3.566 us |
-| u5 | A0 to Y | Y | 10.8 fF | rise | 8.52 us | 5.908 us | 5.024 us |
+| u0 | A to Y | n1 | 5.91 fF | rise | 11.2 us | 4.029 us | 3.685 us |
+| u1 | A to Y | n2 | 4.36 fF | rise | 8.77 us | 3.549 us | 3.438 us |
+| u2 | A to Y | n3 | 3.84 fF | rise | 7.62 us | 3.383 us | 3.041 us |
+| u3 | A to Y | n4 | 5.58 fF | rise | 7.23 us | 3.756 us | 3.324 us |
+| u4 | A to Y_N | n5 | 7.94 fF | fall | 7.95 us | 3.339 us | 3.807 us |
+| u5 | A0 to Y | Y | 8.06 fF | fall | 5.88 us | 3.527 us | 4.286 us |
+| u0 | A to Y | n1 | 5.91 fF | fall | 6.23 us | 2.941 us | 3.132 us |
+| u1 | A to Y | n2 | 4.36 fF | fall | 5.1 us | 2.634 us | 2.825 us |
+| u2 | A to Y | n3 | 3.84 fF | fall | 4.46 us | 2.512 us | 2.603 us |
+| u3 | A to Y | n4 | 5.58 fF | fall | 4.25 us | 2.808 us | 2.934 us |
+| u4 | A to Y_N | n5 | 7.94 fF | rise | 4.81 us | 4.344 us | 3.337 us |
+| u5 | A0 to Y | Y | 8.06 fF | rise | 8.97 us | 5.328 us | 4.531 us |
 
 ### Stage delays at slow
 
 | stage | arc | output net | load | edge | input transition | Liberty delay | simulated delay |
 |---|---|---|---|---|---|---|---|
-| u0 | A to Y | n1 | 6.31 fF | rise | 12.2 us | 4.223 us | 3.103 us |
-| u1 | A to Y | n2 | 6.92 fF | rise | 9.34 us | 4.126 us | 3.022 us |
-| u2 | A to Y | n3 | 5.81 fF | rise | 8.78 us | 3.858 us | 3.418 us |
-| u3 | A to Y | n4 | 5.13 fF | rise | 8.19 us | 3.684 us | 2.884 us |
-| u4 | A to Y_N | n5 | 6.92 fF | fall | 7.8 us | 2.85 us | 3.337 us |
-| u5 | A0 to Y | Y | 10.8 fF | fall | 5.47 us | 3.683 us | 4.836 us |
-| u0 | A to Y | n1 | 6.31 fF | fall | 7.74 us | 2.761 us | 3.381 us |
-| u1 | A to Y | n2 | 6.92 fF | fall | 5.31 us | 2.802 us | 3.179 us |
-| u2 | A to Y | n3 | 5.81 fF | fall | 5.04 us | 2.616 us | 3.608 us |
-| u3 | A to Y | n4 | 5.13 fF | fall | 4.68 us | 2.499 us | 3.024 us |
-| u4 | A to Y_N | n5 | 6.92 fF | rise | 4.43 us | 3.96 us | 3.396 us |
-| u5 | A0 to Y | Y | 10.8 fF | rise | 8.12 us | 5.976 us | 4.733 us |
+| u0 | A to Y | n1 | 5.88 fF | rise | 11.2 us | 4.06 us | 3.377 us |
+| u1 | A to Y | n2 | 4.33 fF | rise | 8.9 us | 3.56 us | 3.189 us |
+| u2 | A to Y | n3 | 3.81 fF | rise | 7.63 us | 3.375 us | 2.868 us |
+| u3 | A to Y | n4 | 5.55 fF | rise | 7.17 us | 3.712 us | 3.155 us |
+| u4 | A to Y_N | n5 | 7.87 fF | fall | 7.79 us | 3.004 us | 3.643 us |
+| u5 | A0 to Y | Y | 8.03 fF | fall | 5.7 us | 3.238 us | 4.072 us |
+| u0 | A to Y | n1 | 5.88 fF | fall | 6.85 us | 2.669 us | 3.072 us |
+| u1 | A to Y | n2 | 4.33 fF | fall | 5.04 us | 2.377 us | 2.748 us |
+| u2 | A to Y | n3 | 3.81 fF | fall | 4.28 us | 2.269 us | 2.523 us |
+| u3 | A to Y | n4 | 5.55 fF | fall | 4.01 us | 2.533 us | 2.824 us |
+| u4 | A to Y_N | n5 | 7.87 fF | rise | 4.49 us | 4.174 us | 3.188 us |
+| u5 | A0 to Y | Y | 8.03 fF | rise | 8.56 us | 5.5 us | 4.153 us |
 
 ### Routed capacitance of the complementary pairs
 
@@ -77,13 +77,13 @@ The wire capacitance of a net is its total capacitance in the block's extraction
 
 | pair | wire capacitance | of the complement | imbalance, in % of the smaller |
 |---|---|---|---|
-| SEL / SEL_N | 6.75 fF | 7.17 fF | 6 % |
-| Y / Y_N | 8.31 fF | 17.3 fF | 108 % |
-| n1 / n1_n | 3.8 fF | 2.52 fF | 51 % |
-| n2 / n2_n | 4.41 fF | 2.79 fF | 58 % |
-| n3 / n3_n | 3.3 fF | 3.49 fF | 6 % |
-| n4 / n4_n | 2.62 fF | 1.85 fF | 42 % |
-| n5 / n5_n | 2.53 fF | 3.04 fF | 20 % |
+| SEL / SEL_N | 8.35 fF | 5.97 fF | 40 % |
+| Y / Y_N | 5.52 fF | 12.5 fF | 126 % |
+| n1 / n1_n | 3.37 fF | 1.97 fF | 71 % |
+| n2 / n2_n | 1.82 fF | 2.21 fF | 22 % |
+| n3 / n3_n | 1.3 fF | 0.692 fF | 88 % |
+| n4 / n4_n | 3.04 fF | 2.13 fF | 43 % |
+| n5 / n5_n | 3.52 fF | 2.8 fF | 25 % |
 
 ### Wire capacitance by hand
 
@@ -91,21 +91,21 @@ The installed flow's RC settings for the kit give a capacitance per um of wire o
 
 | net | DEF length | by the flow's capacitance per um | extracted | ratio |
 |---|---|---|---|---|
-| SEL | 63.4 um | 10.6 fF | 6.75 fF | 0.64 |
-| SEL_N | 65.4 um | 11 fF | 7.17 fF | 0.65 |
-| Y | 62.9 um | 10.5 fF | 8.31 fF | 0.79 |
-| Y_N | 73.6 um | 12.4 fF | 17.3 fF | 1.39 |
-| n1 | 14.7 um | 2.58 fF | 3.8 fF | 1.48 |
-| n1_n | 11.3 um | 1.99 fF | 2.52 fF | 1.27 |
-| n2 | 26.9 um | 4.61 fF | 4.41 fF | 0.96 |
-| n2_n | 18.4 um | 3.13 fF | 2.79 fF | 0.89 |
-| n3 | 10.7 um | 1.82 fF | 3.3 fF | 1.81 |
-| n3_n | 12.9 um | 2.18 fF | 3.49 fF | 1.60 |
-| n4 | 19.4 um | 3.47 fF | 2.62 fF | 0.76 |
-| n4_n | 10.6 um | 1.89 fF | 1.85 fF | 0.98 |
-| n5 | 11.9 um | 2.11 fF | 2.53 fF | 1.20 |
-| n5_n | 12.3 um | 2.14 fF | 3.04 fF | 1.42 |
-| all | | 70.5 fF | 69.9 fF | 0.99 |
+| SEL | 66.6 um | 11.2 fF | 8.35 fF | 0.74 |
+| SEL_N | 61.6 um | 10.3 fF | 5.97 fF | 0.58 |
+| Y | 58.7 um | 9.82 fF | 5.52 fF | 0.56 |
+| Y_N | 67.4 um | 11.4 fF | 12.5 fF | 1.10 |
+| n1 | 13.9 um | 2.43 fF | 3.37 fF | 1.39 |
+| n1_n | 8.5 um | 1.54 fF | 1.97 fF | 1.28 |
+| n2 | 13.0 um | 2.24 fF | 1.82 fF | 0.81 |
+| n2_n | 13.7 um | 2.31 fF | 2.21 fF | 0.96 |
+| n3 | 8.6 um | 1.56 fF | 1.3 fF | 0.83 |
+| n3_n | 2.5 um | 0.431 fF | 0.692 fF | 1.60 |
+| n4 | 12.8 um | 2.21 fF | 3.04 fF | 1.38 |
+| n4_n | 15.2 um | 2.6 fF | 2.13 fF | 0.82 |
+| n5 | 12.9 um | 2.22 fF | 3.52 fF | 1.58 |
+| n5_n | 16.7 um | 2.84 fF | 2.8 fF | 0.99 |
+| all | | 63.2 fF | 55.2 fF | 0.87 |
 
 ### Stage delay by hand
 
@@ -113,16 +113,16 @@ An STSCL stage charges its outputs through loads of RL = VSW / ISS, so its delay
 
 | corner | stage | net: extracted + wells + gates | CL | ln2 RL CL | simulated | ratio |
 |---|---|---|---|---|---|---|
-| typ | u5 | Y: 12.2 + 6.91 + 1.46 fF, Y_N: 21.2 + 6.91 + 1.22 fF | 24.9 fF | 0.693 x 300 MOhm x 24.9 fF = 5.19 us | 5.18 us | 1.00 |
-| slow | u5 | Y: 12.2 + 7.08 + 1.43 fF, Y_N: 21.2 + 7.08 + 1.19 fF | 25.1 fF | 0.693 x 300 MOhm x 25.1 fF = 5.22 us | 4.78 us | 0.92 |
+| typ | u5 | Y: 9.28 + 6.91 + 1.46 fF, Y_N: 16.5 + 6.91 + 1.22 fF | 21.1 fF | 0.693 x 300 MOhm x 21.1 fF = 4.4 us | 4.41 us | 1.00 |
+| slow | u5 | Y: 9.28 + 7.08 + 1.43 fF, Y_N: 16.5 + 7.08 + 1.19 fF | 21.3 fF | 0.693 x 300 MOhm x 21.3 fF = 4.42 us | 4.11 us | 0.93 |
 
 ### CPU time
 
 | run | CPU time |
 |---|---|
-| signoff extract of the block | 0.06 min |
-| ngspice at typ | 1.12 min |
-| ngspice at slow | 1.02 min |
+| signoff extract of the block | 0.05 min |
+| ngspice at typ | 0.86 min |
+| ngspice at slow | 0.87 min |
 
 ## The kit's DRC with antennas
 
@@ -132,20 +132,20 @@ The kit's `run_drc.py` ran on the block's GDS with `--antenna --no_density`. Thi
 |---|---|
 | rules run | 893 |
 | violations | 0 |
-| CPU time | 1.10 min |
+| CPU time | 1.04 min |
 
 ## Density on a framed copy
 
-Global density is a whole-chip figure, so we measure it on a copy of the block inside the kit's seal ring. The kit's `sealring.py` drew a ring of 260 by 260 um with the block in its centre, the kit's `filler.py` filled Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and `run_drc.py --density_only` measured the filled copy. Its chip area is 67600 um2, of which the block takes 29 %. The three runs took 0.22 CPU min. Minima that are missed are listed in the pending row `stscl_ring:density`.
+Global density is a whole-chip figure, so we measure it on a copy of the block inside the kit's seal ring. The kit's `sealring.py` drew a ring of 260 by 260 um with the block in its centre, the kit's `filler.py` filled Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and `run_drc.py --density_only` measured the filled copy. Its chip area is 67600 um2, of which the block takes 29 %. The three runs took 0.21 CPU min. Minima that are missed are listed in the pending row `stscl_ring:density`.
 
 | layer | density % | min % | max % | met |
 |---|---|---|---|---|
 | Activ | 22.11 | 35.00 | 55.00 | no |
 | GatPoly | 11.91 | 15.00 | none | no |
 | Metal1 | 20.77 | 35.00 | 60.00 | no |
-| Metal2 | 24.40 | 35.00 | 60.00 | no |
+| Metal2 | 24.27 | 35.00 | 60.00 | no |
 | Metal3 | 22.13 | 35.00 | 60.00 | no |
-| Metal4 | 22.43 | 35.00 | 60.00 | no |
+| Metal4 | 22.42 | 35.00 | 60.00 | no |
 | Metal5 | 22.38 | 35.00 | 60.00 | no |
 | TopMetal1 | 19.55 | 25.00 | 70.00 | no |
 | TopMetal2 | 18.80 | 25.00 | 70.00 | no |
