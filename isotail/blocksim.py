@@ -393,24 +393,10 @@ def schematic(design: Design, libraries: list, supplies=("VDD", "VSS")) -> tuple
 # extracted capacitance
 
 def node_capacitance(text: str, where: str) -> dict:
-    """Total capacitance on each node of an extracted netlist, by lower-case name, coupling included."""
-    totals = {}
-    text = re.sub(r"\n\+", " ", text)
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0].lower() != "c":
-            continue
-        if len(words) != 4 or not wellcap.spice_number(words[3]):
-            raise BlockSimError(f"{where}, line {number}: cannot read the capacitor {line.strip()!r}")
-        farads = wellcap.spice_value(words[3], {})
-        if not farads >= 0:
-            raise BlockSimError(f"{where}, line {number}: the capacitor {words[0]} is negative")
-        a, b = words[1].lower(), words[2].lower()
-        if a == b:
-            continue
-        totals[a] = totals.get(a, 0.0) + farads
-        totals[b] = totals.get(b, 0.0) + farads
-    return totals
+    try:
+        return wellcap.node_capacitance(text, where)
+    except wellcap.WellCapError as error:
+        raise BlockSimError(str(error)) from None
 
 
 def subckt_ports(text: str, cell: str, where: str) -> list:

@@ -457,17 +457,10 @@ def probe_window(b: Bench) -> float:
 
 
 def node_capacitance(text: str, where: str) -> dict:
-    totals = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0].lower() != "c":
-            continue
-        if len(words) != 4 or not wellcap.spice_number(words[3]):
-            raise HeadroomError(f"{where}, line {number}: cannot read the capacitor {line.strip()!r}")
-        farads = wellcap.spice_value(words[3], {})
-        for node in {words[1].lower(), words[2].lower()}:
-            totals[node] = totals.get(node, 0.0) + farads
-    return totals
+    try:
+        return wellcap.node_capacitance(text, where)
+    except wellcap.WellCapError as error:
+        raise HeadroomError(str(error)) from None
 
 
 @dataclass
