@@ -116,7 +116,7 @@ build/reports/headroom.md: $(HEADROOM)/wells/stscl_mux2_shift.spice $(EXTRACTED)
 # copy the generated reports over the committed ones
 reports: build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/headroom.md char
 	cp build/reports/placement.md build/reports/block.md build/reports/rbias_loop.md build/reports/headroom.md \
-	    build/reports/datasheet.md reports/
+	    build/reports/datasheet.md $(CELLS:%=build/reports/%.synth.md) reports/
 
 test:
 	@mkdir -p build

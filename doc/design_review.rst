@@ -138,7 +138,10 @@ Findings of the design review
      - A select or clock pair stacked under a data pair has 10 to 15 mV of VDS.
      - medium
      - Each cell with a stacked pair is measured with and without a 0.22 V follower shift when first drawn.
-     - pending, ``plan:cell:stscl_mux2`` and ``plan:cell:stscl_dlat``
+     - ``make headroom`` (``reports/headroom.md``, run in ``make test``) measures ``stscl_mux2`` both ways at
+       typ and slow on the extracted netlists. The plain form misses none of the three conditions for the
+       shift, so it is kept, and ``stscl_mux2_shift`` stays buildable; ``tests/test_headroom.py`` holds the
+       decision rule and compares the gain with an AC run. The latch is pending, ``plan:cell:stscl_dlat``
    * - DR-17
      - At slow the thin-oxide tail carries 1 nA with VBN at 0.26 mV, leaving no bias range.
      - high
@@ -377,3 +380,16 @@ Cases found by probes and runs
      - A polygon with holes is written as its convex pieces.
      - ``tests/test_draw.py::test_lef_writes_a_ring_of_metal_without_covering_its_hole`` and the ``lef``
        check of ``make test``
+   * - balance that changed from run to run
+     - The first CI run of issue 14 failed ``rebuilt``: its Liberty of ``stscl_mux2`` gave ``A1`` 1.923 fF
+       against 1.819 fF committed, because that run's drawing had 1.66 um more poly stub on ``A1``. Magic lists
+       its capacitors in another order from run to run, the balance summed them in that order, and a last-bit
+       difference turned a stub length of 156 nm into 157 nm and sent the rest of the balance another way. A
+       stub that gained almost nothing also made the next one absurdly long, and one pair that never settled
+       used the extractions of the others.
+     - high
+     - The balance sums its capacitors exactly rounded (``math.fsum``) in sorted order, learns a length per
+       femtofarad only from a stub that gained at least a hundredth of the first guess, and gives each pair
+       eight extractions of its own. Three runs of the mux's balance then gave the same stubs.
+     - ``tests/test_balance.py::test_couplings_do_not_depend_on_the_order_magic_lists_them_in`` and the
+       ``rebuilt`` check of ``make test``

@@ -9,6 +9,7 @@ supplies through the wiring. Which nets move together follows from the different
 from __future__ import annotations
 
 import copy
+import math
 import os
 import re
 import subprocess
@@ -89,13 +90,13 @@ def pairs_of(stick: Stick, nets) -> list:
 
 def switched(couplings: dict, net: str, moves: dict) -> float:
     """Charge per volt that a net's swing draws through the cell's wiring, in farads."""
-    total = 0.0
+    terms = []
     for (a, b), value in couplings.items():
         if net not in (a, b) or a == b:
             continue
         other = b if a == net else a
-        total += value * (1 - moves.get((net, other), 0))
-    return total
+        terms.append(value * (1 - moves.get((net, other), 0)))
+    return math.fsum(terms)
 
 
 def mismatches(couplings: dict, pairs: list, moves: dict) -> dict:
@@ -125,10 +126,12 @@ def read_couplings(text: str) -> dict:
         if not spice_number(fields[3]) or not MAGIC_VALUE.fullmatch(fields[3]):
             raise BalanceError(f"Magic output line {number} has no capacitance value: {line.strip()!r}")
         key = tuple(sorted(fields[1:3]))
-        found[key] = found.get(key, 0.0) + spice_value(fields[3], {})
+        found.setdefault(key, []).append(spice_value(fields[3], {}))
     if not found:
         raise BalanceError("Magic's output has no capacitors")
-    return found
+    # Magic lists its capacitors in no fixed order from one run to the next, and a sum that depends on the order
+    # differs in its last bit, which is enough to change a stub length later; fsum rounds the exact sum
+    return {key: math.fsum(values) for key, values in sorted(found.items())}
 
 
 def labelled_layout(filled) -> db.Layout:
@@ -327,16 +330,20 @@ def balance(drawing, stick: Stick, router, extract) -> dict:
     stubs = {pair: [] for pair in pairs}
     per_nm = {}
     last = None  # (pair, stub, difference before it)
+    spent = {pair: 0 for pair in pairs}
     for _ in range(EXTRACTIONS_PER_PAIR * len(pairs)):
-        open_pairs = [pair for pair in pairs if not within(values[pair])]
+        # each pair has its own share of the extractions, so one that cannot settle leaves the rest theirs
+        open_pairs = [pair for pair in pairs if not within(values[pair]) and spent[pair] < EXTRACTIONS_PER_PAIR]
         if not open_pairs:
             break
         pair = open_pairs[0]
+        spent[pair] += 1
         difference = values[pair][0] - values[pair][1]
         if last is not None and last[0] == pair:
             _, stub, before = last
             gained = (abs(before) - difference * (1 if before > 0 else -1)) / stub.length
-            if gained > 0:
+            # a stub that gained almost nothing would make the next one absurdly long
+            if gained > GUESS_PER_NM[stub.layer] / 100:
                 per_nm[(pair, stub.layer)] = gained
             if difference * before < 0:
                 # the stub overshot: take it back and lay a shorter one

@@ -195,3 +195,17 @@ def test_mirrored_loads_are_drawn_as_images_and_need_no_stub():
     flipped = regions["Y"].transformed(db.Trans(db.Trans.M0, db.Vector(0, d.height)))
     assert (flipped ^ regions["Y_N"]).is_empty()
     assert d.report["balance_Y"].startswith("balanced:") and "added" not in d.report["balance_Y"]
+
+
+def test_couplings_do_not_depend_on_the_order_magic_lists_them_in():
+    from isotail.balance import read_couplings, switched
+
+    lines = ["C0 A Y 1.1e-16", "C1 A Y 2.2e-17", "C2 Y A 3.3e-18", "C3 A VSS 7e-17", "C4 VSS A 1e-19",
+             "C5 A A_N 4.4e-17", "C6 A_N A 5e-20"]
+    forward = read_couplings("\n".join(lines))
+    backward = read_couplings("\n".join(reversed(lines)))
+    assert list(forward.items()) == list(backward.items())
+    moves = {("A", "Y"): 1, ("A", "A_N"): -1}
+    assert switched(forward, "A", moves) == switched(backward, "A", moves)
+    # a capacitor to a quiet net once, one to the net moving against it twice, one moving with it not at all
+    assert switched(forward, "A", moves) == pytest.approx(7.01e-17 + 2 * 4.405e-17, rel=1e-12, abs=0)

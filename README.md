@@ -36,7 +36,8 @@ this after the setup:
 
 `make views` copies freshly built LEF, schematics, Liberty and Verilog models over the committed `lef/`,
 `spice/`, `lib/` and `verilog/` after a deliberate change, and `make reports` renews `reports/placement.md`, `reports/block.md`, `reports/rbias_loop.md`,
-`reports/headroom.md` and `reports/datasheet.md` from the last build. CI does
+`reports/headroom.md`, `reports/datasheet.md` and each cell's synthesis report (`reports/CELL.synth.md`, with
+the width drawn, the least width, the bound the solver proved and the solve time) from the last build. CI does
 neither, so the `rebuilt` check catches a committed view that no longer matches its source.
 
 All packages that the plan names are served by PyPI (`hdl21` 7.0.0, `ihp-hdl21` 7.0.0, `klayout`,
@@ -159,7 +160,9 @@ this one when the gate switches, not at all where it moves with it, and once whe
 is the charge per volt that the net's driver supplies through the wiring. Within a differential pair, a gate
 moves against its own drain and with the drain of the other device. The lighter net of a pair then gets
 straight stubs of Metal1 or poly that start on its own shapes, and the cell is extracted again after each
-stub until the two sums agree within 1 % of the heavier. A stub is placed where no net other than the
+stub until the two sums agree within 1 % of the heavier, with eight extractions at most for each pair. Magic
+lists its capacitors in another order from one run to the next, so the sums are taken exactly rounded
+whatever the order, and one source always gives the same stubs. A stub is placed where no net other than the
 supplies and the cell's pins comes within 0.3 um of it. Near a bias net it would kick `VBN` or `VBP` at
 every edge, and through them the tail current. When we first let a stub of `A_N` run under a VBN bar, the
 fall of `Y_N` became 4 % slower. The synthesis report gives each pair's two sums as drawn and as balanced,
