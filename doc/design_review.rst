@@ -158,7 +158,7 @@ Findings of the design review
      - medium
      - The placer budgets both flip-flops from their netlists before either is drawn, and the miss stays
        listed with its measured ratio.
-     - ``make budget`` (``reports/placement.md``): both widths proven, 28 and 239 sites, ratio 2.13;
+     - the ``place`` step of ``make test`` (``reports/placement.md``): both widths proven, 29 and 239 sites, ratio 2.06;
        listed as ``isotail:goals:dff4_area_per_bit_ratio``
    * - DR-20
      - Narrow, long or stacked thin-oxide tails reach only 41 to 83 mV of VBN at slow.
@@ -236,7 +236,7 @@ Case of the second reading
      - medium
      - None in this template: ``stscl_dff4`` needs fewer wells than one per load, for instance loads of
        internal nodes sharing one VDD well, with its swing shown for that structure.
-     - the placement budget measures 2.13 (``reports/placement.md``), larger than the bound because each
+     - the placement budget measures 2.06 (``reports/placement.md``), larger than the bound because each
        latch of the shared tail needs 10 um loads; pending, ``isotail:goals:dff4_area_per_bit_ratio`` and
        ``plan:cell:stscl_dff4``
 

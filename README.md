@@ -263,7 +263,8 @@ which is 3.20 times the area of the kit's `sg13g2_mux2_1`. The two data pairs si
 rows, mirrored about the VDD rail, with opposite outputs outside. When both had `Y` outside, as the first
 placement had them, `Y` carried four outer drain diffusions and most of the wiring, and the characterised
 delays of `Y` and `Y_N` differed by 8 to 24 % over the arcs. Mirrored, the wiring of `Y` and `Y_N` balances to
-2.881 and 2.886 fF, and the inputs to within 1 %.
+2.882 and 2.886 fF, `A0` and `S` to within 1 % and `A1` to within 1.9 % (0.630 against 0.642 fF), where the
+balance ran out of its eight extractions.
 
 The select pair sits under a data pair, so its on-side device has little VDS at the static levels (the plan's
 section Headroom). The cell is drawn without a level shift. The form with the select inputs shifted down by
@@ -359,7 +360,7 @@ current, delay at fanout one, maximum rate and gain of each cell at each corner,
 from. It also sets each cell against the kit's cell of the same function and least drive (`sg13g2_buf_1`,
 `sg13g2_mux2_1`), by area and by our supply power over the kit cell's leakage, both read from the kit's
 Liberty of the same corner. An STSCL gate draws ISS whether or not it switches, so its power at rest is its
-power. For the multiplexer the area ratio is 3.20 and the power ratio 4.63 at typ (1140 pW against 246 pW)
+power. For the multiplexer the area ratio is 3.20 and the power ratio 4.62 at typ (1139 pW against 246 pW)
 and 1.06 at slow (1121 pW against 1057 pW). The sign-off configuration gives the reduced-swing pins their levels: inputs swing from VDD - VSW to VDD,
 and an output counts as 0 below VDD - 0.9 VSW and as 1 above VDD - 0.1 VSW.
 
@@ -379,9 +380,8 @@ In the multiplexer the idle data pair is held opposite to the active one, so the
 device flows into the output that stays high and the low output carries the smaller swing. When the two values
 of nn differ by more than 5 % in any case, the bench gives no margin at all, so the row fails. In the CI run of
 issue 10, nn was 1.36 at typ and 1.22 at slow (the two fits within 0.03 %), and the buffer's margins 149.6 mV
-and 126.2 mV. In our run of issue 14 (`signoff sim` on a build of the branch wip-benches), the buffer's figures
-were the same, and the four margins of the multiplexer were 149.0 mV at typ and 125.3 mV at slow, with the same
-nn and fits within 0.03 %. Its swing is 0.6 mV smaller than the buffer's at typ and 0.9 mV smaller at slow.
+and 126.2 mV. In the CI run of issue 14 on commit 663c654 the buffer's figures were the same, and the four margins
+of the multiplexer were 149.0 mV at typ and 125.3 mV at slow, with the same nn and fits within 0.03 %.
 
 Complementary pins must match, because a pair that loads one side more than the other shifts the crossing
 point of every gate it drives. `isotail char` gives, for each cell and corner, the capacitance mismatch of
@@ -406,19 +406,18 @@ names, and sign-off judges each of them, although its table keeps only their ord
 cases in the table below.
 
 In the CI run of issue 13 the bench gave the buffer an input mismatch of 0.28 % at typ and 0.17 % at slow and a
-delay mismatch of 3.65 % and 3.15 %, both on the rising edge, where `Y_N` is the later output. A run of the
-bench on the mirrored multiplexer (`signoff sim signoff/isotail.toml symmetry` on a local build of commit
-a82f451) gave the buffer the same figures and the multiplexer the following, on the edge where the two outputs
-differ more.
+delay mismatch of 3.65 % and 3.15 %, both on the rising edge, where `Y_N` is the later output. The CI run of
+issue 14 on commit 663c654 gave the buffer the same figures and the multiplexer the following, on the edge where the
+two outputs differ more.
 
 | case of `stscl_mux2` | input mismatch, typ | slow | delay mismatch, typ | slow |
 |---|---|---|---|---|
-| A0 with S low, A1 low | 0.39 % | 0.44 % | 19.1 %, rise | 25.2 %, rise |
-| A0 with S low, A1 high | 0.43 % | 0.37 % | 9.2 %, rise | 15.4 %, rise |
-| A1 with S high, A0 low | 0.28 % | 0.37 % | 21.1 %, rise | 29.1 %, rise |
-| A1 with S high, A0 high | 0.23 % | 0.22 % | 11.4 %, rise | 19.5 %, rise |
-| S with A0 low, A1 high | 1.08 % | 0.89 % | 6.2 %, fall | 5.9 %, fall |
-| S_N with A0 high, A1 low | 1.37 % | 1.23 % | 2.5 %, rise | 1.3 %, rise |
+| A0 with S low, A1 low | 0.39 % | 0.44 % | 19.1 %, rise | 25.1 %, rise |
+| A0 with S low, A1 high | 0.43 % | 0.37 % | 9.2 %, rise | 15.5 %, rise |
+| A1 with S high, A0 low | 0.55 % | 0.64 % | 21.1 %, rise | 29.1 %, rise |
+| A1 with S high, A0 high | 0.50 % | 0.48 % | 11.4 %, rise | 19.5 %, rise |
+| S with A0 low, A1 high | 1.08 % | 0.89 % | 6.1 %, fall | 5.8 %, fall |
+| S_N with A0 high, A1 low | 1.38 % | 1.23 % | 2.4 %, rise | 1.3 %, rise |
 
 The input pairs meet `pin_cap_symmetry` with room, but the data arcs, and the select arc in one of its side
 states, miss the 5 % of `delay_symmetry`, and the miss is listed in `signoff/pending`. It comes from the idle data pair, not from the wiring. With the select
@@ -477,15 +476,16 @@ fails, as it does on a missing file, an unread line, a failed run or a missing f
 
 The shift is kept only if the plain form misses the swing row, fails `logic` (its outputs do not settle at the
 levels the function gives in every static state) or is more than 1.5 times slower from `S` than the shifted
-form at either corner. In the run of `make test` whose report is committed as `reports/headroom.md`, none of
-the three held, so the library keeps the plain `stscl_mux2`. `stscl_mux2_shift` stays as a second cell source so
-that the comparison can be run again. In that run the headroom stage took 1.22 CPU minutes on two cores, of which
-the 20 ngspice runs took 0.48 and the drawing of the shifted form most of the rest.
+form at either corner. In the CI run of issue 14 on commit 663c654, whose report is committed as
+`reports/headroom.md`, none of the three held, so the library keeps the plain `stscl_mux2`. `stscl_mux2_shift`
+stays as a second cell source so that the comparison can be run again. In that run the headroom stage took 3.12
+CPU minutes on two cores, of which the 20 ngspice runs took 0.47 and the drawing of the shifted form most of the
+rest.
 
 | figure (`make headroom`) | typ, plain | typ, shifted | slow, plain | slow, shifted |
 |---|---|---|---|---|
-| delay from `S`, rising output (us) | 4.578 | 5.060 | 4.610 | 5.129 |
-| delay from `S`, falling output (us) | 3.931 | 4.641 | 3.436 | 4.129 |
+| delay from `S`, rising output (us) | 4.591 | 4.947 | 4.661 | 5.036 |
+| delay from `S`, falling output (us) | 4.054 | 4.662 | 3.539 | 4.089 |
 | swing, the smaller output (mV) | 288.1 | 282.1 | 289.9 | 287.4 |
 | swing less 4 nn UT (mV) | 148.7 | 142.7 | 122.7 | 120.3 |
 | gain at the switching point | 3.91 | 3.53 | 3.16 | 2.85 |
@@ -493,7 +493,7 @@ the 20 ngspice runs took 0.48 and the drawing of the shifted form most of the re
 | VDS of the tail (mV) | 856.9 | 665.4 | 760.4 | 634.4 |
 | supply current, the largest state (nA) | 0.949 | 2.792 | 1.038 | 3.081 |
 
-The select device in triode costs the plain form little. The followers add 0.48 to 0.71 us to every delay from
+The select device in triode costs the plain form little. The followers add 0.36 to 0.61 us to every delay from
 `S`, and they pass only part of the select swing, since their shift is 41 mV larger at the high level than at the
 low one at typ and 47 mV larger at slow. This is in line with the lower gain of the shifted form.
 
@@ -501,8 +501,10 @@ low one at typ and 47 mV larger at slow. This is in line with the lower gain of 
 
 The `place` step of `make test` places the netlists `tests/cases/stscl_dff1.spice` and `tests/cases/stscl_dff4.spice`, which
 are placement inputs and not cells, and `make reports` copies its table to `reports/placement.md`. In the run committed there both
-widths are proven, stscl_dff1 at 28 sites (13.44 um) and stscl_dff4 at 239 sites (114.72 um), so stscl_dff4
-over four stscl_dff1 is 2.13 against the goal of 0.5. Each latch of stscl_dff4 receives about ISS/8 from the
+widths are proven, stscl_dff1 at 29 sites (13.92 um) and stscl_dff4 at 239 sites (114.72 um), so stscl_dff4
+over four stscl_dff1 is 2.06 against the goal of 0.5. stscl_dff1 was 28 sites before the two pairs of each
+latch, which both drain onto the latch's outputs, had to sit mirrored about the VDD rail as the multiplexer's
+data pairs do. Each latch of stscl_dff4 receives about ISS/8 from the
 shared tail, so its loads are 10 um long to keep the swing at 0.3 V, and these long islands set its width.
 The miss is listed in `signoff/pending`.
 
@@ -601,28 +603,27 @@ that came before the mux, the whole OpenROAD run took a quarter of a CPU minute 
 router's wires were somewhat longer, 70.9 um rather than 54.6 um for VBN and 83.2 um rather than 73.5 um for
 VBP.
 
-In the `make block` run of issue 14, on the mux with mirrored data pairs, the router finished after four
-iterations with no violation, and all 48 cell pins had an access point. VBN came to 62.1 um and VBP to 98.1 um.
-The kit's DRC ran 893 rules with antennas and found no violation, and `signoff run signoff/isotail.toml --only
-routed` on its GDS passed, with 61 devices matched in LVS. The block stage of that run took 3.41 CPU minutes
-(2.47 minutes wall), of which OpenROAD took 0.32, ngspice 0.86 at typ and 0.87 at slow, and the kit's DRC 1.04.
-The extracted ring against its Liberty sum gave:
+In the CI run of issue 14 on commit 663c654, the router finished after four iterations with no violation, and all 48
+cell pins had an access point. VBN came to 62.1 um and VBP to 98.1 um. The kit's DRC ran 893 rules with
+antennas and found no violation, and sign-off's `routed` check passed. The block stage of that run took 4.19
+CPU minutes (2.92 minutes wall), of which OpenROAD took 0.38, ngspice 1.19 at typ and 1.23 at slow, and the
+kit's DRC 1.06. The extracted ring against its Liberty sum gave:
 
 | corner | simulated period | Liberty sum | ratio |
 |---|---|---|---|
-| typ | 40.94 us | 42.15 us | 0.971 |
-| slow | 38.81 us | 40.47 us | 0.959 |
+| typ | 41.16 us | 42.31 us | 0.973 |
+| slow | 39.02 us | 40.62 us | 0.961 |
 
 The mux stage has the heaviest output pair, because `Y` and `Y_N` run out to the block's pins, and its
-simulated delay (4.41 us at typ) is 1.00 times ln2 RL CL. The router lays the two nets of a pair apart, so
-their wire capacitance differs by 126 % on `Y` / `Y_N` (5.52 fF against 12.5 fF), by 22 % to 88 % on the
+simulated delay (4.33 us at typ) is 0.99 times ln2 RL CL. The router lays the two nets of a pair apart, so
+their wire capacitance differs by 120 % on `Y` / `Y_N` (5.53 fF against 12.1 fF), by 1 % to 104 % on the
 inner pairs and by 40 % on the held `SEL` / `SEL_N`. `reports/block.md` gives every figure of this run.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `blocksim.py`, `blockdrc.py`, `loop.py`, `wellcap.py`, `headroom.py`, `views/` and `char/` (the characteriser) |
+| `isotail/` | the package: `cli.py`, `rules.py`, `rules_check.py`, `elaborate.py`, `spice.py`, `fallback.py`, `stick.py`, `place.py`, `frame.py`, `route.py`, `draw.py`, `balance.py`, `synth.py`, `block.py`, `blocksim.py`, `blockdrc.py`, `loop.py`, `wellcap.py`, `headroom.py`, `views/` and `char/` (the characteriser, with `arcs.py` for the timing arcs of a function) |
 | `cells/` | one Hdl21 source per cell, and the shifted form of the multiplexer for the headroom study |
 | `rules/` | the kit rule table and the template |
 | `lef/`, `spice/`, `lib/`, `verilog/` | committed views; each names its generator in its header |

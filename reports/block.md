@@ -10,7 +10,7 @@
 | cell pins without an access point | 0 of 48 |
 | VBN wire length | 62.1 um |
 | VBP wire length | 98.1 um |
-| OpenROAD CPU time | 0.32 min (0.23 min wall) |
+| OpenROAD CPU time | 0.38 min (0.29 min wall) |
 
 | master | instances |
 |---|---|
@@ -32,8 +32,8 @@ The stage u5 (stscl_mux2) has inputs held by the testbench: S on SEL at VDD - VS
 
 | corner | Liberty | simulated period | Liberty sum | ratio | least swing of a ring net |
 |---|---|---|---|---|---|
-| typ (tt, 1.2 V, 25 C) | `lib/isotail_stscl_typ_1p20V_25C.lib` | 40.94 us | 42.15 us | 0.971 | 0.219 V |
-| slow (ss, 1.08 V, 125 C) | `lib/isotail_stscl_slow_1p08V_125C.lib` | 38.81 us | 40.47 us | 0.959 | 0.22 V |
+| typ (tt, 1.2 V, 25 C) | `lib/isotail_stscl_typ_1p20V_25C.lib` | 41.16 us | 42.31 us | 0.973 | 0.22 V |
+| slow (ss, 1.08 V, 125 C) | `lib/isotail_stscl_slow_1p08V_125C.lib` | 39.02 us | 40.62 us | 0.961 | 0.221 V |
 
 A ratio outside 0.8 to 1.25 would be a listed miss, and every corner is inside.
 
@@ -41,35 +41,35 @@ A ratio outside 0.8 to 1.25 would be a listed miss, and every corner is inside.
 
 | stage | arc | output net | load | edge | input transition | Liberty delay | simulated delay |
 |---|---|---|---|---|---|---|---|
-| u0 | A to Y | n1 | 5.91 fF | rise | 11.2 us | 4.029 us | 3.685 us |
-| u1 | A to Y | n2 | 4.36 fF | rise | 8.77 us | 3.549 us | 3.438 us |
-| u2 | A to Y | n3 | 3.84 fF | rise | 7.62 us | 3.383 us | 3.041 us |
-| u3 | A to Y | n4 | 5.58 fF | rise | 7.23 us | 3.756 us | 3.324 us |
-| u4 | A to Y_N | n5 | 7.94 fF | fall | 7.95 us | 3.339 us | 3.807 us |
-| u5 | A0 to Y | Y | 8.06 fF | fall | 5.88 us | 3.527 us | 4.286 us |
-| u0 | A to Y | n1 | 5.91 fF | fall | 6.23 us | 2.941 us | 3.132 us |
-| u1 | A to Y | n2 | 4.36 fF | fall | 5.1 us | 2.634 us | 2.825 us |
-| u2 | A to Y | n3 | 3.84 fF | fall | 4.46 us | 2.512 us | 2.603 us |
-| u3 | A to Y | n4 | 5.58 fF | fall | 4.25 us | 2.808 us | 2.934 us |
-| u4 | A to Y_N | n5 | 7.94 fF | rise | 4.81 us | 4.344 us | 3.337 us |
-| u5 | A0 to Y | Y | 8.06 fF | rise | 8.97 us | 5.328 us | 4.531 us |
+| u0 | A to Y | n1 | 6.3 fF | rise | 11.2 us | 4.118 us | 3.689 us |
+| u1 | A to Y | n2 | 4.44 fF | rise | 8.94 us | 3.575 us | 3.463 us |
+| u2 | A to Y | n3 | 3.93 fF | rise | 7.68 us | 3.405 us | 3.044 us |
+| u3 | A to Y | n4 | 5.38 fF | rise | 7.28 us | 3.711 us | 3.353 us |
+| u4 | A to Y_N | n5 | 7.95 fF | fall | 7.86 us | 3.339 us | 3.96 us |
+| u5 | A0 to Y | Y | 8.06 fF | fall | 5.87 us | 3.525 us | 4.194 us |
+| u0 | A to Y | n1 | 6.3 fF | fall | 6.23 us | 3.01 us | 3.1 us |
+| u1 | A to Y | n2 | 4.44 fF | fall | 5.21 us | 2.651 us | 2.823 us |
+| u2 | A to Y | n3 | 3.93 fF | fall | 4.5 us | 2.53 us | 2.611 us |
+| u3 | A to Y | n4 | 5.38 fF | fall | 4.28 us | 2.773 us | 2.92 us |
+| u4 | A to Y_N | n5 | 7.95 fF | rise | 4.74 us | 4.348 us | 3.54 us |
+| u5 | A0 to Y | Y | 8.06 fF | rise | 8.97 us | 5.325 us | 4.467 us |
 
 ### Stage delays at slow
 
 | stage | arc | output net | load | edge | input transition | Liberty delay | simulated delay |
 |---|---|---|---|---|---|---|---|
-| u0 | A to Y | n1 | 5.88 fF | rise | 11.2 us | 4.06 us | 3.377 us |
-| u1 | A to Y | n2 | 4.33 fF | rise | 8.9 us | 3.56 us | 3.189 us |
-| u2 | A to Y | n3 | 3.81 fF | rise | 7.63 us | 3.375 us | 2.868 us |
-| u3 | A to Y | n4 | 5.55 fF | rise | 7.17 us | 3.712 us | 3.155 us |
-| u4 | A to Y_N | n5 | 7.87 fF | fall | 7.79 us | 3.004 us | 3.643 us |
-| u5 | A0 to Y | Y | 8.03 fF | fall | 5.7 us | 3.238 us | 4.072 us |
-| u0 | A to Y | n1 | 5.88 fF | fall | 6.85 us | 2.669 us | 3.072 us |
-| u1 | A to Y | n2 | 4.33 fF | fall | 5.04 us | 2.377 us | 2.748 us |
-| u2 | A to Y | n3 | 3.81 fF | fall | 4.28 us | 2.269 us | 2.523 us |
-| u3 | A to Y | n4 | 5.55 fF | fall | 4.01 us | 2.533 us | 2.824 us |
-| u4 | A to Y_N | n5 | 7.87 fF | rise | 4.49 us | 4.174 us | 3.188 us |
-| u5 | A0 to Y | Y | 8.03 fF | rise | 8.56 us | 5.5 us | 4.153 us |
+| u0 | A to Y | n1 | 6.27 fF | rise | 11.2 us | 4.139 us | 3.377 us |
+| u1 | A to Y | n2 | 4.41 fF | rise | 9.05 us | 3.587 us | 3.217 us |
+| u2 | A to Y | n3 | 3.9 fF | rise | 7.7 us | 3.397 us | 2.874 us |
+| u3 | A to Y | n4 | 5.35 fF | rise | 7.22 us | 3.672 us | 3.185 us |
+| u4 | A to Y_N | n5 | 7.88 fF | fall | 7.71 us | 3.005 us | 3.792 us |
+| u5 | A0 to Y | Y | 8.03 fF | fall | 5.69 us | 3.236 us | 4.004 us |
+| u0 | A to Y | n1 | 6.27 fF | fall | 6.84 us | 2.732 us | 3.035 us |
+| u1 | A to Y | n2 | 4.41 fF | fall | 5.14 us | 2.392 us | 2.743 us |
+| u2 | A to Y | n3 | 3.9 fF | fall | 4.32 us | 2.286 us | 2.53 us |
+| u3 | A to Y | n4 | 5.35 fF | fall | 4.04 us | 2.501 us | 2.812 us |
+| u4 | A to Y_N | n5 | 7.88 fF | rise | 4.44 us | 4.177 us | 3.372 us |
+| u5 | A0 to Y | Y | 8.03 fF | rise | 8.56 us | 5.497 us | 4.079 us |
 
 ### Routed capacitance of the complementary pairs
 
@@ -77,13 +77,13 @@ The wire capacitance of a net is its total capacitance in the block's extraction
 
 | pair | wire capacitance | of the complement | imbalance, in % of the smaller |
 |---|---|---|---|
-| SEL / SEL_N | 8.35 fF | 5.97 fF | 40 % |
-| Y / Y_N | 5.52 fF | 12.5 fF | 126 % |
-| n1 / n1_n | 3.37 fF | 1.97 fF | 71 % |
-| n2 / n2_n | 1.82 fF | 2.21 fF | 22 % |
-| n3 / n3_n | 1.3 fF | 0.692 fF | 88 % |
-| n4 / n4_n | 3.04 fF | 2.13 fF | 43 % |
-| n5 / n5_n | 3.52 fF | 2.8 fF | 25 % |
+| SEL / SEL_N | 8.35 fF | 5.96 fF | 40 % |
+| Y / Y_N | 5.53 fF | 12.1 fF | 120 % |
+| n1 / n1_n | 3.76 fF | 1.84 fF | 104 % |
+| n2 / n2_n | 1.9 fF | 2.32 fF | 22 % |
+| n3 / n3_n | 1.39 fF | 0.713 fF | 95 % |
+| n4 / n4_n | 2.84 fF | 3.16 fF | 11 % |
+| n5 / n5_n | 3.54 fF | 3.56 fF | 1 % |
 
 ### Wire capacitance by hand
 
@@ -92,20 +92,20 @@ The installed flow's RC settings for the kit give a capacitance per um of wire o
 | net | DEF length | by the flow's capacitance per um | extracted | ratio |
 |---|---|---|---|---|
 | SEL | 66.6 um | 11.2 fF | 8.35 fF | 0.74 |
-| SEL_N | 61.6 um | 10.3 fF | 5.97 fF | 0.58 |
-| Y | 58.7 um | 9.82 fF | 5.52 fF | 0.56 |
-| Y_N | 67.4 um | 11.4 fF | 12.5 fF | 1.10 |
-| n1 | 13.9 um | 2.43 fF | 3.37 fF | 1.39 |
-| n1_n | 8.5 um | 1.54 fF | 1.97 fF | 1.28 |
-| n2 | 13.0 um | 2.24 fF | 1.82 fF | 0.81 |
-| n2_n | 13.7 um | 2.31 fF | 2.21 fF | 0.96 |
-| n3 | 8.6 um | 1.56 fF | 1.3 fF | 0.83 |
-| n3_n | 2.5 um | 0.431 fF | 0.692 fF | 1.60 |
-| n4 | 12.8 um | 2.21 fF | 3.04 fF | 1.38 |
-| n4_n | 15.2 um | 2.6 fF | 2.13 fF | 0.82 |
-| n5 | 12.9 um | 2.22 fF | 3.52 fF | 1.58 |
-| n5_n | 16.7 um | 2.84 fF | 2.8 fF | 0.99 |
-| all | | 63.2 fF | 55.2 fF | 0.87 |
+| SEL_N | 61.6 um | 10.3 fF | 5.96 fF | 0.58 |
+| Y | 58.7 um | 9.82 fF | 5.53 fF | 0.56 |
+| Y_N | 67.4 um | 11.4 fF | 12.1 fF | 1.06 |
+| n1 | 13.9 um | 2.43 fF | 3.76 fF | 1.55 |
+| n1_n | 8.5 um | 1.54 fF | 1.84 fF | 1.20 |
+| n2 | 13.0 um | 2.24 fF | 1.9 fF | 0.85 |
+| n2_n | 12.7 um | 2.16 fF | 2.32 fF | 1.07 |
+| n3 | 8.6 um | 1.56 fF | 1.39 fF | 0.89 |
+| n3_n | 2.5 um | 0.431 fF | 0.713 fF | 1.65 |
+| n4 | 12.8 um | 2.21 fF | 2.84 fF | 1.29 |
+| n4_n | 15.2 um | 2.59 fF | 3.16 fF | 1.22 |
+| n5 | 14.0 um | 2.42 fF | 3.54 fF | 1.46 |
+| n5_n | 16.7 um | 2.84 fF | 3.56 fF | 1.25 |
+| all | | 63.2 fF | 57 fF | 0.90 |
 
 ### Stage delay by hand
 
@@ -113,16 +113,16 @@ An STSCL stage charges its outputs through loads of RL = VSW / ISS, so its delay
 
 | corner | stage | net: extracted + wells + gates | CL | ln2 RL CL | simulated | ratio |
 |---|---|---|---|---|---|---|
-| typ | u5 | Y: 9.28 + 6.91 + 1.46 fF, Y_N: 16.5 + 6.91 + 1.22 fF | 21.1 fF | 0.693 x 300 MOhm x 21.1 fF = 4.4 us | 4.41 us | 1.00 |
-| slow | u5 | Y: 9.28 + 7.08 + 1.43 fF, Y_N: 16.5 + 7.08 + 1.19 fF | 21.3 fF | 0.693 x 300 MOhm x 21.3 fF = 4.42 us | 4.11 us | 0.93 |
+| typ | u5 | Y: 9.28 + 6.91 + 1.46 fF, Y_N: 16.1 + 6.91 + 1.22 fF | 21 fF | 0.693 x 300 MOhm x 21 fF = 4.36 us | 4.33 us | 0.99 |
+| slow | u5 | Y: 9.28 + 7.08 + 1.43 fF, Y_N: 16.1 + 7.08 + 1.19 fF | 21.1 fF | 0.693 x 300 MOhm x 21.1 fF = 4.38 us | 4.04 us | 0.92 |
 
 ### CPU time
 
 | run | CPU time |
 |---|---|
-| signoff extract of the block | 0.05 min |
-| ngspice at typ | 0.86 min |
-| ngspice at slow | 0.87 min |
+| signoff extract of the block | 0.06 min |
+| ngspice at typ | 1.19 min |
+| ngspice at slow | 1.23 min |
 
 ## The kit's DRC with antennas
 
@@ -132,11 +132,11 @@ The kit's `run_drc.py` ran on the block's GDS with `--antenna --no_density`. Thi
 |---|---|
 | rules run | 893 |
 | violations | 0 |
-| CPU time | 1.04 min |
+| CPU time | 1.06 min |
 
 ## Density on a framed copy
 
-Global density is a whole-chip figure, so we measure it on a copy of the block inside the kit's seal ring. The kit's `sealring.py` drew a ring of 260 by 260 um with the block in its centre, the kit's `filler.py` filled Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and `run_drc.py --density_only` measured the filled copy. Its chip area is 67600 um2, of which the block takes 29 %. The three runs took 0.21 CPU min. Minima that are missed are listed in the pending row `stscl_ring:density`.
+Global density is a whole-chip figure, so we measure it on a copy of the block inside the kit's seal ring. The kit's `sealring.py` drew a ring of 260 by 260 um with the block in its centre, the kit's `filler.py` filled Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and `run_drc.py --density_only` measured the filled copy. Its chip area is 67600 um2, of which the block takes 29 %. The three runs took 0.22 CPU min. Minima that are missed are listed in the pending row `stscl_ring:density`.
 
 | layer | density % | min % | max % | met |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ Global density is a whole-chip figure, so we measure it on a copy of the block i
 | Metal1 | 20.77 | 35.00 | 60.00 | no |
 | Metal2 | 24.27 | 35.00 | 60.00 | no |
 | Metal3 | 22.13 | 35.00 | 60.00 | no |
-| Metal4 | 22.42 | 35.00 | 60.00 | no |
+| Metal4 | 22.44 | 35.00 | 60.00 | no |
 | Metal5 | 22.38 | 35.00 | 60.00 | no |
 | TopMetal1 | 19.55 | 25.00 | 70.00 | no |
 | TopMetal2 | 18.80 | 25.00 | 70.00 | no |

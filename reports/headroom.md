@@ -6,21 +6,21 @@ The plain form (`build/wells/stscl_mux2.spice`) and the shifted form (`build/hea
 
 The delay from S is taken in both side states (A0 = 0 with A1 = 1, and the reverse) with S rising and falling, on both outputs, each between the levels it settles at, and every row gives the largest. The static rows come from the operating points of all 8 input states. The swing is the smallest difference between an output's high and low levels, and nn is fitted as the swing bench fits it, on a lone data pair device at the VDS and VSB of the one that pulls Y_N low (S = 0, A0 = 1, A1 = 0). The gain is the slope of Y - Y_N against S - S_N at the middle of S's levels.
 
-At typ the probe's delay is 4.273 us and its output transition, the slew, 6.029 us (build/headroom/typ/probe). The load is 2.031 fF, with A0 at 2.031 fF and A0_N at 2.028 fF (build/headroom/typ/capacitance).
-At slow the probe's delay is 4.305 us and its output transition, the slew, 6.142 us (build/headroom/slow/probe). The load is 2.000 fF, with A0 at 2.000 fF and A0_N at 1.997 fF (build/headroom/slow/capacitance).
+At typ the probe's delay is 4.009 us and its output transition, the slew, 5.910 us (build/headroom/typ/probe). The load is 2.614 fF, with A0 at 2.604 fF and A0_N at 2.614 fF (build/headroom/typ/capacitance).
+At slow the probe's delay is 4.057 us and its output transition, the slew, 5.943 us (build/headroom/slow/probe). The load is 2.583 fF, with A0 at 2.572 fF and A0_N at 2.583 fF (build/headroom/slow/capacitance).
 
 | figure | corner | plain | shifted | run of plain | run of shifted |
 |---|---|---|---|---|---|
-| delay from S, output rising (us) | typ | 4.578 | 5.060 | build/headroom/typ/plain/delay | build/headroom/typ/shifted/delay |
-| delay from S, output rising (us) | slow | 4.610 | 5.129 | build/headroom/slow/plain/delay | build/headroom/slow/shifted/delay |
-| delay from S, output falling (us) | typ | 3.931 | 4.641 | build/headroom/typ/plain/delay | build/headroom/typ/shifted/delay |
-| delay from S, output falling (us) | slow | 3.436 | 4.129 | build/headroom/slow/plain/delay | build/headroom/slow/shifted/delay |
-| delay from S, the larger (us) | typ | 4.578 | 5.060 | build/headroom/typ/plain/delay | build/headroom/typ/shifted/delay |
-| delay from S, the larger (us) | slow | 4.610 | 5.129 | build/headroom/slow/plain/delay | build/headroom/slow/shifted/delay |
+| delay from S, output rising (us) | typ | 4.591 | 4.947 | build/headroom/typ/plain/delay | build/headroom/typ/shifted/delay |
+| delay from S, output rising (us) | slow | 4.661 | 5.036 | build/headroom/slow/plain/delay | build/headroom/slow/shifted/delay |
+| delay from S, output falling (us) | typ | 4.054 | 4.662 | build/headroom/typ/plain/delay | build/headroom/typ/shifted/delay |
+| delay from S, output falling (us) | slow | 3.539 | 4.089 | build/headroom/slow/plain/delay | build/headroom/slow/shifted/delay |
+| delay from S, the larger (us) | typ | 4.591 | 4.947 | build/headroom/typ/plain/delay | build/headroom/typ/shifted/delay |
+| delay from S, the larger (us) | slow | 4.661 | 5.036 | build/headroom/slow/plain/delay | build/headroom/slow/shifted/delay |
 | swing of Y (mV) | typ | 288.1 | 282.1 | build/headroom/typ/plain/static | build/headroom/typ/shifted/static |
 | swing of Y (mV) | slow | 289.9 | 287.4 | build/headroom/slow/plain/static | build/headroom/slow/shifted/static |
 | swing of Y_N (mV) | typ | 288.1 | 282.1 | build/headroom/typ/plain/static | build/headroom/typ/shifted/static |
-| swing of Y_N (mV) | slow | 289.9 | 287.5 | build/headroom/slow/plain/static | build/headroom/slow/shifted/static |
+| swing of Y_N (mV) | slow | 289.9 | 287.4 | build/headroom/slow/plain/static | build/headroom/slow/shifted/static |
 | nn of the on-side data device | typ | 1.356 | 1.356 | build/headroom/typ/plain/nn | build/headroom/typ/shifted/nn |
 | nn of the on-side data device | slow | 1.218 | 1.218 | build/headroom/slow/plain/nn | build/headroom/slow/shifted/nn |
 | 4 nn UT (mV) | typ | 139.4 | 139.4 | build/headroom/typ/plain/nn | build/headroom/typ/shifted/nn |
@@ -50,10 +50,10 @@ The shift is kept only if the plain form misses the swing row, fails logic, or i
 |---|---|---|
 | swing | no | the plain form's smallest swing less 4 nn UT is +122.7 mV at slow |
 | logic | no | the plain form's outputs settle at the function's levels in every static state at typ and slow |
-| delay | no | the plain form's delay from S is at most 0.905 times the shifted form's (at typ), against 1.5 |
+| delay | no | the plain form's delay from S is at most 0.928 times the shifted form's (at typ), against 1.5 |
 
 The library keeps `stscl_mux2`, because no condition held.
 
 ## Runs
 
-20 ngspice runs (24 transients), one thread each and two at a time, each in its own folder under build/headroom/, took 0.48 CPU minutes.
+20 ngspice runs (24 transients), one thread each and two at a time, each in its own folder under build/headroom/, took 0.47 CPU minutes.
