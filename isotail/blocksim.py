@@ -23,7 +23,7 @@ import numpy as np
 
 from . import wellcap
 from .block import BlockError, run_tool, wire_lengths
-from .char import sim
+from .char import arcs, sim
 from .char.symmetry import SymmetryError, mismatch_pct
 from .stick import complement
 
@@ -476,114 +476,21 @@ def with_wells(netlist: wellcap.Netlist, wells: list, substrate: str) -> str:
 
 # Liberty functions
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|([!'&*|+^()]))")
-
-
 def parse_function(text: str) -> tuple:
-    """A Liberty function as a tree of ("or" | "and" | "xor", a, b), ("not", a), ("pin", name) and ("const", v).
-    Operators bind as in OpenSTA: ! and ' first, then ^, then & * and a space, then | and +."""
-    tokens, k = [], 0
-    while k < len(text):
-        match = TOKEN.match(text, k)
-        if match is None:
-            if not text[k:].strip():
-                break
-            raise BlockSimError(f"cannot read the Liberty function {text!r} at {text[k:k + 10]!r}")
-        name, constant, operator = match.groups()
-        tokens.append(("pin", name) if name else ("const", int(constant)) if constant else ("op", operator))
-        k = match.end()
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else ("end", None)
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def disjunction():
-        tree = conjunction()
-        while peek() in (("op", "|"), ("op", "+")):
-            take()
-            tree = ("or", tree, conjunction())
-        return tree
-
-    def conjunction():
-        tree = exclusive()
-        while True:
-            following = peek()
-            if following in (("op", "&"), ("op", "*")):
-                take()
-            elif not (following[0] in ("pin", "const") or following in (("op", "!"), ("op", "("))):
-                return tree
-            tree = ("and", tree, exclusive())
-
-    def exclusive():
-        tree = negation()
-        while peek() == ("op", "^"):
-            take()
-            tree = ("xor", tree, negation())
-        return tree
-
-    def negation():
-        if peek() == ("op", "!"):
-            take()
-            return ("not", negation())
-        tree = primary()
-        while peek() == ("op", "'"):
-            take()
-            tree = ("not", tree)
-        return tree
-
-    def primary():
-        token = peek()
-        if token[0] in ("pin", "const"):
-            return take()
-        if token == ("op", "("):
-            take()
-            tree = disjunction()
-            if peek() != ("op", ")"):
-                raise BlockSimError(f"the Liberty function {text!r} has an unclosed parenthesis")
-            take()
-            return tree
-        raise BlockSimError(f"cannot read the Liberty function {text!r}: {token[1] or 'its end'} where an operand "
-                            "belongs")
-
-    tree = disjunction()
-    if position != len(tokens):
-        raise BlockSimError(f"cannot read the Liberty function {text!r}: {tokens[position][1]} after its end")
-    return tree
-
-
-def function_pins(tree: tuple) -> set:
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(function_pins(part) for part in tree[1:]))
-
-
-def evaluate(tree: tuple, values: dict) -> bool:
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "const":
-        return bool(tree[1])
-    if kind == "not":
-        return not evaluate(tree[1], values)
-    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": a and b, "or": a or b, "xor": a != b}[kind]
+    try:
+        return arcs.parse(text)
+    except arcs.ArcError as error:
+        raise BlockSimError(str(error)) from None
 
 
 def senses(tree: tuple, pin: str, fixed: dict) -> set:
     """How the function follows a pin with some pins fixed, over every value of the others: "positive" where a
     rising pin raises it, "negative" where it lowers it; empty where the pin does not matter."""
-    free = sorted(function_pins(tree) - set(fixed) - {pin})
+    free = sorted(arcs.tree_pins(tree) - set(fixed) - {pin})
     found = set()
     for bits in range(2 ** len(free)):
         values = {**fixed, **{name: bool(bits >> k & 1) for k, name in enumerate(free)}}
-        low, high = evaluate(tree, {**values, pin: False}), evaluate(tree, {**values, pin: True})
+        low, high = arcs.value(tree, {**values, pin: False}), arcs.value(tree, {**values, pin: True})
         if high != low:
             found.add("positive" if high else "negative")
     return found
@@ -663,11 +570,11 @@ def output_senses(one: Instance, liberty: Liberty, output: str, pin: str, fixed:
         raise BlockSimError(f"the Liberty gives {one.master} {output} no function, so the pins that {one.name} "
                             "holds cannot be judged")
     tree = parse_function(function)
-    unknown = function_pins(tree) - set(liberty.pins.get(one.master, {}))
+    unknown = arcs.tree_pins(tree) - set(liberty.pins.get(one.master, {}))
     if unknown:
         raise BlockSimError(f"the function {function!r} of {one.master} {output} names {', '.join(sorted(unknown))}, "
                             f"which {one.master} does not have")
-    return senses(tree, pin, {name: level for name, level in fixed.items() if name in function_pins(tree)})
+    return senses(tree, pin, {name: level for name, level in fixed.items() if name in arcs.tree_pins(tree)})
 
 
 def stage_arc(one: Instance, liberty: Liberty, related: str, pin: str, fixed: dict) -> Arc:

@@ -11,16 +11,26 @@ MUX = {"Y": "(!S & A0) | (S & A1)", "Y_N": "!((!S & A0) | (S & A1))"}
     ("!A", {"A": True}, False),
     ("A & B | C", {"A": False, "B": True, "C": True}, True),
     ("A & (B | C)", {"A": False, "B": True, "C": True}, False),
-    ("A ^ B & C", {"A": True, "B": True, "C": False}, True),
+    # ^ binds tighter than &, as in OpenSTA's reader: (A ^ B) & C
+    ("A ^ B & C", {"A": True, "B": True, "C": False}, False),
+    ("A & B ^ C", {"A": False, "B": True, "C": True}, False),
     ("!(A | B)", {"A": False, "B": False}, True),
+    ("(!S & A0) | (S & A1)", {"S": False, "A0": True, "A1": False}, True),
+    ("(!S & A0) | (S & A1)", {"S": True, "A0": True, "A1": False}, False),
+    ("A B + C", {"A": True, "B": False, "C": False}, False),
+    ("A + B C", {"A": True, "B": False, "C": False}, True),
+    ("A' ^ B", {"A": True, "B": True}, True),
+    ("!A ^ B & C", {"A": False, "B": True, "C": False}, False),
+    ("A * (B + !C)", {"A": True, "B": False, "C": False}, True),
+    ("1 & A | 0", {"A": False}, False),
 ])
 def test_functions_evaluate_with_liberty_precedence(expression, values, expected):
     assert arcs.evaluate(expression, values) is expected
 
 
 @pytest.mark.parametrize("expression, message", [
-    ("A +", "not a Liberty operator"), ("(A & B", "does not parse"), ("A B", "does not parse"),
-    ("A & C", "names C"), ("", "empty"), ("& A", "does not parse"),
+    ("A $ B", "cannot read"), ("(A & B", "unclosed parenthesis"), ("A &", "its end"), (")A", "operand"),
+    ("", "its end"), ("A B)", "after its end"), ("A & C", "names C"),
 ])
 def test_a_garbled_function_fails(expression, message):
     with pytest.raises(ArcError, match=message):

@@ -753,20 +753,6 @@ def test_report_names_the_held_select():
 
 # Liberty functions
 
-@pytest.mark.parametrize("text, values, expected", [
-    ("(!S & A0) | (S & A1)", {"S": False, "A0": True, "A1": False}, True),
-    ("(!S & A0) | (S & A1)", {"S": True, "A0": True, "A1": False}, False),
-    ("A B + C", {"A": True, "B": False, "C": False}, False),
-    ("A + B C", {"A": True, "B": False, "C": False}, True),
-    ("A' ^ B", {"A": True, "B": True}, True),
-    ("!A ^ B & C", {"A": False, "B": True, "C": False}, False),
-    ("A * (B + !C)", {"A": True, "B": False, "C": False}, True),
-    ("1 & A | 0", {"A": False}, False),
-])
-def test_functions_by_hand(text, values, expected):
-    assert blocksim.evaluate(blocksim.parse_function(text), values) is expected
-
-
 @pytest.mark.parametrize("text", ["(A & B", "A &", "A $ B", ")A", "", "A B)"])
 def test_garbled_function_fails(text):
     with pytest.raises(BlockSimError, match="Liberty function"):

@@ -21,84 +21,119 @@ class ArcError(ValueError):
     pass
 
 
-# boolean functions in Liberty's notation: ! & | ^ and parentheses over pin names
+# Liberty functions
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(.))")
-
-
-def tokens(expression: str) -> list:
-    found = []
-    for name, symbol in TOKEN.findall(expression):
-        if name:
-            found.append(name)
-        elif symbol.strip():
-            if symbol not in "!&|^()":
-                raise ArcError(f"function {expression!r}: {symbol!r} is not a Liberty operator")
-            found.append(symbol)
-    return found
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|([!'&*|+^()]))")
 
 
-def names(expression: str) -> list:
-    return sorted({t for t in tokens(expression) if t not in "!&|^()"})
-
-
-def evaluate(expression: str, values: dict) -> bool:
-    """The value of a function for pin values; | binds loosest, then ^, then &, then !."""
-    items = tokens(expression)
-    if not items:
-        raise ArcError("an empty function")
+def parse(text: str) -> tuple:
+    """A Liberty function as a tree of ("or" | "and" | "xor", a, b), ("not", a), ("pin", name) and ("const", v).
+    Operators bind as in OpenSTA: ! and ' first, then ^, then & * and a space, then | and +."""
+    tokens, k = [], 0
+    while k < len(text):
+        match = TOKEN.match(text, k)
+        if match is None:
+            if not text[k:].strip():
+                break
+            raise ArcError(f"cannot read the Liberty function {text!r} at {text[k:k + 10]!r}")
+        name, constant, operator = match.groups()
+        tokens.append(("pin", name) if name else ("const", int(constant)) if constant else ("op", operator))
+        k = match.end()
     position = 0
 
     def peek():
-        return items[position] if position < len(items) else None
+        return tokens[position] if position < len(tokens) else ("end", None)
 
-    def take(expected=None):
+    def take():
         nonlocal position
-        item = peek()
-        if item is None or (expected is not None and item != expected):
-            raise ArcError(f"function {expression!r} does not parse")
         position += 1
-        return item
+        return tokens[position - 1]
 
-    def either():
-        value = exclusive()
-        while peek() == "|":
+    def disjunction():
+        tree = conjunction()
+        while peek() in (("op", "|"), ("op", "+")):
             take()
-            value = value | exclusive()
-        return value
+            tree = ("or", tree, conjunction())
+        return tree
+
+    def conjunction():
+        tree = exclusive()
+        while True:
+            following = peek()
+            if following in (("op", "&"), ("op", "*")):
+                take()
+            elif not (following[0] in ("pin", "const") or following in (("op", "!"), ("op", "("))):
+                return tree
+            tree = ("and", tree, exclusive())
 
     def exclusive():
-        value = both()
-        while peek() == "^":
+        tree = negation()
+        while peek() == ("op", "^"):
             take()
-            value = value ^ both()
-        return value
+            tree = ("xor", tree, negation())
+        return tree
 
-    def both():
-        value = single()
-        while peek() == "&":
+    def negation():
+        if peek() == ("op", "!"):
             take()
-            value = value & single()
-        return value
+            return ("not", negation())
+        tree = primary()
+        while peek() == ("op", "'"):
+            take()
+            tree = ("not", tree)
+        return tree
 
-    def single():
-        item = take()
-        if item == "!":
-            return not single()
-        if item == "(":
-            value = either()
-            take(")")
-            return value
-        if item in "&|^)":
-            raise ArcError(f"function {expression!r} does not parse")
-        if item not in values:
-            raise ArcError(f"function {expression!r} names {item}, which is no input")
-        return bool(values[item])
+    def primary():
+        token = peek()
+        if token[0] in ("pin", "const"):
+            return take()
+        if token == ("op", "("):
+            take()
+            tree = disjunction()
+            if peek() != ("op", ")"):
+                raise ArcError(f"the Liberty function {text!r} has an unclosed parenthesis")
+            take()
+            return tree
+        raise ArcError(f"cannot read the Liberty function {text!r}: {token[1] or 'its end'} where an operand "
+                       "belongs")
 
-    result = either()
-    if peek() is not None:
-        raise ArcError(f"function {expression!r} does not parse")
-    return bool(result)
+    tree = disjunction()
+    if position != len(tokens):
+        raise ArcError(f"cannot read the Liberty function {text!r}: {tokens[position][1]} after its end")
+    return tree
+
+
+def tree_pins(tree: tuple) -> set:
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(tree_pins(part) for part in tree[1:]))
+
+
+def value(tree: tuple, values: dict) -> bool:
+    kind = tree[0]
+    if kind == "pin":
+        return bool(values[tree[1]])
+    if kind == "const":
+        return bool(tree[1])
+    if kind == "not":
+        return not value(tree[1], values)
+    a, b = value(tree[1], values), value(tree[2], values)
+    return {"and": a and b, "or": a or b, "xor": a != b}[kind]
+
+
+def names(expression: str) -> list:
+    return sorted(tree_pins(parse(expression)))
+
+
+def evaluate(expression: str, values: dict) -> bool:
+    """The value of a function for pin values."""
+    tree = parse(expression)
+    unknown = sorted(tree_pins(tree) - set(values))
+    if unknown:
+        raise ArcError(f"function {expression!r} names {unknown[0]}, which is no input")
+    return value(tree, values)
 
 
 def condition(state: dict) -> str:
@@ -130,8 +165,10 @@ class Sweep:
 
 def sweeps(inputs: list, functions: dict) -> list:
     """Every sweep that moves an output, pin by pin in the inputs' order, side states in counting order."""
+    trees = {}
     for output, function in functions.items():
-        unknown = [name for name in names(function) if name not in inputs]
+        trees[output] = parse(function)
+        unknown = sorted(tree_pins(trees[output]) - set(inputs))
         if unknown:
             raise ArcError(f"the function of {output} names {unknown[0]}, which is no input")
     found = []
@@ -141,9 +178,9 @@ def sweeps(inputs: list, functions: dict) -> list:
         for values in itertools.product((False, True), repeat=len(others)):
             side = dict(zip(others, values))
             senses = []
-            for output, function in functions.items():
-                high = evaluate(function, {**side, pin: True})
-                low = evaluate(function, {**side, pin: False})
+            for output, tree in trees.items():
+                high = value(tree, {**side, pin: True})
+                low = value(tree, {**side, pin: False})
                 if high != low:
                     senses.append((output, high))
             if senses:
