@@ -23,8 +23,9 @@ from pathlib import Path
 import numpy as np
 
 from . import wellcap
-from .char import measure, sim
-from .char.cell import DELAY_AT, LEAD, PROBE_LOAD, PROBE_SLEW, SLEW_HIGH, SLEW_LOW, WINDOW_DELAYS, CharError
+from .char import arcs, measure, sim
+from .char.cell import (DELAY_AT, FUNCTIONS, LEAD, PROBE_LOAD, PROBE_SLEW, SLEW_HIGH, SLEW_LOW, WINDOW_DELAYS,
+                        CharError)
 from .char.cell import edge as ramp_points
 from .char.cell import fixture_cells, level
 from .rules import ROOT
@@ -69,7 +70,8 @@ class HeadroomError(RuntimeError):
 # the cell and its bench
 
 def mux(s: int, a0: int, a1: int) -> int:
-    return a1 if s else a0
+    """Y of stscl_mux2 by the function that isotail char writes into its Liberty."""
+    return int(arcs.evaluate(FUNCTIONS[CELLS[PLAIN]]["Y"], {"S": s, "A0": a0, "A1": a1}))
 
 
 def states() -> list:

@@ -160,7 +160,10 @@ def synth(cell_path: Path, out: Path, path: str = "auto", schematic_dir: Path | 
             if len(widened) > WIDEN_STEPS:
                 raise SynthError(f"{name}: no drawing within {WIDEN_STEPS} sites of the least width; "
                                  + " / ".join(widened)) from None
-            placement = placer.place(stick, pitch, frame, min_sites=placement.sites + 1)
+            try:
+                placement = placer.place(stick, pitch, frame, max_sites=placer.MAX_SITES, min_sites=placement.sites + 1)
+            except PlaceError as error:
+                raise SynthError(f"{name}: no wider placement after {' / '.join(widened)}: {error}") from None
         except BalanceError as error:
             raise SynthError(f"{name}: {error}") from None
     if widened:

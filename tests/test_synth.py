@@ -33,3 +33,33 @@ def test_synth_never_writes_the_committed_schematic(tmp_path):
     before = (ROOT / "spice" / "stscl_buf.spice").stat().st_mtime_ns
     synth(CELL, tmp_path / "build", path="fallback")
     assert (ROOT / "spice" / "stscl_buf.spice").stat().st_mtime_ns == before
+
+
+def test_a_drawing_that_never_fits_stops_after_the_widening_steps(tmp_path, monkeypatch):
+    from isotail import synth as module
+    from isotail.draw import DrawError
+
+    tried = []
+
+    def refuse(stick, placement, *args, **kwargs):
+        tried.append(placement.sites)
+        raise DrawError("pin A has no Via1 window")
+
+    monkeypatch.setattr(module, "draw", refuse)
+    with pytest.raises(SynthError, match="no drawing within 4 sites of the least width"):
+        synth(CELL, tmp_path / "build", path="fallback")
+    assert tried == [15, 16, 17, 18, 19]
+
+
+def test_a_widening_past_the_site_limit_fails_as_synthesis(tmp_path, monkeypatch):
+    from isotail import place as placer
+    from isotail import synth as module
+    from isotail.draw import DrawError
+
+    def refuse(*args, **kwargs):
+        raise DrawError("pin A has no Via1 window")
+
+    monkeypatch.setattr(module, "draw", refuse)
+    monkeypatch.setattr(placer, "MAX_SITES", 15)
+    with pytest.raises(SynthError, match="no wider placement after 15 sites: pin A has no Via1 window: .*site limit"):
+        synth(CELL, tmp_path / "build", path="fallback")

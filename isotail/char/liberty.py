@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import os
 import re
 from pathlib import Path
 
@@ -270,8 +271,6 @@ def transient_runs(runs: dict) -> int:
 
 def kit_library(corner: sim.Corner) -> Path:
     """The kit's standard-cell Liberty of the corner whose name our library's name carries."""
-    import os
-
     match = re.search(r"_((?:typ|slow|fast)_\w+)$", Path(corner.lib).stem)
     if match is None:
         raise LibertyError(f"the library name {corner.lib} names no kit corner")
