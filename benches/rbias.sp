@@ -4,7 +4,7 @@ stscl_rbias driving one stscl_buf, on a bias supply of its own
 *   ist: IREF before the step, as a fraction of iss (1 = no step)
 *   pu:  1 = supplies ramp from 0 (power-up), 0 = supplies at vdd from t = 0
 *   hold: 1 = VBP held (to 0 or to VDDB, by vbph) until the end of the ramp
-*   mblk: buffers in the modelled block, as many as have 1 pF of VBP pins
+*   mblk: buffer tails in the modelled block
 .param ist=1 pu=0 hold=0 vbph=0 tramp=100u tst=20u trs=100n mblk=393
 * the load on both bias nets where a row names none
 .param cvbp=10f

@@ -350,8 +350,8 @@ Cases found by probes and runs
        (1.27 and 1.20 kHz at slow), so it is not the slower loop the plan asks for.
      - medium
      - Loop 2 compares the replica's output with the copy load's drain rather than with VREF, so it aims at
-       the right VBN whatever VBP does, and VBN rises without overshoot during power-up. Random mismatch of
-       A2 was not simulated, and its offset decides how much margin that leaves.
+       the right VBN whatever VBP does, and VBN rises without overshoot during power-up. The cell is not robust
+       to mismatch (case replica bias under mismatch).
      - ``spec:rbias_powerup`` and ``spec:rbias_start`` pass at both corners (``make test``); ``reports/rbias_loop.md``
    * - pin access time
      - With ``stscl_rbias`` in the block, the detailed router's pin access took 6.5 CPU minutes of the
@@ -561,3 +561,9 @@ Cases found by probes and runs
        confirms each against its source and fails once the two agree, and the fill uses the larger.
      - ``isotail rules --check`` in ``make test``; ``tests/test_rules_check.py`` (either value just past fails,
        a settled disagreement fails, a garbled entry fails) and ``tests/test_rules.py``
+   * - replica bias under mismatch
+     - Mismatch samples run outside the project's benches, at typ and slow, left every gate off or gave the
+       gates several times ISS, and a ring with its own bias stopped.
+     - high
+     - None in this release.
+     - pending, ``plan:later:rbias_monte_carlo``

@@ -330,16 +330,24 @@ with IREF, VREF and the replica's own VDD pin on a bias supply of their own. It 
 and tail current errors, the overshoot of `VBP` and `VBN` after a step of IREF from 0.9 to 1 nA with 10 fF
 and with 1 pF on each bias net, the bias margin (the smaller of `VBN` and VDD - `VBP`), the settling time,
 and two power-up runs with `VBP` held at 0 V and at VDD during a 100 us ramp of VDD. A row of our own holds
-the margin to at least 100 mV, one holds the peak supply current of the largest block during power-up to
+the margin to at least 100 mV, one holds the peak supply current of the modelled block during power-up to
 twice its settled current, and one asks both power-ups to settle to the warm-start point. `make rbias-loop`
 compares each loop's phase margin at slow with 1 pF against its step overshoot through the second-order
-relation and writes `reports/rbias_loop.md`.
+relation and writes `reports/rbias_loop.md`. The cell is not yet robust to mismatch, and its Monte Carlo is a
+later release.
 
-One `stscl_rbias` serves up to about 390 buffers, the number whose `VBP` pins add up to the 1 pF at which
-its loops are checked. A buffer's `VBP` pin is 2.54 fF at typ and its `VBN` pin 0.90 fF, from a 1 kHz AC
-run of the buffer's schematic made while the replica bias was designed, so `VBP` reaches 1 pF first. The
-bench models that block as one tail with m = 393. Wiring in a real block adds to both nets, so a block near
-that size should be checked with its own extracted load.
+The committed Liberty, which the `rebuilt` check holds to the characterisation of every CI run, gives the
+extracted buffer's bias pins these capacitances:
+
+| pin of `stscl_buf` | typ | slow |
+|---|---|---|
+| `VBN` | 4.53 fF | 4.52 fF |
+| `VBP` | 6.05 fF | 5.07 fF |
+
+`VBP` reaches 1 pF first, so one `stscl_rbias` serves up to about 165 buffers, the number whose `VBP` pins
+(6.05 fF each at typ) add up to the 1 pF at which its loops are checked. The power-up runs of the bench model
+a block of 393 buffer tails (one tail with m = 393), more than one `stscl_rbias` serves. Wiring in a real block
+adds to both nets, so a block near 165 buffers should be checked with its own extracted load.
 
 ## Extraction and characterisation
 
@@ -361,6 +369,11 @@ between VDD - VSW and VDD, both outputs carry the same load, and each output is 
 settles at, with thresholds of 50 % for delay and 20 and 80 % for transitions. The cell's delay at fanout one
 from a first run sets the axes, five input transitions of 0.25 to 4 times its fanout-one transition and five
 loads of 1 to 16 times its input capacitance.
+
+The library is specified at the kit's typical corner, typ (tt, 1.2 V, 25 C), and its slow corner, slow (ss,
+1.08 V, 125 C), only, and it is characterised and signed off at these two. At the fast corner (ff) at 125 C a
+load with its gate at VDD passes more than ISS, so the replica bias cannot set the swing and the cells do not
+work there.
 
 Every run integrates with sign-off's transient options but solves with ngspice's own sparse solver rather than
 KLU, and starts from the fixture's operating point. From a cold start, ngspice meets a singular matrix in the
