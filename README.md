@@ -336,14 +336,8 @@ compares each loop's phase margin at slow with 1 pF against its step overshoot t
 relation and writes `reports/rbias_loop.md`. The cell is not yet robust to mismatch, and its Monte Carlo is a
 later release.
 
-The committed Liberty, which the `rebuilt` check holds to the characterisation of every CI run, gives the
-extracted buffer's bias pins these capacitances:
-
-| pin of `stscl_buf` | typ | slow |
-|---|---|---|
-| `VBN` | 4.53 fF | 4.52 fF |
-| `VBP` | 6.05 fF | 5.07 fF |
-
+The committed Liberty of the extracted buffer, which the `rebuilt` check holds to every CI run's
+characterisation, gives its `VBN` pin 4.53 fF at typ and 4.52 fF at slow and its `VBP` pin 5.07 fF at slow.
 `VBP` reaches 1 pF first, so one `stscl_rbias` serves up to about 165 buffers, the number whose `VBP` pins
 (6.05 fF each at typ) add up to the 1 pF at which its loops are checked. The power-up runs of the bench model
 a block of 393 buffer tails (one tail with m = 393), more than one `stscl_rbias` serves. Wiring in a real block
@@ -370,10 +364,9 @@ settles at, with thresholds of 50 % for delay and 20 and 80 % for transitions. T
 from a first run sets the axes, five input transitions of 0.25 to 4 times its fanout-one transition and five
 loads of 1 to 16 times its input capacitance.
 
-The library is specified at the kit's typical corner, typ (tt, 1.2 V, 25 C), and its slow corner, slow (ss,
-1.08 V, 125 C), only, and it is characterised and signed off at these two. At the fast corner (ff) at 125 C a
-load with its gate at VDD passes more than ISS, so the replica bias cannot set the swing and the cells do not
-work there.
+The library is specified only at typ (tt, 1.2 V, 25 C) and slow (ss, 1.08 V, 125 C), the two corners at which
+it is characterised and signed off. At the fast corner (ff) at 125 C a load with its gate at VDD passes more
+than ISS, so the replica bias cannot set the swing and the cells do not work there.
 
 Every run integrates with sign-off's transient options but solves with ngspice's own sparse solver rather than
 KLU, and starts from the fixture's operating point. From a cold start, ngspice meets a singular matrix in the
